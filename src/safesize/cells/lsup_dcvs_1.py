@@ -1,0 +1,248 @@
+# ----------------------------------------------------------------------------
+# lsup_dcvs_1.py   DCVS low-to-high level shifter, Y = !A
+# ----------------------------------------------------------------------------
+
+import math
+
+from safesize import mos
+from safesize.canvas import Canvas
+from safesize.template import CELL_HEIGHT, MAX_SITES, NWELL_Y, SITE_WIDTH, VDDL_Y, snap
+
+NAME       = "lsup_dcvs_1"
+PORTS      = ["A", "VDDL", "VGND", "VPWR", "Y"]
+DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT"}
+LEF_CLASS  = "CORE"
+
+# ----------------------------------------------------------------------------
+# Device sizes: model, finger width, length, fingers
+# ----------------------------------------------------------------------------
+
+SIZES = {
+    "MNI": ("nfet_01v8_lvt", 0.90,  0.35, 1),
+    "MPI": ("pfet_01v8_lvt", 0.70,  0.35, 1),
+    "MN1": ("nfet_01v8_lvt", 1.63,  0.35, 10),
+    "MN2": ("nfet_01v8_lvt", 1.63,  0.35, 10),
+    "MP1": ("pfet_01v8_hvt", 0.55,  6.00, 1),
+    "MP2": ("pfet_01v8_hvt", 0.55,  6.00, 1),
+    "MNO": ("nfet_01v8",     1.00,  0.18, 1),
+    "MPO": ("pfet_01v8_hvt", 1.00,  0.18, 1),
+}
+
+
+def build(relaxed, sizes=None):
+    sizes = dict(SIZES, **(sizes or {}))
+    if sizes["MP1"] != sizes["MP2"] or sizes["MN1"][1:3] != sizes["MN2"][1:3]:
+        raise mos.DeviceError("the latch halves must share one size")
+    canvas = Canvas(NAME, MAX_SITES, relaxed)
+    r, lv = canvas.rules, canvas.levels
+    pad_half = snap((2 * r["licon.1"] + r["licon.2"]) / 2 + r["li.5"])
+    nmos_li_high = snap(lv.contact_bottom - (r["ct.1"] + 2 * r["ct.4"] - r["licon.1"]) / 2 - r["li.3"])
+    pmos_li_low = snap(lv.contact_top + (r["ct.1"] + 2 * r["ct.4"] - r["licon.1"]) / 2 + r["li.3"])
+    contact_y = snap((lv.contact_bottom + lv.contact_top) / 2)
+    bus_y = snap(lv.met1_low + (2 * r["ct.1"] + r["ct.2"]) / 2 + r["m1.5"])
+    met1_half = snap(r["ct.1"] / 2 + r["m1.4"])
+
+    # ------------------------------------------------------------------------
+    # Input stage on VDDL, its PMOS in a VDDL island at the input end
+    # ------------------------------------------------------------------------
+
+    model, w_pi, l_pi, _ = sizes["MPI"]
+    island_x0 = r["nwell.2a"]
+    island_top = snap(CELL_HEIGHT - r["nwell.2a"])
+    mpi_top = snap(island_top - r["difftap.8"])
+
+    # VDDL tie beside the PMOS source
+    cut, space = r["licon.1"], r["licon.2"]
+    tap_width = snap(2 * cut + space + 2 * r["licon.5a"])
+    tap_height = snap(cut + 2 * r["licon.7"])
+    tap_x0 = snap(island_x0 + r["difftap.10"])
+    tap_top = min(snap(mpi_top - w_pi / 2 + tap_height / 2), snap(lv.implant_y - r["nsd.5a"]))
+    ntap = canvas.rect("TAP_DRAWING", tap_x0, tap_top - tap_height, tap_x0 + tap_width, tap_top)
+    ntap_cuts = canvas.cut_pair("LICON1_DRAWING", ntap.xc, ntap.yc, cut, space, horizontal=True)
+    ntap_li = canvas.pad("LI1_DRAWING", ntap_cuts, r["li.5"], r["ct.4"])
+
+    mpi = mos.draw(canvas, model, ntap.x1 + r["difftap.3"], mpi_top - w_pi, w_pi, l_pi)
+    island_x1 = snap(mpi.diff.x1 + r["difftap.8"])
+    island_y0 = min(snap(mpi.diff.y0 - r["difftap.8"]), snap(ntap.y0 - r["difftap.10"]),
+                    snap(island_top - r["nwell.1"]))
+    canvas.rect("NWELL_DRAWING", island_x0, island_y0, island_x1, island_top)
+    canvas.cut_nwell(0, NWELL_Y, island_x1 + r["nwell.2a"], CELL_HEIGHT)
+    canvas.implant("PSDM_DRAWING", mpi.diff.x0 - r["psd.5a"], mpi.diff.y0 - r["psd.5a"],
+                   mpi.diff.x1 + r["psd.5a"], mpi.diff.y1 + r["psd.5a"])
+
+    # input NMOS below the island, gate in line with the PMOS gate
+    model, w_ni, l_ni, _ = sizes["MNI"]
+    mni_top = snap(island_y0 - r["difftap.9"])
+    mni_x = snap(mpi.gates[0].x0 - mos.column_width(r, mos.stacks(r, w_ni)))
+    mni = mos.draw(canvas, model, mni_x, mni_top - w_ni, w_ni, l_ni, li_low=lv.li_low)
+    gate_x0 = mpi.gates[0].x0
+    canvas.rect("POLY_DRAWING", gate_x0, mni.gates[0].y1, gate_x0 + min(l_ni, l_pi), mpi.gates[0].y0)
+
+    # A: poly branch between the diffusions out to a pad under the pin
+    a_x = snap(SITE_WIDTH * 1.5)
+    a_y = snap((mni.diff.y1 + mpi.diff.y0) / 2)
+    a_poly, a_li = canvas.poly_contact(a_x, a_y)
+    canvas.rect("POLY_DRAWING", a_poly.x1 - r["poly.1a"], a_y - r["poly.1a"] / 2,
+                gate_x0 + r["poly.1a"], a_y + r["poly.1a"] / 2)
+    a_li_half = snap(r["ct.1"] / 2 + r["ct.4"])
+    a_pin = canvas.rect("LI1_DRAWING", a_x - a_li_half, bus_y - 0.4, a_x + a_li_half, a_li.y1)
+    canvas.signal_pin("A", a_pin, "INPUT")
+    _, a_low = canvas.mcon_pair(a_x, bus_y, horizontal=False)
+
+    # input sources: NMOS to VGND, PMOS and tie to VDDL
+    strap(canvas, mni.columns[0], 0.0)
+    _, vddl_source = canvas.mcon_pair(mpi.columns[0].xc, mpi.columns[0].yc, horizontal=False)
+    _, vddl_tap = canvas.mcon_pair(ntap_li.xc, ntap_li.yc, horizontal=True)
+    canvas.rect("MET1_DRAWING", vddl_tap.x0, vddl_tap.y0, vddl_source.x1, vddl_tap.y1)
+    canvas.via_pair(snap((vddl_tap.xc + vddl_source.xc) / 2), VDDL_Y, horizontal=True)
+
+    # AB: the two drains joined in li1, then up to the top met1 track
+    ab_bottom, ab_top = mni.columns[1], mpi.columns[1]
+    canvas.rect("LI1_DRAWING", ab_bottom.x0, ab_bottom.y0, ab_bottom.x1, ab_top.y1)
+    canvas.rect("LI1_DRAWING", min(ab_bottom.x0, ab_top.x0), ab_top.y0,
+                max(ab_bottom.x1, ab_top.x1), ab_top.y0 + r["li.1"])
+    _, ab_low = canvas.mcon_pair(ab_top.xc, ab_top.yc, horizontal=False)
+    top_track = (snap(lv.met1_high - 2 * met1_half), lv.met1_high)
+
+    # ------------------------------------------------------------------------
+    # Latch: lvt pull-downs in two groups, hvt pull-ups sharing one source
+    # ------------------------------------------------------------------------
+
+    model_n, w_n, l_n, nf_n = sizes["MN1"]
+    model_p, w_p, l_p, _ = sizes["MP1"]
+    pd_x0 = snap(max(island_x1 + r["difftap.9"], mni.diff.x1 + r["difftap.3"]))
+    well_x0 = snap(island_x1 + r["nwell.2a"])
+    column_p = mos.column_width(r, mos.stacks(r, w_p))
+    tab = snap(2 * pad_half)
+
+    # The pull-up gate tabs drop into the gap between the pull-down groups.
+    gap_half = snap(column_p / 2 + tab + r["poly.2"] + mos.column_width(r, mos.stacks(r, w_n)))
+    length_n = mos.length(r, w_n, l_n, nf_n)
+    tie_width = snap(r["licon.1"] + 2 * r["licon.7"])
+    middle = snap(max(pd_x0 + length_n + gap_half,
+                      well_x0 + r["difftap.10"] + tie_width + r["difftap.3"] + column_p + l_p + column_p / 2))
+
+    mn1 = mos.draw(canvas, model_n, middle - gap_half - length_n, lv.ndiff_bottom, w_n, l_n, nf_n,
+                   li_low=lv.li_low, li_high=nmos_li_high)
+    mn2 = mos.draw(canvas, model_n, middle + gap_half, lv.ndiff_bottom, w_n, l_n, nf_n,
+                   li_low=lv.li_low, li_high=nmos_li_high)
+    pull_up = mos.draw(canvas, model_p, middle - column_p * 1.5 - l_p, lv.pdiff_bottom, w_p, l_p, 2,
+                       li_low=pmos_li_low, li_high=lv.li_high)
+
+    # pull-down gates joined by a poly bar along the contact row
+    bar_y0 = snap(lv.ndiff_top + r["poly.4"])
+    bar_y1 = snap(lv.contact_top + r["licon.8"])
+    for group in (mn1, mn2):
+        for gate in group.gates:
+            canvas.rect("POLY_DRAWING", gate.x0, gate.y0, gate.x1, bar_y1)
+        canvas.rect("POLY_DRAWING", group.gates[0].x0, bar_y0, group.gates[-1].x1, bar_y1)
+
+    # sources: pull-downs start with VGND on MN1 and with a drain on MN2
+    mn1_drains = mn1.columns[1::2]
+    mn2_drains = mn2.columns[0::2]
+    for column in mn1.columns[0::2] + mn2.columns[1::2]:
+        strap(canvas, column, 0.0)
+    strap(canvas, pull_up.columns[1], CELL_HEIGHT)
+
+    # VPWR ties at both ends of the latch well keep every PMOS near a tap.
+    ties = [canvas.tie(pull_up.diff.x0 - r["difftap.3"] - tie_width / 2, lv.pdiff_bottom, CELL_HEIGHT),
+            canvas.tie(pull_up.diff.x1 + r["difftap.3"] + tie_width / 2, lv.pdiff_bottom, CELL_HEIGHT)]
+    for tap in ties:
+        canvas.implant("NSDM_DRAWING", tap.x0 - r["nsd.5a"], lv.implant_y, tap.x1 + r["nsd.5a"],
+                       tap.y1 + r["nsd.5a"])
+
+    # pad pairs: MN1 gate (A) and MN2 gate (AB) at their left ends
+    _, mn1_pad = canvas.poly_contact(snap(mn1.gates[0].x1 - pad_half), contact_y)
+    _, mn2_pad = canvas.poly_contact(snap(mn2.gates[0].x0 + pad_half), contact_y)
+
+    # pull-up gates: MP1 (R) and MP2 (L) tabs beside the shared source
+    mp1_gate, mp2_gate = pull_up.gates
+    mp1_tab = canvas.rect("POLY_DRAWING", mp1_gate.x1 - tab, bar_y0, mp1_gate.x1, mp1_gate.y0)
+    mp2_tab = canvas.rect("POLY_DRAWING", mp2_gate.x0, bar_y0, mp2_gate.x0 + tab, mp2_gate.y0)
+    _, mp1_pad = canvas.poly_contact(mp1_tab.xc, contact_y)
+    _, mp2_pad = canvas.poly_contact(mp2_tab.xc, contact_y)
+
+    # ------------------------------------------------------------------------
+    # Output inverter on node R, drain on a site centre for the Y pin
+    # ------------------------------------------------------------------------
+
+    model_no, w_no, l_no, _ = sizes["MNO"]
+    model_po, w_po, l_po, _ = sizes["MPO"]
+    column_no = mos.column_width(r, mos.stacks(r, w_no))
+    column_po = mos.column_width(r, mos.stacks(r, w_po))
+    li_half = snap(max(r["li.1"], r["licon.1"] + 2 * r["ct.4"]) / 2)
+    drain_least = max(mn2.diff.x1 + r["difftap.3"] + column_no + l_no + column_no / 2,
+                      ties[1].x1 + r["difftap.3"] + column_po + l_po + column_no / 2,
+                      mn2.gates[-1].x1 + r["poly.2"] + 2 * pad_half + r["li.3"] + li_half)
+    drain_x = snap(SITE_WIDTH / 2 + SITE_WIDTH * math.ceil((drain_least - SITE_WIDTH / 2) / SITE_WIDTH - 1e-6))
+    gate_x1 = snap(drain_x - column_no / 2)
+    mno = mos.draw(canvas, model_no, gate_x1 - l_no - column_no, lv.ndiff_bottom, w_no, l_no,
+                   li_low=lv.li_low, li_high=nmos_li_high)
+    mpo = mos.draw(canvas, model_po, gate_x1 - l_po - column_po, lv.pdiff_bottom, w_po, l_po,
+                   li_low=pmos_li_low, li_high=lv.li_high)
+    canvas.rect("POLY_DRAWING", gate_x1 - min(l_no, l_po), mno.gates[0].y1, gate_x1, mpo.gates[0].y0)
+    strap(canvas, mno.columns[0], 0.0)
+    strap(canvas, mpo.columns[0], CELL_HEIGHT)
+    _, out_pad = canvas.poly_contact(snap(drain_x - mno.columns[1].width / 2 - r["li.3"] - pad_half), contact_y)
+    y_strip = canvas.rect("LI1_DRAWING", drain_x - mno.columns[1].width / 2, mno.columns[1].y0,
+                          drain_x + mno.columns[1].width / 2, mpo.columns[1].y1)
+    canvas.signal_pin("Y", y_strip, "OUTPUT")
+
+    # ------------------------------------------------------------------------
+    # Wiring: L and R buses in met1, the L-R crossing in the gap
+    # ------------------------------------------------------------------------
+
+    l_pads = [canvas.mcon_pair(column.xc, bus_y, horizontal=False)[1] for column in mn1_drains]
+    r_pads = [canvas.mcon_pair(column.xc, bus_y, horizontal=False)[1] for column in mn2_drains]
+    _, mp1_drain = canvas.mcon_pair(pull_up.columns[0].xc, pull_up.columns[0].yc, horizontal=True)
+    _, mp2_drain = canvas.mcon_pair(pull_up.columns[2].xc, pull_up.columns[2].yc, horizontal=True)
+    _, mp2_gate_m1 = canvas.mcon_pair(mp2_pad.xc, contact_y, horizontal=True)
+    _, mn1_gate_m1 = canvas.mcon_pair(mn1_pad.xc, contact_y, horizontal=True)
+    _, mn2_gate_m1 = canvas.mcon_pair(mn2_pad.xc, contact_y, horizontal=True)
+    _, out_gate_m1 = canvas.mcon_pair(out_pad.xc, contact_y, horizontal=True)
+
+    bus_low, bus_high = l_pads[0].y0, l_pads[0].y1
+
+    # L: MN1 drains, MP1 drain, and across the gap up to the MP2 gate pad
+    l_x0 = min(mp1_drain.xc, l_pads[0].xc) - met1_half
+    canvas.rect("MET1_DRAWING", l_x0, bus_low, mp2_gate_m1.xc + met1_half, bus_high)
+    canvas.rect("MET1_DRAWING", mp1_drain.xc - met1_half, bus_low, mp1_drain.xc + met1_half, mp1_drain.y1)
+    canvas.rect("MET1_DRAWING", mp2_gate_m1.xc - met1_half, bus_low, mp2_gate_m1.xc + met1_half,
+                mp2_gate_m1.y1)
+
+    # R: MN2 drains, MP2 drain, output gate, and in li1 under L to the MP1 gate pad
+    r_x1 = max(mp2_drain.xc, out_gate_m1.xc) + met1_half
+    canvas.rect("MET1_DRAWING", r_pads[0].x0, bus_low, r_x1, bus_high)
+    canvas.rect("MET1_DRAWING", mp2_drain.xc - met1_half, bus_low, mp2_drain.xc + met1_half, mp2_drain.y1)
+    canvas.rect("MET1_DRAWING", out_gate_m1.xc - met1_half, bus_low, out_gate_m1.xc + met1_half,
+                out_gate_m1.y1)
+    first_r = mn2_drains[0]
+    r_branch_y0 = snap(bus_high + r["li.3"])
+    canvas.rect("LI1_DRAWING", mp1_pad.xc - met1_half, r_branch_y0, first_r.x1, r_branch_y0 + r["li.1"])
+    canvas.rect("LI1_DRAWING", mp1_pad.xc - met1_half, r_branch_y0, mp1_pad.xc + met1_half, mp1_pad.y1)
+
+    # A: low met1 from the pin to the MN1 gate pad
+    canvas.rect("MET1_DRAWING", a_low.x0, a_low.y0, mn1_gate_m1.xc + met1_half, a_low.y0 + 2 * met1_half)
+    canvas.rect("MET1_DRAWING", mn1_gate_m1.xc - met1_half, a_low.y0, mn1_gate_m1.xc + met1_half,
+                mn1_gate_m1.y1)
+
+    # AB: top met1 track from the input drains to the MN2 gate pad
+    canvas.rect("MET1_DRAWING", ab_low.x0, ab_low.y0, ab_low.x1, top_track[1])
+    canvas.rect("MET1_DRAWING", ab_low.x0, top_track[0], mn2_gate_m1.xc + met1_half, top_track[1])
+    canvas.rect("MET1_DRAWING", mn2_gate_m1.xc - met1_half, mn2_gate_m1.y0, mn2_gate_m1.xc + met1_half,
+                top_track[1])
+
+    # ------------------------------------------------------------------------
+    # Template
+    # ------------------------------------------------------------------------
+
+    right = max(box.x1 for boxes in canvas.shapes.values() for box in boxes)
+    canvas.resize(math.ceil((right + r.half("difftap.3")) / SITE_WIDTH - 1e-6))
+    canvas.rails()
+    canvas.vddl_track()
+    return canvas
+
+
+def strap(canvas, column, rail_y):
+    """Carry a source column's li1 strip to the li1 under its rail."""
+    canvas.rect("LI1_DRAWING", column.x0, min(column.y0, rail_y), column.x1, max(column.y1, rail_y))
