@@ -36,7 +36,8 @@ def build_cells(names, gds_dir, lef_dir, rules_path=None):
     return rows
 
 
-def print_table(rows, out=sys.stdout):
+def print_table(rows, out=None):
+    out = out or sys.stdout
     out.write(f"{'cell':<14} {'sites':>5} {'width_um':>9} {'area_um2':>9}\n")
     for name, sites, width, area in rows:
         out.write(f"{name:<14} {sites:>5} {width:>9.2f} {area:>9.3f}\n")

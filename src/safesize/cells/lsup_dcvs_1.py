@@ -145,11 +145,11 @@ def build(relaxed, sizes=None):
     strap(canvas, pull_up.columns[1], CELL_HEIGHT)
 
     # VPWR ties at both ends of the latch well keep every PMOS near a tap.
-    ties = [canvas.tie(pull_up.diff.x0 - r["difftap.3"] - tie_width / 2, lv.pdiff_bottom, CELL_HEIGHT),
-            canvas.tie(pull_up.diff.x1 + r["difftap.3"] + tie_width / 2, lv.pdiff_bottom, CELL_HEIGHT)]
-    for tap in ties:
-        canvas.implant("NSDM_DRAWING", tap.x0 - r["nsd.5a"], lv.implant_y, tap.x1 + r["nsd.5a"],
-                       tap.y1 + r["nsd.5a"])
+    tie_x = [snap(pull_up.diff.x0 - r["difftap.3"] - tie_width / 2),
+             snap(pull_up.diff.x1 + r["difftap.3"] + tie_width / 2)]
+    for x in tie_x:
+        tap = canvas.tie(x, lv.pdiff_bottom, CELL_HEIGHT)
+        canvas.implant("NSDM_DRAWING", tap.x0 - r["nsd.5a"], lv.implant_y, tap.x1 + r["nsd.5a"], tap.y1 + r["nsd.5a"])
 
     # pad pairs: MN1 gate (A) and MN2 gate (AB) at their left ends
     _, mn1_pad = canvas.poly_contact(snap(mn1.gates[0].x1 - pad_half), contact_y)
@@ -172,7 +172,7 @@ def build(relaxed, sizes=None):
     column_po = mos.column_width(r, mos.stacks(r, w_po))
     li_half = snap(max(r["li.1"], r["licon.1"] + 2 * r["ct.4"]) / 2)
     drain_least = max(mn2.diff.x1 + r["difftap.3"] + column_no + l_no + column_no / 2,
-                      ties[1].x1 + r["difftap.3"] + column_po + l_po + column_no / 2,
+                      tie_x[1] + tie_width / 2 + r["difftap.3"] + column_po + l_po + column_no / 2,
                       mn2.gates[-1].x1 + r["poly.2"] + 2 * pad_half + r["li.3"] + li_half)
     drain_x = snap(SITE_WIDTH / 2 + SITE_WIDTH * math.ceil((drain_least - SITE_WIDTH / 2) / SITE_WIDTH - 1e-6))
     gate_x1 = snap(drain_x - column_no / 2)

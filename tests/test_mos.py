@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# test_mos.py   MOS generator contacts and limits
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from safesize import mos
+from safesize.canvas import Canvas
+
+
+def licons_in(canvas, column):
+    return [box for box in canvas.shapes["LICON1_DRAWING"]
+            if column.x0 <= box.x0 and box.x1 <= column.x1 and column.y0 <= box.y0 and box.y1 <= column.y1]
+
+
+def test_least_width_device_puts_contacts_side_by_side(relaxed):
+    canvas = Canvas("device", 10, relaxed)
+    device = mos.draw(canvas, "nfet_01v8_lvt", 1.0, 0.5, 0.42, 0.18)
+    for column in device.columns:
+        cuts = licons_in(canvas, column)
+        assert len(cuts) == 2
+        assert cuts[0].y0 == cuts[1].y0 and cuts[0].x0 != cuts[1].x0
+    assert device.diff.width == pytest.approx(2 * 0.70 + 0.18)
+
+
+def test_wide_device_stacks_contacts(relaxed):
+    canvas = Canvas("device", 10, relaxed)
+    device = mos.draw(canvas, "pfet_01v8_hvt", 1.0, 2.8, 1.0, 0.18, nf=3)
+    assert len(device.gates) == 3 and len(device.columns) == 4
+    for column in device.columns:
+        cuts = licons_in(canvas, column)
+        assert len(cuts) >= 2
+        assert len({box.x0 for box in cuts}) == 1
+
+
+@pytest.mark.parametrize("model, w, l, nf", [
+    ("nfet_01v8_lvt", 0.415, 0.18, 1),
+    ("nfet_01v8_lvt", 0.42, 0.175, 1),
+    ("pfet_01v8_lvt", 0.42, 0.30, 1),
+    ("nfet_01v8", 0.42, 0.18, 0),
+    ("nfet_01v8_nokit", 0.42, 0.18, 1),
+])
+def test_generator_refuses_devices_past_the_limits(relaxed, model, w, l, nf):
+    with pytest.raises(mos.DeviceError):
+        mos.draw(Canvas("device", 10, relaxed), model, 1.0, 0.5, w, l, nf)

@@ -1,0 +1,53 @@
+# safesize
+
+safesize sizes, draws and characterises low-to-high level shifters (0.4 V to 1.8 V) for SKY130
+and delivers them as standard cells on relaxed rules with two cuts on every connection. This
+release holds the row template, the rule table, the tap cell `tap_1` and the DCVS level shifter
+`lsup_dcvs_1`. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+| Command     | What it does                                                                          |
+|-------------|---------------------------------------------------------------------------------------|
+| `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints cell, sites, width and area |
+| `make test` | runs pytest, the build and `signoff run signoff/safesize.toml`, then prints `signoff/pending` |
+
+Other targets: `make setup` (the virtual environment only), `make cells`, `make views` (copies
+`build/lef` into the committed `lef/`), `make pytest`, `make signoff` and `make dcvs-sweep` (the
+schematic VDDL sweep of the DCVS, outside CI).
+
+The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
+`safesize` after `pip install .`:
+
+    safesize cells [NAME ...] [--gds build/gds] [--lef build/lef] [--rules tech/rules.csv]
+
+## Tools needed
+
+| Tool      | Use                                                    |
+|-----------|--------------------------------------------------------|
+| Python 3.11 | the package; pins in `pyproject.toml` and `requirements.lock` |
+| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, rebuilt views, faults) |
+| magic, netgen, klayout, ngspice | called by `signoff` and by the benches |
+| SKY130A under `$PDK_ROOT` | device models, DRC decks and kit cells |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, and no release is cut while that list
+holds a row.
+
+The Python packages are gdsfactory 9.45.0, numpy 2.4.6, scipy 1.17.1 and pytest 9.2.0, as named
+in the plan, with their dependencies pinned in `requirements.lock`.
+
+## Layout of the repository
+
+| Path              | Contents                                                    |
+|-------------------|-------------------------------------------------------------|
+| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, command line |
+| `tech/rules.csv`  | relaxed rule table beside the kit minimum                   |
+| `cells/`          | hand-written CDL schematics                                 |
+| `lef/`            | committed LEF views, written by `make views`                |
+| `benches/`        | SPICE benches                                               |
+| `signoff/`        | sign-off configuration, locked limits and the pending list  |
+| `tests/`          | pytest cases, their inputs in `tests/cases`, planted faults in `tests/faults` |
+| `doc/`            | datasheet, design review and changes to the plan            |
