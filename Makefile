@@ -54,9 +54,16 @@ test: pytest signoff
 # Studies outside CI
 # ----------------------------------------------------------------------------
 
+PDK_ROOT ?= /opt/pdk
+MODELS   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
 dcvs-sweep:
-	mkdir -p build/study
-	cd build/study && ngspice -b ../../benches/dcvs_vddl_sweep.sp | tee dcvs_vddl_sweep.txt
+	for corner in tt ss; do \
+	    mkdir -p build/study/$$corner && cd build/study/$$corner && \
+	    echo ".lib $(MODELS) $$corner" > corner.spice && \
+	    ngspice -b ../../../benches/dcvs_vddl_sweep.sp > sweep.out 2>&1; \
+	    grep LEVELS sweep.out > levels.txt; cd ../../..; \
+	done
 
 clean:
 	rm -rf build

@@ -18,12 +18,12 @@ LEF_CLASS  = "CORE"
 # ----------------------------------------------------------------------------
 
 SIZES = {
-    "MNI": ("nfet_01v8_lvt", 0.90,  0.35, 1),
-    "MPI": ("pfet_01v8_lvt", 0.70,  0.35, 1),
-    "MN1": ("nfet_01v8_lvt", 1.63,  0.35, 10),
-    "MN2": ("nfet_01v8_lvt", 1.63,  0.35, 10),
-    "MP1": ("pfet_01v8_hvt", 0.55,  6.00, 1),
-    "MP2": ("pfet_01v8_hvt", 0.55,  6.00, 1),
+    "MNI": ("nfet_01v8_lvt", 0.95,  0.35, 1),
+    "MPI": ("pfet_01v8_lvt", 0.80,  0.35, 1),
+    "MN1": ("nfet_01v8_lvt", 1.63,  0.35, 11),
+    "MN2": ("nfet_01v8_lvt", 1.63,  0.35, 11),
+    "MP1": ("pfet_01v8_hvt", 0.55,  7.40, 1),
+    "MP2": ("pfet_01v8_hvt", 0.55,  7.40, 1),
     "MNO": ("nfet_01v8",     1.00,  0.18, 1),
     "MPO": ("pfet_01v8_hvt", 1.00,  0.18, 1),
 }
@@ -43,65 +43,67 @@ def build(relaxed, sizes=None):
     met1_half = snap(r["ct.1"] / 2 + r["m1.4"])
 
     # ------------------------------------------------------------------------
-    # Input stage on VDDL, its PMOS in a VDDL island at the input end
+    # Input stage on VDDL: NMOS at the input edge, PMOS in a VDDL island
     # ------------------------------------------------------------------------
 
+    # The row's VDDH well runs on over the island as a bridge along the top
+    # edge, so the island never cuts the well that neighbours share.
+    bridge_y0 = snap(CELL_HEIGHT - r["nwell.1"])
+    island_top = snap(bridge_y0 - r["nwell.2a"])
+    island_floor = r.half("nwell.2a")
+
+    model, w_ni, l_ni, _ = sizes["MNI"]
+    mni = mos.draw(canvas, model, r.half("difftap.3"), lv.ndiff_bottom, w_ni, l_ni, li_low=lv.li_low)
+
     model, w_pi, l_pi, _ = sizes["MPI"]
-    island_x0 = r["nwell.2a"]
-    island_top = snap(CELL_HEIGHT - r["nwell.2a"])
+    corner = math.sqrt(r["nwell.2a"] ** 2 - (NWELL_Y - island_top) ** 2)
+    island_x0 = snap(max(mni.diff.x1 + r["difftap.9"], corner))
     mpi_top = snap(island_top - r["difftap.8"])
+    mpi = mos.draw(canvas, model, island_x0 + r["difftap.8"], mpi_top - w_pi, w_pi, l_pi)
 
-    # VDDL tie beside the PMOS source
-    cut, space = r["licon.1"], r["licon.2"]
-    tap_width = snap(2 * cut + space + 2 * r["licon.5a"])
-    tap_height = snap(cut + 2 * r["licon.7"])
-    tap_x0 = snap(island_x0 + r["difftap.10"])
-    tap_top = min(snap(mpi_top - w_pi / 2 + tap_height / 2), snap(lv.implant_y - r["nsd.5a"]))
-    ntap = canvas.rect("TAP_DRAWING", tap_x0, tap_top - tap_height, tap_x0 + tap_width, tap_top)
-    ntap_cuts = canvas.cut_pair("LICON1_DRAWING", ntap.xc, ntap.yc, cut, space, horizontal=True)
-    ntap_li = canvas.pad("LI1_DRAWING", ntap_cuts, r["li.5"], r["ct.4"])
+    # VDDL tie beside the PMOS source, strapped to it in li1
+    tie_width = snap(r["licon.1"] + 2 * r["licon.7"])
+    tie_height = snap(2 * r["licon.1"] + r["licon.2"] + 2 * r["licon.5a"])
+    tie_y0 = snap(mpi.diff.yc - tie_height / 2)
+    tie = canvas.tie(mpi.diff.x1 + r["difftap.3"] + tie_width / 2, tie_y0, tie_y0 + tie_height / 2)
+    source = mpi.columns[1]
+    canvas.rect("LI1_DRAWING", source.x1 - r["li.1"], source.yc - r["li.1"] / 2,
+                tie.xc, source.yc + r["li.1"] / 2)
 
-    mpi = mos.draw(canvas, model, ntap.x1 + r["difftap.3"], mpi_top - w_pi, w_pi, l_pi)
-    island_x1 = snap(mpi.diff.x1 + r["difftap.8"])
-    island_y0 = min(snap(mpi.diff.y0 - r["difftap.8"]), snap(ntap.y0 - r["difftap.10"]),
+    island_x1 = snap(tie.x1 + r["difftap.10"])
+    island_y0 = min(snap(mpi.diff.y0 - r["difftap.8"]), snap(tie.y0 - r["difftap.10"]),
                     snap(island_top - r["nwell.1"]))
+    if island_y0 < island_floor:
+        raise mos.DeviceError(f"MPI of {w_pi} um takes the island within {island_floor} um of the bottom edge")
     canvas.rect("NWELL_DRAWING", island_x0, island_y0, island_x1, island_top)
-    canvas.cut_nwell(0, NWELL_Y, island_x1 + r["nwell.2a"], CELL_HEIGHT)
+    notch_x1 = snap(island_x1 + r["nwell.2a"])
+    canvas.cut_nwell(0, NWELL_Y, notch_x1, bridge_y0)
     canvas.implant("PSDM_DRAWING", mpi.diff.x0 - r["psd.5a"], mpi.diff.y0 - r["psd.5a"],
                    mpi.diff.x1 + r["psd.5a"], mpi.diff.y1 + r["psd.5a"])
 
-    # input NMOS below the island, gate in line with the PMOS gate
-    model, w_ni, l_ni, _ = sizes["MNI"]
-    mni_top = snap(island_y0 - r["difftap.9"])
-    mni_x = snap(mpi.gates[0].x0 - mos.column_width(r, mos.stacks(r, w_ni)))
-    mni = mos.draw(canvas, model, mni_x, mni_top - w_ni, w_ni, l_ni, li_low=lv.li_low)
-    gate_x0 = mpi.gates[0].x0
-    canvas.rect("POLY_DRAWING", gate_x0, mni.gates[0].y1, gate_x0 + min(l_ni, l_pi), mpi.gates[0].y0)
-
-    # A: poly branch between the diffusions out to a pad under the pin
+    # A: one poly net from both input gates to the MN1 gates, with its pad
+    # and li1 pin over the input NMOS
+    a_y0 = snap(max(mpi.diff.y1, tie.y1) + r["poly.4"])
+    a_y1 = snap(a_y0 + r["poly.1a"])
+    for gate in (mni.gates[0], mpi.gates[0]):
+        canvas.rect("POLY_DRAWING", gate.x0, gate.y1, gate.x1, a_y1)
     a_x = snap(SITE_WIDTH * 1.5)
-    a_y = snap((mni.diff.y1 + mpi.diff.y0) / 2)
-    a_poly, a_li = canvas.poly_contact(a_x, a_y)
-    canvas.rect("POLY_DRAWING", a_poly.x1 - r["poly.1a"], a_y - r["poly.1a"] / 2,
-                gate_x0 + r["poly.1a"], a_y + r["poly.1a"] / 2)
-    a_li_half = snap(r["ct.1"] / 2 + r["ct.4"])
-    a_pin = canvas.rect("LI1_DRAWING", a_x - a_li_half, bus_y - 0.4, a_x + a_li_half, a_li.y1)
+    a_poly, a_li = canvas.poly_contact(a_x, snap((a_y0 + a_y1) / 2))
+    a_pin = canvas.rect("LI1_DRAWING", a_x - met1_half, a_li.y0, a_x + met1_half, a_li.y1 + 0.6)
     canvas.signal_pin("A", a_pin, "INPUT")
-    _, a_low = canvas.mcon_pair(a_x, bus_y, horizontal=False)
 
     # input sources: NMOS to VGND, PMOS and tie to VDDL
     strap(canvas, mni.columns[0], 0.0)
-    _, vddl_source = canvas.mcon_pair(mpi.columns[0].xc, mpi.columns[0].yc, horizontal=False)
-    _, vddl_tap = canvas.mcon_pair(ntap_li.xc, ntap_li.yc, horizontal=True)
-    canvas.rect("MET1_DRAWING", vddl_tap.x0, vddl_tap.y0, vddl_source.x1, vddl_tap.y1)
-    canvas.via_pair(snap((vddl_tap.xc + vddl_source.xc) / 2), VDDL_Y, horizontal=True)
+    _, vddl_source = canvas.mcon_pair(source.xc, source.yc, horizontal=False)
+    via_x = snap((source.xc + tie.xc) / 2 + r["via.1a"])
+    vddl_via, _ = canvas.via_pair(via_x, VDDL_Y, horizontal=True)
+    canvas.rect("MET1_DRAWING", vddl_source.x0, vddl_source.y0, vddl_via.x1, vddl_via.y1)
 
     # AB: the two drains joined in li1, then up to the top met1 track
-    ab_bottom, ab_top = mni.columns[1], mpi.columns[1]
-    canvas.rect("LI1_DRAWING", ab_bottom.x0, ab_bottom.y0, ab_bottom.x1, ab_top.y1)
-    canvas.rect("LI1_DRAWING", min(ab_bottom.x0, ab_top.x0), ab_top.y0,
-                max(ab_bottom.x1, ab_top.x1), ab_top.y0 + r["li.1"])
-    _, ab_low = canvas.mcon_pair(ab_top.xc, ab_top.yc, horizontal=False)
+    ab_nmos, ab_pmos = mni.columns[1], mpi.columns[0]
+    canvas.rect("LI1_DRAWING", ab_nmos.x0, ab_pmos.yc - r["li.1"] / 2, ab_pmos.x1, ab_pmos.yc + r["li.1"] / 2)
+    canvas.rect("LI1_DRAWING", ab_nmos.x0, ab_nmos.y0, ab_nmos.x1, ab_pmos.yc + r["li.1"] / 2)
+    _, ab_low = canvas.mcon_pair(ab_pmos.xc, ab_pmos.yc, horizontal=False)
     top_track = (snap(lv.met1_high - 2 * met1_half), lv.met1_high)
 
     # ------------------------------------------------------------------------
@@ -110,17 +112,17 @@ def build(relaxed, sizes=None):
 
     model_n, w_n, l_n, nf_n = sizes["MN1"]
     model_p, w_p, l_p, _ = sizes["MP1"]
-    pd_x0 = snap(max(island_x1 + r["difftap.9"], mni.diff.x1 + r["difftap.3"]))
-    well_x0 = snap(island_x1 + r["nwell.2a"])
+    column_n = mos.column_width(r, mos.stacks(r, w_n))
     column_p = mos.column_width(r, mos.stacks(r, w_p))
-    tab = snap(2 * pad_half)
-
-    # The pull-up gate tabs drop into the gap between the pull-down groups.
-    gap_half = snap(column_p / 2 + tab + r["poly.2"] + mos.column_width(r, mos.stacks(r, w_n)))
     length_n = mos.length(r, w_n, l_n, nf_n)
-    tie_width = snap(r["licon.1"] + 2 * r["licon.7"])
+
+    # The pull-up gate pads sit side by side under the shared source, and
+    # the pull-down groups keep poly spacing from them.
+    pad_offset = snap(r["poly.2"] / 2 + pad_half)
+    gap_half = snap(pad_offset + pad_half + r["poly.2"] - column_n)
+    pd_x0 = snap(island_x1 + r["difftap.9"] + r["poly.4"] + r["poly.1a"] + r["poly.4"])
     middle = snap(max(pd_x0 + length_n + gap_half,
-                      well_x0 + r["difftap.10"] + tie_width + r["difftap.3"] + column_p + l_p + column_p / 2))
+                      notch_x1 + r["difftap.8"] + column_p + l_p + column_p / 2))
 
     mn1 = mos.draw(canvas, model_n, middle - gap_half - length_n, lv.ndiff_bottom, w_n, l_n, nf_n,
                    li_low=lv.li_low, li_high=nmos_li_high)
@@ -137,6 +139,13 @@ def build(relaxed, sizes=None):
             canvas.rect("POLY_DRAWING", gate.x0, gate.y0, gate.x1, bar_y1)
         canvas.rect("POLY_DRAWING", group.gates[0].x0, bar_y0, group.gates[-1].x1, bar_y1)
 
+    # A reaches the MN1 bar past the end of its diffusion
+    drop_x1 = snap(mn1.diff.x0 - r["poly.4"])
+    drop_x0 = snap(drop_x1 - r["poly.1a"])
+    canvas.rect("POLY_DRAWING", mni.gates[0].x0, a_y0, drop_x1, a_y1)
+    canvas.rect("POLY_DRAWING", drop_x0, a_y0, drop_x1, bar_y1)
+    canvas.rect("POLY_DRAWING", drop_x0, bar_y0, mn1.gates[0].x1, bar_y1)
+
     # sources: pull-downs start with VGND on MN1 and with a drain on MN2
     mn1_drains = mn1.columns[1::2]
     mn2_drains = mn2.columns[0::2]
@@ -144,23 +153,15 @@ def build(relaxed, sizes=None):
         strap(canvas, column, 0.0)
     strap(canvas, pull_up.columns[1], CELL_HEIGHT)
 
-    # VPWR ties at both ends of the latch well keep every PMOS near a tap.
-    tie_x = [snap(pull_up.diff.x0 - r["difftap.3"] - tie_width / 2),
-             snap(pull_up.diff.x1 + r["difftap.3"] + tie_width / 2)]
-    for x in tie_x:
-        tap = canvas.tie(x, lv.pdiff_bottom, CELL_HEIGHT)
-        canvas.implant("NSDM_DRAWING", tap.x0 - r["nsd.5a"], lv.implant_y, tap.x1 + r["nsd.5a"], tap.y1 + r["nsd.5a"])
-
-    # pad pairs: MN1 gate (A) and MN2 gate (AB) at their left ends
-    _, mn1_pad = canvas.poly_contact(snap(mn1.gates[0].x1 - pad_half), contact_y)
+    # pad of the MN2 gate (AB) at its left end
     _, mn2_pad = canvas.poly_contact(snap(mn2.gates[0].x0 + pad_half), contact_y)
 
-    # pull-up gates: MP1 (R) and MP2 (L) tabs beside the shared source
+    # pull-up gates: MP1 (R) and MP2 (L) pads under the shared source
     mp1_gate, mp2_gate = pull_up.gates
-    mp1_tab = canvas.rect("POLY_DRAWING", mp1_gate.x1 - tab, bar_y0, mp1_gate.x1, mp1_gate.y0)
-    mp2_tab = canvas.rect("POLY_DRAWING", mp2_gate.x0, bar_y0, mp2_gate.x0 + tab, mp2_gate.y0)
-    _, mp1_pad = canvas.poly_contact(mp1_tab.xc, contact_y)
-    _, mp2_pad = canvas.poly_contact(mp2_tab.xc, contact_y)
+    mp1_poly, mp1_pad = canvas.poly_contact(snap(middle - pad_offset), contact_y)
+    mp2_poly, mp2_pad = canvas.poly_contact(snap(middle + pad_offset), contact_y)
+    canvas.rect("POLY_DRAWING", mp1_poly.x0, mp1_poly.y0, mp1_gate.x1, mp1_gate.y0)
+    canvas.rect("POLY_DRAWING", mp2_gate.x0, mp2_poly.y0, mp2_poly.x1, mp2_gate.y0)
 
     # ------------------------------------------------------------------------
     # Output inverter on node R, drain on a site centre for the Y pin
@@ -172,7 +173,7 @@ def build(relaxed, sizes=None):
     column_po = mos.column_width(r, mos.stacks(r, w_po))
     li_half = snap(max(r["li.1"], r["licon.1"] + 2 * r["ct.4"]) / 2)
     drain_least = max(mn2.diff.x1 + r["difftap.3"] + column_no + l_no + column_no / 2,
-                      tie_x[1] + tie_width / 2 + r["difftap.3"] + column_po + l_po + column_no / 2,
+                      pull_up.diff.x1 + r["difftap.3"] + column_po + l_po + column_no / 2,
                       mn2.gates[-1].x1 + r["poly.2"] + 2 * pad_half + r["li.3"] + li_half)
     drain_x = snap(SITE_WIDTH / 2 + SITE_WIDTH * math.ceil((drain_least - SITE_WIDTH / 2) / SITE_WIDTH - 1e-6))
     gate_x1 = snap(drain_x - column_no / 2)
@@ -197,7 +198,6 @@ def build(relaxed, sizes=None):
     _, mp1_drain = canvas.mcon_pair(pull_up.columns[0].xc, pull_up.columns[0].yc, horizontal=True)
     _, mp2_drain = canvas.mcon_pair(pull_up.columns[2].xc, pull_up.columns[2].yc, horizontal=True)
     _, mp2_gate_m1 = canvas.mcon_pair(mp2_pad.xc, contact_y, horizontal=True)
-    _, mn1_gate_m1 = canvas.mcon_pair(mn1_pad.xc, contact_y, horizontal=True)
     _, mn2_gate_m1 = canvas.mcon_pair(mn2_pad.xc, contact_y, horizontal=True)
     _, out_gate_m1 = canvas.mcon_pair(out_pad.xc, contact_y, horizontal=True)
 
@@ -218,13 +218,9 @@ def build(relaxed, sizes=None):
                 out_gate_m1.y1)
     first_r = mn2_drains[0]
     r_branch_y0 = snap(bus_high + r["li.3"])
-    canvas.rect("LI1_DRAWING", mp1_pad.xc - met1_half, r_branch_y0, first_r.x1, r_branch_y0 + r["li.1"])
-    canvas.rect("LI1_DRAWING", mp1_pad.xc - met1_half, r_branch_y0, mp1_pad.xc + met1_half, mp1_pad.y1)
-
-    # A: low met1 from the pin to the MN1 gate pad
-    canvas.rect("MET1_DRAWING", a_low.x0, a_low.y0, mn1_gate_m1.xc + met1_half, a_low.y0 + 2 * met1_half)
-    canvas.rect("MET1_DRAWING", mn1_gate_m1.xc - met1_half, a_low.y0, mn1_gate_m1.xc + met1_half,
-                mn1_gate_m1.y1)
+    r_x0 = snap(max(mp1_pad.x0, mn1.columns[-1].x1 + r["li.3"]))
+    canvas.rect("LI1_DRAWING", r_x0, r_branch_y0, first_r.x1, r_branch_y0 + r["li.1"])
+    canvas.rect("LI1_DRAWING", r_x0, r_branch_y0, r_x0 + 2 * met1_half, mp1_pad.y1)
 
     # AB: top met1 track from the input drains to the MN2 gate pad
     canvas.rect("MET1_DRAWING", ab_low.x0, ab_low.y0, ab_low.x1, top_track[1])

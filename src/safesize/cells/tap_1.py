@@ -18,14 +18,14 @@ def build(relaxed):
     r, lv = canvas.rules, canvas.levels
     canvas.rails()
     width = canvas.width
-    clear = r.half("nsd.1")
+    clear = r.half("nsd.2")
 
     # p+ tap to VGND in the substrate band
     ptap = canvas.tie(width / 2, clear + r["psd.5a"], 0.0)
-    psdm_top = max(ptap.y1 + r["psd.5a"], clear + r["psd.2"])
+    psdm_top = max(ptap.y1 + r["psd.5a"], clear + r["psd.1"])
 
     # n+ tap to VPWR, its implant a full spacing above the row's nsdm
-    nsdm_bottom = lv.implant_y + r["nsd.1"]
+    nsdm_bottom = lv.implant_y + r["nsd.2"]
     ntap = canvas.tie(width / 2, nsdm_bottom + r["nsd.5a"], CELL_HEIGHT)
     if ntap.y1 + r["nsd.5a"] > CELL_HEIGHT - clear:
         raise ValueError(f"{NAME}: the n+ tap does not fit under its implant clearance")
