@@ -8,7 +8,8 @@ Changes to the Plan
 
 This document lists the changes made to the plan ("safesize architecture") since it was
 written. Each change names the section that it amends. Where this document and the plan
-disagree, this document holds.
+disagree, this document holds. The reasons are given in the design review
+(doc/design_review.rst), by finding.
 
 1 Row Template (section 2)
 --------------------------
@@ -26,7 +27,8 @@ Implant line           y = 2.56 um, nsdm below and psdm above, across the whole 
 Contact row            poly licons from y = 2.13 um to 2.30 um, between the two diffusions
 NMOS band              diffusion from y = 0.275 um to 1.91 um
 PMOS band              diffusion from y = 2.76 um to 3.805 um
-li1 rails              0.23 um high under each met1 rail, with one mcon at every site centre
+li1 rails              0.23 um high, centred on each cell edge under the met1 rail, with one
+                       mcon at every site centre
 Gate length            0.18 um at least (relaxed poly.1a), 0.35 um for pfet_01v8_lvt
 tap_1                  two sites wide, so that each rail keeps two mcons
 =====================  ===================================================================
@@ -39,45 +41,60 @@ lets a poly pad sit under a PMOS gate of another net.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Template implants reach every cell edge, so that neighbours merge. An implant that is swapped
-locally (the taps of tap_1, the VPWR ties of the DCVS) keeps half the relaxed implant spacing
-(0.20 um) from the top and bottom edges, so that swapped implants in the rows above and below
-never touch corner to corner. Threshold implants (lvtn, hvtp) that come within 0.20 um of the
-top or bottom edge are carried to that edge instead, so that they merge with the next row's.
+locally (the taps of tap_1) stops half the relaxed implant spacing (0.20 um) short of the top
+and bottom edges, and the strip between it and the edge is left without implant. Swapped
+implants in the rows above and below therefore never touch corner to corner, and no sliver of
+the template implant is left at the edge. A swapped patch inside a band reaches the implant
+line, so that it leaves no gap under the spacing there.
+
+Threshold implants (lvtn, hvtp) that come within their relaxed spacing (0.40 um) of the top
+or bottom edge are carried to that edge, so that they merge with the next row's or keep their
+full spacing from it.
+
+1.3 Devices in the PMOS band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only hvt and standard PMOS are drawn in the PMOS band. pfet_01v8_lvt is drawn only in a VDDL
+island, so that no lvt gate faces an hvt gate across a shared VPWR edge.
+
+1.4 Single-site cells
+~~~~~~~~~~~~~~~~~~~~~
+
+A cell one site wide has room for one mcon on each rail. Such a cell (fill_1) draws its met1
+rails without li1 rails or mcons, so that it makes no connection with a single cut.
 
 2 DCVS Shifter (section 3.1)
 ----------------------------
 
-2.1 VDDL island
-~~~~~~~~~~~~~~~
+2.1 VDDL island under a VDDH well bridge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The n-well of the row above or below reaches the shared edge, so the VDDL island keeps the
-relaxed nwell.2a spacing (1.30 um) from the top edge as well as from the input edge and from
-the latch well. The island therefore lies at mid-height at the input end, from y = 1.68 um
-to 2.78 um, and holds the input PMOS and the VDDL tie side by side. The input NMOS lies below
-the island, and the A gate contact lies between the island and the input edge.
+The VDDH n-well runs on along the top edge over the input end as a bridge 0.90 um high (the
+relaxed nwell.1), from y = 3.18 um to the top edge. The row's n-well is therefore never cut by
+a DCVS, and the wells of neighbours above, below and beside it merge as they do for any cell.
+The VDDL island lies below the bridge, at least the relaxed nwell.2a (1.30 um) from it, from
+the latch well and from the well of the neighbour at the input edge. It also keeps half that
+spacing (0.65 um) from the bottom edge, so that the islands of two DCVS cells that share a
+VGND rail are at least 1.30 um apart. The island holds the input PMOS and its VDDL tie, and
+the input NMOS lies between the island and the input edge.
 
-2.2 Ties in the latch well
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+2.2 Taps
+~~~~~~~~
 
-The island cuts the row's n-well, so the latch well of a DCVS is served only from its far
-edge. The latch well therefore carries two VPWR n-taps of its own, one at each end of the
-pull-up row, so that every PMOS of the cell lies within 15 um of a tap in its own well. This
-is a second documented exception to the rule that taps live in tap_1.
+With the bridge, the latch well is the row's well, and it is tied by the row's tap_1 cells
+like the well of any other cell. The only tie inside a DCVS is the VDDL tie of the island.
+The plan's earlier change that put VPWR ties into the latch well, and the rule that a tap_1
+abuts the island end of every DCVS, are withdrawn.
 
-2.3 Tap at the island end
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In a routed block, a tap_1 is placed against the island end of every DCVS, so that the well
-of the cell to that side is tied within 15 um without help from the DCVS.
-
-2.4 Conversion at 0.4 V
+2.3 Conversion at 0.4 V
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows dcvs1_out_low and dcvs1_out_high bind at tt and ss with VDDL = 0.4 V. A DCVS that
 does not meet them is not released. The plan's exit that drew a DCVS at the width limit and
 recorded its shortfall is withdrawn. Until a form that meets both rows at ss is chosen, both
-rows stay in signoff/pending, and the form (a wider cell with its own taps, a double-height
-cell, or another topology) is chosen by simulation before the cell's layout is redrawn.
+rows stay in signoff/pending. Candidate forms (a wider cell with its own taps, a double-height
+cell, or another topology) are judged on the driven deck with the stated driver, so that the
+load on A is part of the choice, and the form is chosen before the cell's layout is redrawn.
 
 3 Benches (section 6)
 ---------------------
@@ -90,17 +107,41 @@ These figures are therefore taken from the driven deck, in which the stated lvt 
 (nfet_01v8_lvt 4 um, pfet_01v8_lvt 8 um, L = 0.35 um) drives A. The ideal-source deck is kept
 only for comparison with the paper, and its figures carry their own names.
 
-3.2 Re-simulation of the picked point (section 7)
+3.2 Power in the driven deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the driven deck the driver has a VDDL source of its own. power_total_nw is the mean power
+of VDDH, the cell's VDDL and the driver's VDDL, and the energy into A is not added again.
+
+3.3 driver_min_um
+~~~~~~~~~~~~~~~~~
+
+The bisection for driver_min_um first simulates both ends, a driver NMOS of 0.42 um (which
+must fail) and of 64 um (which must pass), with the PMOS twice as wide, and then runs eight
+steps on a logarithmic scale.
+
+3.4 Re-simulation of the picked point (section 7)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The picked point of the sizing loop is simulated again on the driven deck with the same
 driver, so that the 5% comparison is made between two runs of one circuit.
 
-4 Liberty (section 8)
+4 Sizing Loop (section 7)
+-------------------------
+
+The search vector holds the pull-down lengths as well as the widths, because an lvt NMOS at a
+gate voltage of 0.4 V conducts more at L = 0.35 um than at 0.18 um. A single pfet_01v8_hvt is
+never longer than 6.5 um below a width of 0.55 um, because its ss model stops with "Pclm is not
+positive" at W = 0.42 um and L of 7 um or more. Every bound is simulated at tt and ss before
+the loop starts.
+
+5 Liberty (section 8)
 ---------------------
 
-Shifter arcs are characterised with the stated driver between the slew source and A, so that
-the table's delays include the driver's share of node R's discharge. The smallest driver
-NMOS width with which the cell meets both levels at ss (driver_min_um) is published in the
-datasheet and in the Liberty file as a connection condition on A. The routed block's input
-drivers are checked against it.
+Shifter arcs are characterised through a driver between the slew source and A. The tables are
+indexed by the transition at A and timed from A, and the drivers are chosen so that their
+output transitions span the index. The smallest driver NMOS width with which the cell meets
+both levels at ss (driver_min_um) is published in the datasheet, and A carries a
+max_transition equal to the transition that such a driver gives at ss, so that timing
+analysis flags a weaker driver. The routed block's SDC gives every shifter input a driving
+cell or input transition that keeps to it.

@@ -1,0 +1,239 @@
+..
+   ----------------------------------------------------------------------------
+   datasheet.rst   safesize cell library datasheet
+   ----------------------------------------------------------------------------
+
+safesize Level Shifter Library
+==============================
+
+1 Overview
+----------
+
+safesize is a SKY130 standard-cell library of low-to-high level shifters that take a signal
+from a 0.4 V domain (VDDL) to the 1.8 V core supply (VPWR). Every cell is drawn by the
+project's own generators on one row template, with relaxed rules and two cuts on every
+connection between conducting layers. This release contains two cells.
+
+=============  ==========================  ===================  =======  =========  ==========
+Cell           Function                    Supplies             Sites    Width um   Area um2
+=============  ==========================  ===================  =======  =========  ==========
+tap_1          n-well and substrate ties   VPWR, VGND           2        0.92       3.754
+lsup_dcvs_1    Y = !A, A on VDDL           VDDL, VPWR, VGND     52       23.92      97.594
+=============  ==========================  ===================  =======  =========  ==========
+
+The widths and areas are those that ``make`` prints, taken from the drawn outline. Area is the
+LEF width times the LEF height.
+
+2 Row Template
+--------------
+
+2.1 Site and rails
+~~~~~~~~~~~~~~~~~~
+
+Every cell is a whole number of sites of the library's own site, safesize_site. The template
+values are listed below.
+
+=======================  ================================================================
+Item                     Value
+=======================  ================================================================
+Site                     0.46 um x 4.08 um, CLASS CORE, SYMMETRY Y
+Power rails              met1, 0.48 um wide, centred on the bottom (VGND) and top (VPWR) edges
+Rail contacts            li1 rail 0.23 um high under each met1 rail, one mcon at every site centre
+Signal pins              li1, on site centres (x = 0.23 um + n x 0.46 um)
+Low supply               VDDL on met2, y = 1.80 um to 2.28 um, across the whole shifter
+n-well line              y = 2.56 um
+Implant line             y = 2.56 um, nsdm below and psdm above
+NMOS band                diffusion from y = 0.275 um to 1.91 um (1.635 um fingers at most)
+Contact row              poly licons from y = 2.13 um to 2.30 um
+PMOS band                diffusion from y = 2.76 um to 3.805 um (1.045 um fingers at most)
+Widest cell              52 sites (23.92 um)
+=======================  ================================================================
+
+The n-well line is placed above mid-height, because a shifter needs wide pull-downs and weak
+pull-ups. It gives the NMOS band 1.6 times the height of the PMOS band. The VDDL track lies at
+mid-height, so it lands at the same place in flipped and unflipped rows.
+
+2.2 Band between the diffusions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The NMOS and PMOS diffusions are 0.85 um apart. That band holds one row of poly contacts, two
+licons side by side on each pad. It keeps lvt pull-downs 0.80 um from hvt pull-ups, which is the
+relaxed lvtn.9 with both threshold-implant enclosures, and it lets a poly pad sit under a PMOS
+gate of another net at the relaxed poly spacing.
+
+2.3 Edges
+~~~~~~~~~
+
+Every shape that stops at a cell edge keeps half its relaxed spacing from that edge, so that
+two cells abut at the full spacing in every flip. The rails, the li1 rails, the VDDL track, the
+n-well and the template implants cross the edges and merge with the neighbours'.
+Rail mcons lie on site centres, where the mirrored row's mcons coincide with them. The implants
+that tap_1 swaps stop 0.20 um short of the top and bottom edges, and the strip between is left
+without implant. Threshold implants that come within 0.40 um of the top or bottom edge are
+carried to it.
+
+2.4 Width limit
+~~~~~~~~~~~~~~~
+
+The kit's latch-up rule allows at most 15 um from any diffusion to a tap. With tap_1 cells
+placed 28 um apart, a cell of up to 52 sites lies between two taps. The generators refuse a
+wider cell.
+
+3 Relaxed Rules
+---------------
+
+The rule table, tech/rules.csv, holds the kit minimum beside the relaxed value for every rule
+that the generators use. Layout code reads only the relaxed column. Every relaxed value lies on
+the 0.005 um grid and is never below the kit minimum, and the loader refuses a table that
+breaks either condition. The table is reproduced below from the file itself.
+
+.. csv-table:: Relaxed rules
+   :file: ../tech/rules.csv
+   :header-rows: 1
+   :widths: 10, 14, 12, 9, 9, 46
+
+Every connection between two conducting layers has at least two cuts: diffusion and taps to
+li1, poly to li1, li1 to met1 and met1 to met2. A device of the least width (0.42 um) places its
+two source or drain contacts side by side along the channel, and a device of 0.70 um or more
+stacks them across it.
+
+4 Devices
+---------
+
+The cells draw the kit's devices listed below. The comparison of lvt, standard and hvt devices
+for each role at tt and ss, which the plan requires as the justification of this choice, has
+not been run yet and stands in signoff/pending.
+
+=============  ===================  ================================================================
+Role           Device               Reason
+=============  ===================  ================================================================
+Pull-down      nfet_01v8_lvt        conducts at a gate voltage of 0.4 V to 0.5 V
+Pull-up        pfet_01v8_hvt        weak against the pull-downs, low leakage on VDDH
+Input inverter nfet_01v8_lvt and    switches on VDDL; with an hvt PMOS the DCVS failed at 0.6 V
+on VDDL        pfet_01v8_lvt        during planning
+Output         nfet_01v8 and        VDDH logic levels, low leakage
+inverter       pfet_01v8_hvt
+=============  ===================  ================================================================
+
+pfet_01v8_lvt is drawn only inside a VDDL island, so that no lvt gate faces an hvt gate across a
+shared VPWR edge. Every gate is at least 0.18 um long (0.35 um for pfet_01v8_lvt).
+
+5 tap_1
+-------
+
+tap_1 ties the n-well to VPWR and the substrate to VGND. It is two sites wide, so that each
+rail has two mcons. A p+ tap in the substrate band and an n+ tap in the n-well, each with two
+stacked licons, are strapped in li1 to their rails.
+
+The LEF class of tap_1 is CORE WELLTAP. Its ports are listed below.
+
+======  =========  ======  ==========================
+Port    Direction  Layer   Use
+======  =========  ======  ==========================
+VGND    inout      met1    ground rail
+VPWR    inout      met1    power rail
+======  =========  ======  ==========================
+
+6 lsup_dcvs_1
+-------------
+
+6.1 Function
+~~~~~~~~~~~~
+
+lsup_dcvs_1 is the classic DCVS level shifter. An input inverter on VDDL makes AB, the
+complement of A. The lvt pull-downs MN1 (gate A, node L) and MN2 (gate AB, node R) flip a pair
+of cross-coupled hvt pull-ups MP1 and MP2 on VPWR, and an output inverter on node R drives Y,
+so Y = !A. The shifter inverts, like the SCC of this library, and unlike the kit's shifter.
+
+The ports are listed below in the order of the schematic's subcircuit line.
+
+======  =========  ======  ============================================
+Port    Direction  Layer   Use
+======  =========  ======  ============================================
+A       input      li1     signal on VDDL
+VDDL    inout      met2    low supply, on the track at mid-height
+VGND    inout      met1    ground rail
+VPWR    inout      met1    power rail
+Y       output     li1     signal on VPWR
+======  =========  ======  ============================================
+
+6.2 Devices
+~~~~~~~~~~~
+
+The first-cut sizes below fill the 52-site limit. They were chosen by schematic simulation at
+tt, and they are the ones in cells/lsup_dcvs_1.cdl and in the generator.
+
+======  ===============  =========  =========  ========  ===========================
+Device  Model            W um       L um       Fingers   Nets (drain, gate, source)
+======  ===============  =========  =========  ========  ===========================
+MNI     nfet_01v8_lvt    0.95       0.35       1         AB, A, VGND
+MPI     pfet_01v8_lvt    0.80       0.35       1         AB, A, VDDL
+MN1     nfet_01v8_lvt    1.63       0.35       11        L, A, VGND
+MN2     nfet_01v8_lvt    1.63       0.35       11        R, AB, VGND
+MP1     pfet_01v8_hvt    0.55       7.40       1         L, R, VPWR
+MP2     pfet_01v8_hvt    0.55       7.40       1         R, L, VPWR
+MNO     nfet_01v8        1.00       0.18       1         Y, R, VGND
+MPO     pfet_01v8_hvt    1.00       0.18       1         Y, R, VPWR
+======  ===============  =========  =========  ========  ===========================
+
+The pull-downs are 0.35 um long. At a gate voltage of 0.4 V an lvt NMOS of that length conducts
+more than one of 0.18 um (reverse short-channel effect), and it gives the most current per
+micron of row. The pull-ups are 0.55 um wide, because the ss model of pfet_01v8_hvt stops with
+"Pclm is not positive" at 0.42 um and lengths of 7 um or more.
+
+6.3 Floorplan and the VDDL island
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input NMOS sits at the input edge. The input PMOS and its VDDL tie sit in a VDDL n-well
+island from x = 1.56 um to 3.70 um and y = 0.68 um to 1.88 um. The island keeps 1.30 um (the
+relaxed nwell.2a) from the latch well and from a bridge of VDDH n-well that runs along the top
+edge over the input end from y = 3.18 um, and 0.68 um from the bottom edge. The bridge keeps the
+row's n-well whole, so the latch well is tied by the row's tap_1 cells like any other cell's.
+The VDDL tie is the only tap inside the cell.
+
+The pull-downs lie in two groups of 11 fingers, MN1 to the left and MN2 to the right of a gap
+under the pull-ups' shared source. The pull-up gate pads sit in that gap, node L crosses to the
+MP2 pad in met1 and node R crosses to the MP1 pad in li1. A reaches the MN1 gates in poly, and
+AB reaches the MN2 gates over a met1 track along the top of the cell. The output inverter sits at
+the far edge with Y on a site centre.
+
+6.4 Conversion on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic (cells/lsup_dcvs_1.cdl) was swept in VDDL by benches/dcvs_vddl_sweep.sp, run by
+``make dcvs-sweep``. The bench drives A from an ideal 1 MHz square wave on VDDL, loads Y with
+one inverter on VPWR, and reads the output levels over the last 10% of each half-period of the
+third period, with A starting low and with A starting high. A step converts when the highest
+low level is at most 0.18 V and the lowest high level at least 1.62 V. The results are listed
+below.
+
+======  ==========  ===================================  ================================
+Corner  VDDL        Lowest VDDL that converts            Highest VDDL that does not
+======  ==========  ===================================  ================================
+tt      0.30-0.70   0.46 V (every step above converts)   0.45 V (Y high level 0.006 V)
+ss      0.30-0.70   0.49 V (every step above converts)   0.48 V (Y high level 0.032 V)
+======  ==========  ===================================  ================================
+
+Both start levels gave the same edges. At 0.40 V the latch holds the state of its operating
+point at both corners, so the first-cut cell does not meet dcvs1_out_low and dcvs1_out_high.
+Those rows stay in signoff/pending until a DCVS form that meets them at ss on the driven deck is
+chosen. While sizing, a separate deck with its own copy of the netlist found the same edges
+(0.46 V at tt and 0.49 V at ss) for these sizes. The same study found that the classic DCVS
+converts 0.4 V at ss only with about 75 um of pull-down per side or more (with 20 um
+pull-ups and a doubled input inverter), several times what a row cell holds.
+
+6.5 Area
+~~~~~~~~
+
+lsup_dcvs_1 takes 97.59 um2. The kit's shifter, sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1,
+takes 35.03 um2 (6.44 um x 5.44 um from the SIZE of its LEF in the kit). Delay and energy are
+compared with the kit's once the benches are built.
+
+7 Views
+-------
+
+Each cell has a hand-written CDL schematic in cells/ and a LEF abstract in lef/, written by
+src/safesize/lef.py from the drawn GDS and copied there by ``make views``. The LEF gives SIZE,
+SITE, the signal pins on li1, VPWR and VGND on their met1 rails with SHAPE ABUTMENT, VDDL on its
+met2 track with USE POWER, and OBS for every other piece of li1, met1 and met2. The site's own
+LEF is lef/safesize_site.lef.

@@ -1,0 +1,259 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst   review findings and what covers them
+   ----------------------------------------------------------------------------
+
+Design Review
+=============
+
+This document holds every finding raised against the plan ("safesize architecture"), the
+change that answers it, and the test or run that covers it. A finding whose part is not built
+yet names the release in which it will be covered. Releases follow the cell table of the plan:
+release 1 brings the support cells, the project's checker and the routed block, and release 2
+brings the shifters' benches, sizing loop and Liberty. Changes to the plan are listed in
+doc/plan_changes.rst.
+
+1 Findings of the Plan's Review
+-------------------------------
+
+The plan was reviewed once before any design work ("Design review of the architecture").
+Its findings R1 to R11 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Three shifters on one paper deck at 0.4 V. The kit shifter does not switch, its failed
+       delay measures void the whole run, and one input source sums three cells' currents.
+     - One deck per shifter with its own sources, load and figure names. The kit deck has
+       stretch rows and lists its delays in may_fail.
+     - Release 2: signoff sim of every paper deck at tt and ss with VDDL = 0.4 V.
+   * - R2
+     - high
+     - An ideal source sinks node R's current for free, so the SCC looks fast and converts
+       where a real 0.4 V gate would not.
+     - A driven deck with the stated lvt driver for every shifter, driver_min_um, and the
+       sizing loop on the driven deck. The specification's figures come from the driven
+       deck (plan change 3.1).
+     - Release 2: a hand comparison of delay_fall_ns with the ideal source and the driver at
+       tt, and driver_min_um for every shifter at tt and ss.
+   * - R3
+     - high
+     - A nine-step bisection that never simulates its ends reports a cell that fails
+       everywhere as 1.0 V, and counts a simulator error as a result.
+     - Both ends simulated first, steps decided by output levels, an error stops the search.
+     - Release 2: unit tests with stub thresholds at 1.2 V, 0.05 V and 0.6 V and a stub that
+       errors at step four, and a 10 mV sweep as the second simulation.
+   * - R4
+     - high
+     - Sizing workers share output paths and one fixed CDL, so one point's netlist overwrites
+       another's and the size match fails.
+     - A folder, a filled CDL and its own extraction paths for every point, with the
+       netlist's hash stored.
+     - Release 2: two points with different MN1 widths run at once, and a point whose CDL is
+       2% off is refused.
+   * - R5
+     - high
+     - A DCVS that converts 0.4 V needs about 31 um to 43 um of row, more than fits between
+       taps 28 um apart.
+     - A 52-site limit in every generator, a raised n-well line for wide pull-downs.
+     - tests/test_template.py (52 sites accepted, 53 refused, a DCVS with 14 fingers a side
+       refused) and signoff drc on lsup_dcvs_1 at 52 sites in ``make test``. The block with
+       tapcell at the stated distance comes in release 1.
+   * - R6
+     - high
+     - Points that do not switch give infinity, NaN or a failed measure read as 0 ns, and the
+       loop picks the wrong best.
+     - A graded penalty by level shortfall, the largest penalty for an error or time-out,
+       pull-up lengths searched, and a non-zero exit when nothing converts at ss.
+     - Release 2: unit tests of the objective for each case, in both orders.
+   * - R7
+     - high
+     - The build wrote over the committed views, so [[rebuilt]] compared each file with
+       itself.
+     - Every step writes under build/, ``make views`` copies into lef/, and [[rebuilt]]
+       compares the two.
+     - signoff rebuilt in ``make test``, and the planted fault stale_view, which must fail
+       rebuilt (signoff faults).
+   * - R8
+     - medium
+     - A loop point with three cells and a bisection cost far more than 20 s.
+     - One cell, one period a corner and static power from operating points in the loop
+       bench.
+     - Release 2: the loop prints its median time per point and stops past 20 s.
+   * - R9
+     - medium
+     - Two cells each keeping poly 0.105 um from a shared edge meet at 0.21 um, and only kit
+       rules are judged on pairs.
+     - An edge clearance of half the relaxed spacing in the template. The checker judges
+       pairs in every flip and the block.
+     - The template keeps the clearance in every drawn cell, and signoff abutment passes on
+       every pair in ``make test``. The checker on pairs and the planted dfm_edge come in
+       release 1.
+   * - R10
+     - medium
+     - PDP in nW times ns labelled fJ, and an area from width times 4.08 um that is wrong for
+       a double-height cell.
+     - pdp_fj divides by 1000, and area is LEF width times LEF height.
+     - tests/test_lef.py checks the area of tap_1 against 0.92 um x 4.08 um by hand. The PDP
+       test and the kit shifter's 35.03 um2 come in release 2.
+   * - R11
+     - medium
+     - A VDDL island can not fit below a VDDH well in the upper half. The flow's stock scripts
+       buffer ports and remove buffers.
+     - The island at the input end (now under a VDDH bridge, plan change 2.1). The block uses
+       the project's own OpenROAD script.
+     - signoff drc and lvs on lsup_dcvs_1 in ``make test``. The block script comes in
+       release 1.
+
+2 Cases of the Second Review
+----------------------------
+
+A second reading of the plan raised four cases. Each was taken through the shortest run that
+shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Result
+     - Answer
+   * - S1
+     - The locked levels are defined through a VDDL inverter, but the plan took them from the
+       ideal-source deck and re-simulated the picked point there.
+     - Not built yet: no bench exists.
+     - The specification's figures and the re-simulation use the driven deck (plan changes
+       3.1 and 3.4). Listed in signoff/pending as bench:driven_decks.
+   * - S2
+     - Liberty characterised without a driver gives finite SCC delays for drivers that can
+       not switch it.
+     - Not built yet: no Liberty exists.
+     - Arcs through a driver, indexed by the transition at A, with max_transition on A from
+       driver_min_um (plan change 5). Listed as views:driver_condition and
+       block:input_drivers.
+   * - S3
+     - The DCVS can not meet its binding rows inside the width limit, and the plan accepted
+       the shortfall.
+     - Held. On the schematic, the first-cut lsup_dcvs_1 at 52 sites converts from 0.46 V at
+       tt and 0.49 V at ss (``make dcvs-sweep``), and not at 0.4 V at either corner.
+     - The exit is withdrawn (plan change 2.3). The rows stay in signoff/pending, and the form
+       is chosen on the driven deck before the layout is redrawn (study:dcvs_form).
+   * - S4
+     - The VDDL island cut the row's n-well, leaving a VDDH well served from one end or not
+       at all.
+     - Held. With the well cut up to the top edge, Magic reports LU.3 at (5.55, 3.035) in
+       signoff drc of lsup_dcvs_1.
+     - A VDDH bridge over the island keeps the row's well whole (plan change 2.1), and drc
+       passes. The cut is kept as the planted fault dcvs_island_cut, which must fail drc.
+
+3 Review of the Changed Plan
+----------------------------
+
+The changed plan was reviewed by a reader who had only the requirements, the plan and its
+changes. The reader computed the template distances, simulated DCVS transients with several
+drivers, the device currents and the stated driver's edges at A, and reasoned about Liberty
+and the block. The findings are listed below with their answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Answer
+     - Covered by
+   * - D1
+     - high
+     - No release can be cut, because the dcvs1 rows stay pending and any pending row blocks
+       every release.
+     - Open. The rule that no release is cut while a row stands is kept. The evidence for the
+       dcvs1 rows goes to the owner of the locked specification.
+     - signoff/pending, study:dcvs_form.
+   * - D2
+     - high
+     - A DCVS large enough to convert 0.4 V at ss loads A so heavily that the stated
+       4 um / 8 um driver does not swing it (A falls only to 0.24 V at ss).
+     - Candidate DCVS forms are judged on the driven deck, so the load on A is part of the
+       choice (plan change 2.3). Open.
+     - study:dcvs_form in signoff/pending.
+   * - D3
+     - high
+     - The island left the top edge without VDDH well over the input end. Two DCVS cells in
+       rows that share VPWR, offset by 8 or 9 sites, leave wells 1.06 um or 0.60 um apart.
+     - Fixed. A VDDH bridge runs along the top edge over the island (plan change 2.1), so the
+       row's well has no hole.
+     - signoff drc and abutment of lsup_dcvs_1, and the planted fault dcvs_island_cut.
+   * - D4
+     - medium
+     - Swapped implants that stop 0.20 um short of the edge leave a 0.20 um sliver of the
+       template implant.
+     - The drawn cells leave that strip without implant, so no sliver exists, and the plan
+       now says so (plan change 1.2). Swapped patches reach the implant line.
+     - signoff drc and abutment of tap_1.
+   * - D5
+     - medium
+     - An lvt PMOS at the top of the PMOS band faces an hvt PMOS across the shared VPWR edge
+       at 0.55 um, under the 0.74 um that Magic requires.
+     - pfet_01v8_lvt is drawn only in a VDDL island (plan change 1.3).
+     - The generators of this release. A planted case comes with the checker in release 1.
+   * - D6
+     - medium
+     - A threshold implant 0.20 um to 0.40 um from the edge was not carried, and could face a
+       carried one 0.28 um away.
+     - Implants within the full relaxed spacing (0.40 um) are carried (plan change 1.2).
+     - src/safesize/canvas.py, and signoff abutment in ``make test``.
+   * - D7
+     - medium
+     - With a driver in the bench, every slew column of a Liberty table is the same, delays
+       include the driver's own, and driver_min_um is an attribute that timing analysis
+       ignores.
+     - Tables indexed by the transition at A and timed from A, and max_transition on A (plan
+       change 5).
+     - Release 2.
+   * - D8
+     - medium
+     - The sizing loop did not search the pull-down lengths, and the planning point with a
+       10 um hvt pull-up can not run at ss.
+     - Pull-down lengths join the search, single hvt pull-ups under 0.55 um stay at 6.5 um
+       or shorter, and every bound is simulated first (plan change 4).
+     - Release 2.
+   * - D9
+     - low
+     - The island height limits the input PMOS, and a small input inverter leaves AB short
+       of its levels.
+     - The island now holds a 0.80 um input PMOS. A larger input inverter belongs to the
+       choice of the DCVS form.
+     - study:dcvs_form in signoff/pending.
+   * - D10
+     - low
+     - A fill_1 one site wide has one mcon a rail.
+     - Single-site cells draw met1 rails only (plan change 1.4).
+     - Release 1, with fill_1.
+   * - D11
+     - low
+     - The driven deck counted the energy into A twice.
+     - The driver has its own VDDL source, and the energy into A is not added again (plan
+       change 3.2).
+     - Release 2.
+   * - D12
+     - low
+     - nsd.1, nsd.2, psd.1 and psd.2 were named with width and spacing swapped.
+     - Fixed in tech/rules.csv (x.1 is the width, x.2 the spacing).
+     - tests/test_rules.py loads the table.
+   * - D13
+     - low
+     - Mirrored mcons clash unless the li1 rail is centred on the edge, and driver_min_um has
+       no bracket.
+     - The li1 rails and their mcons are centred on the edge. The bracket is 0.42 um to 64 um
+       (plan change 3.3).
+     - signoff abutment in ``make test``. The bracket comes in release 2.
