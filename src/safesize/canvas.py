@@ -113,21 +113,27 @@ class Canvas:
         li = self.pad("LI1_DRAWING", cuts, r["li.5"], li_across)
         return poly, li
 
+    # Cut layer, size and spacing rules, then (layer, along, across) of each pad
+    STACKS = {
+        "mcon": ("MCON_DRAWING", "ct.1", "ct.2",
+                 ("LI1_DRAWING", "ct.4", "ct.4"), ("MET1_DRAWING", "m1.5", "m1.4")),
+        "via":  ("VIA_DRAWING", "via.1a", "via.2",
+                 ("MET1_DRAWING", "via.5a", "via.4a"), ("MET2_DRAWING", "m2.5", "m2.4")),
+    }
+
+    def _stack(self, kind, x, y, horizontal):
+        cut_layer, size, space, lower, upper = self.STACKS[kind]
+        r = self.rules
+        cuts = self.cut_pair(cut_layer, x, y, r[size], r[space], horizontal)
+        return tuple(self.pad(layer, cuts, r[along], r[across]) for layer, along, across in (lower, upper))
+
     def mcon_pair(self, x, y, horizontal=True):
         """Two mcons between li1 and met1; returns (li1, met1)."""
-        r = self.rules
-        cuts = self.cut_pair("MCON_DRAWING", x, y, r["ct.1"], r["ct.2"], horizontal)
-        li = self.pad("LI1_DRAWING", cuts, r["ct.4"], r["ct.4"])
-        met1 = self.pad("MET1_DRAWING", cuts, r["m1.5"], r["m1.4"])
-        return li, met1
+        return self._stack("mcon", x, y, horizontal)
 
     def via_pair(self, x, y, horizontal=True):
         """Two vias between met1 and met2; returns (met1, met2)."""
-        r = self.rules
-        cuts = self.cut_pair("VIA_DRAWING", x, y, r["via.1a"], r["via.2"], horizontal)
-        met1 = self.pad("MET1_DRAWING", cuts, r["via.5a"], r["via.4a"])
-        met2 = self.pad("MET2_DRAWING", cuts, r["m2.5"], r["m2.4"])
-        return met1, met2
+        return self._stack("via", x, y, horizontal)
 
     def tie(self, x, y0, rail_y):
         """A tap with two stacked licons at centre x, strapped in li1 to a rail."""

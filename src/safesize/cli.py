@@ -8,7 +8,7 @@ from pathlib import Path
 
 from safesize import lef, pdk
 from safesize.rules import RuleError
-from safesize.template import SITE_NAME, SITE_WIDTH, CELL_HEIGHT, WidthError
+from safesize.template import CELL_HEIGHT, SITE_NAME, WidthError
 
 
 def build_cells(names, gds_dir, lef_dir, rules_path=None):

@@ -88,7 +88,7 @@ def build(relaxed, sizes=None):
     for gate in (mni.gates[0], mpi.gates[0]):
         canvas.rect("POLY_DRAWING", gate.x0, gate.y1, gate.x1, a_y1)
     a_x = snap(SITE_WIDTH * 1.5)
-    a_poly, a_li = canvas.poly_contact(a_x, snap((a_y0 + a_y1) / 2))
+    _, a_li = canvas.poly_contact(a_x, snap((a_y0 + a_y1) / 2))
     a_pin = canvas.rect("LI1_DRAWING", a_x - met1_half, a_li.y0, a_x + met1_half, a_li.y1 + 0.6)
     canvas.signal_pin("A", a_pin, "INPUT")
 

@@ -36,8 +36,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 everything that failed is listed in `signoff/pending`, and no release is cut while that list
 holds a row.
 
-The Python packages are gdsfactory 9.45.0, numpy 2.4.6, scipy 1.17.1 and pytest 9.2.0, as named
-in the plan, with their dependencies pinned in `requirements.lock`.
+The Python packages are gdsfactory 9.45.0, numpy 2.4.6, scipy 1.17.1 and pytest 9.2.0. All four
+are served by PyPI under the names that the plan gives, and their dependencies are pinned in
+`requirements.lock`, which `make setup` installs into `.venv`.
 
 ## Layout of the repository
 
@@ -50,4 +51,4 @@ in the plan, with their dependencies pinned in `requirements.lock`.
 | `benches/`        | SPICE benches                                               |
 | `signoff/`        | sign-off configuration, locked limits and the pending list  |
 | `tests/`          | pytest cases, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc/`            | datasheet, design review and changes to the plan            |
+| `doc/`            | datasheet, design review (findings and what covers them) and changes to the plan |
