@@ -43,9 +43,10 @@ Signal pins              li1, on site centres (x = 0.23 um + n x 0.46 um)
 Low supply               VDDL on met2, y = 1.80 um to 2.28 um, across the whole shifter
 n-well line              y = 2.56 um
 Implant line             y = 2.56 um, nsdm below and psdm above
-NMOS band                diffusion from y = 0.275 um to 1.91 um (1.635 um fingers at most)
+NMOS band                diffusion from y = 0.275 um to 1.91 um, from 0.40 um for lvt devices
 Contact row              poly licons from y = 2.13 um to 2.30 um
-PMOS band                diffusion from y = 2.76 um to 3.805 um (1.045 um fingers at most)
+PMOS band                diffusion from y = 2.76 um to 3.805 um, up to 3.68 um for hvt devices
+Tap pitch                tap_1 every 60 sites (27.60 um)
 Widest cell              52 sites (23.92 um)
 =======================  ================================================================
 
@@ -67,10 +68,11 @@ gate of another net at the relaxed poly spacing.
 Every shape that stops at a cell edge keeps half its relaxed spacing from that edge, so that
 two cells abut at the full spacing in every flip. The rails, the li1 rails, the VDDL track, the
 n-well and the template implants cross the edges and merge with the neighbours'.
-Rail mcons lie on site centres, where the mirrored row's mcons coincide with them. The implants
-that tap_1 swaps stop 0.20 um short of the top and bottom edges, and the strip between is left
-without implant. Threshold implants that come within 0.40 um of the top or bottom edge are
-carried to it.
+Rail mcons lie on site centres, where the mirrored row's mcons coincide with them. Where tap_1
+swaps an implant, the template implant stays along its top and bottom edges 0.40 um high, so
+that no swapped patch meets an implant of its own kind at a corner of a neighbour above or
+below. Threshold implants (lvtn, hvtp) keep 0.20 um from the top and bottom edges, so an lvt
+device starts 0.40 um above the bottom edge and an hvt device ends 0.40 um below the top edge.
 
 2.4 Width limit
 ~~~~~~~~~~~~~~~
@@ -123,7 +125,8 @@ shared VPWR edge. Every gate is at least 0.18 um long (0.35 um for pfet_01v8_lvt
 
 tap_1 ties the n-well to VPWR and the substrate to VGND. It is two sites wide, so that each
 rail has two mcons. A p+ tap in the substrate band and an n+ tap in the n-well, each with two
-stacked licons, are strapped in li1 to their rails.
+stacked licons, are strapped in li1 to their rails. The p+ tap lies in a psdm patch from
+y = 0.40 um to 2.16 um, and the n+ tap in an nsdm patch from the implant line to 3.68 um.
 
 The LEF class of tap_1 is CORE WELLTAP. Its ports are listed below.
 
@@ -168,28 +171,30 @@ Device  Model            W um       L um       Fingers   Nets (drain, gate, sour
 ======  ===============  =========  =========  ========  ===========================
 MNI     nfet_01v8_lvt    0.95       0.35       1         AB, A, VGND
 MPI     pfet_01v8_lvt    0.80       0.35       1         AB, A, VDDL
-MN1     nfet_01v8_lvt    1.63       0.35       11        L, A, VGND
-MN2     nfet_01v8_lvt    1.63       0.35       11        R, AB, VGND
+MN1     nfet_01v8_lvt    1.51       0.35       11        L, A, VGND
+MN2     nfet_01v8_lvt    1.51       0.35       11        R, AB, VGND
 MP1     pfet_01v8_hvt    0.55       7.40       1         L, R, VPWR
 MP2     pfet_01v8_hvt    0.55       7.40       1         R, L, VPWR
 MNO     nfet_01v8        1.00       0.18       1         Y, R, VGND
-MPO     pfet_01v8_hvt    1.00       0.18       1         Y, R, VPWR
+MPO     pfet_01v8_hvt    0.92       0.18       1         Y, R, VPWR
 ======  ===============  =========  =========  ========  ===========================
 
 The pull-downs are 0.35 um long. At a gate voltage of 0.4 V an lvt NMOS of that length conducts
 more than one of 0.18 um (reverse short-channel effect), and it gives the most current per
-micron of row. The pull-ups are 0.55 um wide, because the ss model of pfet_01v8_hvt stops with
-"Pclm is not positive" at 0.42 um and lengths of 7 um or more.
+micron of row. The pull-ups are 0.55 um wide, because ngspice 45 with its model parameter check
+stops on the ss model of pfet_01v8_hvt with "Pclm is not positive" at 0.42 um and lengths of
+7 um or more. The pull-downs and the output PMOS fill the NMOS and PMOS bands that lvt and hvt
+devices may use.
 
 6.3 Floorplan and the VDDL island
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The input NMOS sits at the input edge. The input PMOS and its VDDL tie sit in a VDDL n-well
-island from x = 1.56 um to 3.70 um and y = 0.68 um to 1.88 um. The island keeps 1.30 um (the
-relaxed nwell.2a) from the latch well and from a bridge of VDDH n-well that runs along the top
-edge over the input end from y = 3.18 um, and 0.68 um from the bottom edge. The bridge keeps the
-row's n-well whole, so the latch well is tied by the row's tap_1 cells like any other cell's.
-The VDDL tie is the only tap inside the cell.
+island from x = 1.57 um to 3.71 um and y = 0.68 um to 1.88 um. The island keeps 1.30 um (the
+relaxed nwell.2a) from the latch well, from the template n-well of the first site, and from a
+bridge of VDDH n-well that runs along the top edge over the input end from y = 3.18 um, and
+0.68 um from the bottom edge. The bridge keeps the row's n-well whole, so the latch well is tied
+by the row's tap_1 cells like any other cell's. The VDDL tie is the only tap inside the cell.
 
 The pull-downs lie in two groups of 11 fingers, MN1 to the left and MN2 to the right of a gap
 under the pull-ups' shared source. The pull-up gate pads sit in that gap, node L crosses to the
@@ -210,17 +215,20 @@ below.
 ======  ==========  ===================================  ================================
 Corner  VDDL        Lowest VDDL that converts            Highest VDDL that does not
 ======  ==========  ===================================  ================================
-tt      0.30-0.70   0.46 V (every step above converts)   0.45 V (Y high level 0.006 V)
-ss      0.30-0.70   0.49 V (every step above converts)   0.48 V (Y high level 0.032 V)
+tt      0.30-0.70   0.46 V (every step above converts)   0.45 V (Y stays low, 0.0001 V)
+ss      0.30-0.70   0.49 V (every step above converts)   0.48 V (Y stays low, 0.0002 V)
 ======  ==========  ===================================  ================================
 
-Both start levels gave the same edges. At 0.40 V the latch holds the state of its operating
-point at both corners, so the first-cut cell does not meet dcvs1_out_low and dcvs1_out_high.
+Both start levels gave the same edges. At 0.40 V Y holds the level that the operating point
+gave it at both corners (1.8 V with A starting low, 0 V with A starting high), so the first-cut
+cell does not meet dcvs1_out_low and dcvs1_out_high.
 Those rows stay in signoff/pending until a DCVS form that meets them at ss on the driven deck is
-chosen. While sizing, a separate deck with its own copy of the netlist found the same edges
-(0.46 V at tt and 0.49 V at ss) for these sizes. The same study found that the classic DCVS
-converts 0.4 V at ss only with about 75 um of pull-down per side or more (with 20 um
-pull-ups and a doubled input inverter), several times what a row cell holds.
+chosen. While sizing, a second deck with its own copy of the netlist found the same edges
+(0.46 V at tt and 0.49 V at ss) for an earlier version of these sizes, with 1.63 um pull-down
+fingers and a 1.70 um output NMOS. A study with that deck also found that the classic DCVS
+converts 0.4 V at ss only with about 75 um of pull-down per side or more (with 20 um pull-ups
+and a doubled input inverter), several times what a row cell holds. Neither deck is kept in the
+repository.
 
 6.5 Area
 ~~~~~~~~

@@ -102,7 +102,7 @@ Its findings R1 to R11 are listed below.
      - PDP in nW times ns labelled fJ, and an area from width times 4.08 um that is wrong for
        a double-height cell.
      - pdp_fj divides by 1000, and area is LEF width times LEF height.
-     - tests/test_lef.py checks the area of tap_1 against 0.92 um x 4.08 um by hand. The PDP
+     - tests/test_lef.py checks the area of tap_1 against the hand figure 0.92 um x 4.08 um. The PDP
        test and the kit shifter's 35.03 um2 come in release 2.
    * - R11
      - medium
@@ -191,14 +191,14 @@ and the block. The findings are listed below with their answers.
      - The island left the top edge without VDDH well over the input end. Two DCVS cells in
        rows that share VPWR, offset by 8 or 9 sites, leave wells 1.06 um or 0.60 um apart.
      - Fixed. A VDDH bridge runs along the top edge over the island (plan change 2.1), so the
-       row's well has no hole.
+       row's well has no hole. The first site keeps the template well (E5).
      - signoff drc and abutment of lsup_dcvs_1, and the planted fault dcvs_island_cut.
    * - D4
      - medium
      - Swapped implants that stop 0.20 um short of the edge leave a 0.20 um sliver of the
        template implant.
-     - The drawn cells leave that strip without implant, so no sliver exists, and the plan
-       now says so (plan change 1.2). Swapped patches reach the implant line.
+     - No sliver was drawn, but the empty strip that replaced it fails across a rail (E2).
+       tap_1 now keeps the template implant along its edges (plan change 1.2).
      - signoff drc and abutment of tap_1.
    * - D5
      - medium
@@ -210,8 +210,8 @@ and the block. The findings are listed below with their answers.
      - medium
      - A threshold implant 0.20 um to 0.40 um from the edge was not carried, and could face a
        carried one 0.28 um away.
-     - Implants within the full relaxed spacing (0.40 um) are carried (plan change 1.2).
-     - src/safesize/canvas.py, and signoff abutment in ``make test``.
+     - Superseded by E4: threshold implants are no longer carried at all.
+     - tests/test_mos.py.
    * - D7
      - medium
      - With a driver in the bench, every slew column of a Liberty table is the same, delays
@@ -257,3 +257,113 @@ and the block. The findings are listed below with their answers.
      - The li1 rails and their mcons are centred on the edge. The bracket is 0.42 um to 64 um
        (plan change 3.3).
      - signoff abutment in ``make test``. The bracket comes in release 2.
+
+4 Second Review of the Changed Plan
+-----------------------------------
+
+The plan, changed after section 3, was reviewed again by a second reader with the same
+material. The reader placed flat models of the template, the DCVS, tap_1 and fill_1 in rows at
+every offset and flip and judged them with region checks, ran key cases through the kit's
+KLayout deck and Magic, and simulated the device claims in ngspice. The findings are listed
+below with their answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Answer
+     - Covered by
+   * - E1
+     - high
+     - The plan said that a swapped tap_1 patch reaches the implant line. A psdm patch below
+       the line and an nsdm patch above it meet the neighbours' bands corner to corner at
+       y = 2.56 um.
+     - The plan now gives the patches of tap_1 (plan change 1.2): the psdm patch ends a full
+       spacing under the line, and the nsdm patch joins the row's nsdm at it.
+     - signoff drc and abutment of tap_1 in ``make test``.
+   * - E2
+     - high
+     - Two tap_1 cells diagonal across a shared rail, two sites apart, leave the ordinary
+       cells' psdm (or nsdm) touching corner to corner where both taps left the edge strip
+       empty.
+     - Fixed. tap_1 keeps the template implant 0.40 um high along its top and bottom edges.
+       A placement of tap_1 cells two sites apart across VPWR and across VGND, judged once
+       with the kit's KLayout deck by a placement script that is not kept, showed no error.
+     - Offsets between rows are judged in the routed block (release 1). Listed in
+       signoff/pending as block:row_offsets.
+   * - E3
+     - high
+     - fill_1 drawn with rails and n-well only leaves implant holes that touch at corners.
+     - fill_1 keeps the template implants (plan change 1.4).
+     - Release 1, with fill_1.
+   * - E4
+     - high
+     - Threshold implants carried to an edge meet those of a DCVS one row up, one site over,
+       in necks of 0.06 um and gaps of 0.34 um.
+     - Fixed. Threshold implants are never carried and keep 0.20 um from the top and bottom
+       edges; the generator refuses a device that breaks this (plan change 1.2).
+     - tests/test_mos.py. Placements of a DCVS over and under a DCVS, one and nine sites over,
+       judged once with the kit's KLayout deck by the same script, showed no error.
+   * - E5
+     - high
+     - The input end had no n-well under the bridge, so a neighbour's PMOS 0.15 um from the
+       shared edge was enclosed by 0.15 um (Magic diff/tap.8).
+     - Fixed. The first site at the input end keeps the template well (plan change 2.1).
+     - signoff drc and abutment of lsup_dcvs_1. No cell of this release draws a PMOS 0.15 um
+       from its edge, so the case itself waits for inv_1 and buf_2 (release 1).
+   * - E6
+     - medium
+     - Two DCVS cells with facing input ends across a one-site fill_1 left a tooth of n-well
+       0.46 um wide.
+     - The first-site well makes the tooth 1.38 um wide, and 0.92 um with the input ends
+       abutted.
+     - Release 1, with fill_1, in the routed block.
+   * - E7
+     - medium
+     - A driver on its own VDDL source could keep swinging 0.4 V while the bisection lowers
+       the cell's VDDL.
+     - Both sources take the same voltage in every run (plan change 3.2).
+     - Release 2.
+   * - E8
+     - medium
+     - The loop bench and the driven deck were not tied to one load, netlist kind and driver.
+     - The loop bench takes them from the driven deck (plan change 3.4).
+     - Release 2.
+   * - E9
+     - low
+     - Liberty power could count the driver, and one ss max_transition landed in every corner.
+     - Only the cell's own pins count, each corner has its own value, and the index stops at
+       it (plan change 5).
+     - Release 2.
+   * - E10
+     - low
+     - The Pclm stop did not reproduce for the reader.
+     - The reader's runs had ngspice's model check turned off (ng_nomodcheck). With the check
+       on, as in this project's runs, ngspice 45 stops on W = 0.42 um and L = 7 um at ss. The
+       condition is now stated (plan change 4).
+     - The datasheet's device notes.
+   * - E11
+     - low
+     - The driver length of the driver_min_um bisection was not stated.
+     - 0.35 um for both devices, like the stated driver (plan change 3.3).
+     - Release 2.
+   * - E12
+     - low
+     - The island limits an input PMOS finger to 0.83 um, and a wider one takes fingers from
+       the width budget.
+     - Stated in plan change 2.1; the input inverter is sized with the DCVS form.
+     - study:dcvs_form in signoff/pending.
+   * - E13
+     - low
+     - 28 um is not a whole number of sites.
+     - tap_1 cells are placed 60 sites (27.60 um) apart (plan change 1.5).
+     - Release 1, in the routed block.
+   * - E14
+     - low
+     - Two of the DCVS forms that the plan offered break the 52-site limit or the
+       single-height template.
+     - Such a form is raised as a requirement change before it is drawn (plan change 2.3).
+     - study:dcvs_form in signoff/pending.

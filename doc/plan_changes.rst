@@ -25,8 +25,8 @@ Item                   Value
 n-well line            y = 2.56 um, from the line to the top edge, ending at the cell edges
 Implant line           y = 2.56 um, nsdm below and psdm above, across the whole cell
 Contact row            poly licons from y = 2.13 um to 2.30 um, between the two diffusions
-NMOS band              diffusion from y = 0.275 um to 1.91 um
-PMOS band              diffusion from y = 2.76 um to 3.805 um
+NMOS band              diffusion from y = 0.275 um to 1.91 um, from 0.40 um for lvt devices
+PMOS band              diffusion from y = 2.76 um to 3.805 um, up to 3.68 um for hvt devices
 li1 rails              0.23 um high, centred on each cell edge under the met1 rail, with one
                        mcon at every site centre
 Gate length            0.18 um at least (relaxed poly.1a), 0.35 um for pfet_01v8_lvt
@@ -40,16 +40,18 @@ lets a poly pad sit under a PMOS gate of another net.
 1.2 Implants at the cell edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Template implants reach every cell edge, so that neighbours merge. An implant that is swapped
-locally (the taps of tap_1) stops half the relaxed implant spacing (0.20 um) short of the top
-and bottom edges, and the strip between it and the edge is left without implant. Swapped
-implants in the rows above and below therefore never touch corner to corner, and no sliver of
-the template implant is left at the edge. A swapped patch inside a band reaches the implant
-line, so that it leaves no gap under the spacing there.
+Template implants reach every cell edge, so that neighbours merge. Where tap_1 swaps an
+implant, the template implant is kept along the top and bottom edges at the relaxed implant
+width (0.40 um), so that no row above or below meets a swapped patch at a corner. The p+ tap's
+psdm patch runs from y = 0.40 um to 2.16 um, a full spacing under the row's psdm, and the n+
+tap's nsdm runs from the implant line, where it joins the row's nsdm, to 3.68 um. A patch
+therefore never meets an implant of its own kind corner to corner, beside, above or below.
 
-Threshold implants (lvtn, hvtp) that come within their relaxed spacing (0.40 um) of the top
-or bottom edge are carried to that edge, so that they merge with the next row's or keep their
-full spacing from it.
+Threshold implants (lvtn, hvtp) are never carried to an edge. They keep half their relaxed
+spacing (0.20 um) from the top and bottom edges, because two carried implants in rows that
+share a rail meet at any horizontal offset and leave necks and gaps under the spacing. An lvt
+device therefore starts 0.40 um above the bottom edge, and an hvt device ends 0.40 um below the
+top edge. The MOS generator refuses a device that breaks this.
 
 1.3 Devices in the PMOS band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -61,7 +63,14 @@ island, so that no lvt gate faces an hvt gate across a shared VPWR edge.
 ~~~~~~~~~~~~~~~~~~~~~
 
 A cell one site wide has room for one mcon on each rail. Such a cell (fill_1) draws its met1
-rails without li1 rails or mcons, so that it makes no connection with a single cut.
+rails without li1 rails or mcons, so that it makes no connection with a single cut. It keeps
+the template n-well and implants, so that it never leaves a hole in them between two cells.
+
+1.5 Tap pitch
+~~~~~~~~~~~~~
+
+The row's tap_1 cells are placed 60 sites (27.60 um) apart, the largest whole number of sites
+within 28 um.
 
 2 DCVS Shifter (section 3.1)
 ----------------------------
@@ -70,13 +79,19 @@ rails without li1 rails or mcons, so that it makes no connection with a single c
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The VDDH n-well runs on along the top edge over the input end as a bridge 0.90 um high (the
-relaxed nwell.1), from y = 3.18 um to the top edge. The row's n-well is therefore never cut by
-a DCVS, and the wells of neighbours above, below and beside it merge as they do for any cell.
+relaxed nwell.1), from y = 3.18 um to the top edge. The first site at the input edge keeps the
+template n-well from the n-well line up, so that a PMOS of the neighbour at that edge stays
+enclosed, and so that the well between two DCVS cells whose input ends face across a one-site
+cell is three sites wide. The row's n-well is therefore never cut by a DCVS, and the wells of
+neighbours above, below and beside it merge as they do for any cell.
+
 The VDDL island lies below the bridge, at least the relaxed nwell.2a (1.30 um) from it, from
-the latch well and from the well of the neighbour at the input edge. It also keeps half that
-spacing (0.65 um) from the bottom edge, so that the islands of two DCVS cells that share a
-VGND rail are at least 1.30 um apart. The island holds the input PMOS and its VDDL tie, and
-the input NMOS lies between the island and the input edge.
+the latch well and from the first site's well (corner to corner, which puts the island at
+x = 1.57 um or more). It also keeps half that spacing (0.65 um) from the bottom edge, so that
+the islands of two DCVS cells that share a VGND rail are at least 1.30 um apart. The island is
+1.23 um high at most, so a PMOS finger in it is 0.83 um wide at most, and a wider input PMOS
+takes more fingers out of the 52-site budget. The island holds the input PMOS and its VDDL tie,
+and the input NMOS lies between the island and the input edge.
 
 2.2 Taps
 ~~~~~~~~
@@ -92,9 +107,11 @@ abuts the island end of every DCVS, are withdrawn.
 The rows dcvs1_out_low and dcvs1_out_high bind at tt and ss with VDDL = 0.4 V. A DCVS that
 does not meet them is not released. The plan's exit that drew a DCVS at the width limit and
 recorded its shortfall is withdrawn. Until a form that meets both rows at ss is chosen, both
-rows stay in signoff/pending. Candidate forms (a wider cell with its own taps, a double-height
-cell, or another topology) are judged on the driven deck with the stated driver, so that the
-load on A is part of the choice, and the form is chosen before the cell's layout is redrawn.
+rows stay in signoff/pending. Candidate forms are judged on the driven deck with the stated
+driver, so that the load on A is part of the choice, and the form is chosen before the cell's
+layout is redrawn. A form that leaves the single-height template or the 52-site limit (a
+wider cell with its own taps, a double-height cell) changes a requirement, and is raised with
+the owner of the locked specification before it is drawn.
 
 3 Benches (section 6)
 ---------------------
@@ -110,30 +127,33 @@ only for comparison with the paper, and its figures carry their own names.
 3.2 Power in the driven deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the driven deck the driver has a VDDL source of its own. power_total_nw is the mean power
-of VDDH, the cell's VDDL and the driver's VDDL, and the energy into A is not added again.
+In the driven deck the driver has a VDDL source of its own, at the same voltage as the cell's
+VDDL in every run, the bisection of vddl_min_v included. The source is separate only to split
+the current. power_total_nw is the mean power of VDDH, the cell's VDDL and the driver's VDDL,
+and the energy into A is not added again.
 
 3.3 driver_min_um
 ~~~~~~~~~~~~~~~~~
 
 The bisection for driver_min_um first simulates both ends, a driver NMOS of 0.42 um (which
-must fail) and of 64 um (which must pass), with the PMOS twice as wide, and then runs eight
-steps on a logarithmic scale.
+must fail) and of 64 um (which must pass), with the PMOS twice as wide and both 0.35 um long
+like the stated driver, and then runs eight steps on a logarithmic scale.
 
 3.4 Re-simulation of the picked point (section 7)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The picked point of the sizing loop is simulated again on the driven deck with the same
-driver, so that the 5% comparison is made between two runs of one circuit.
+The loop bench uses the driven deck's driver, sources, load inverter and netlist kind, and
+differs from it only in run length. The picked point is simulated again on the driven deck,
+so that the 5% comparison is made between two runs of one circuit.
 
 4 Sizing Loop (section 7)
 -------------------------
 
 The search vector holds the pull-down lengths as well as the widths, because an lvt NMOS at a
 gate voltage of 0.4 V conducts more at L = 0.35 um than at 0.18 um. A single pfet_01v8_hvt is
-never longer than 6.5 um below a width of 0.55 um, because its ss model stops with "Pclm is not
-positive" at W = 0.42 um and L of 7 um or more. Every bound is simulated at tt and ss before
-the loop starts.
+never longer than 6.5 um below a width of 0.55 um, because ngspice 45 with its model parameter
+check (no ng_nomodcheck) stops on its ss model with "Pclm is not positive" at W = 0.42 um and
+L of 7 um or more. Every bound is simulated at tt and ss before the loop starts.
 
 5 Liberty (section 8)
 ---------------------
@@ -143,5 +163,7 @@ indexed by the transition at A and timed from A, and the drivers are chosen so t
 output transitions span the index. The smallest driver NMOS width with which the cell meets
 both levels at ss (driver_min_um) is published in the datasheet, and A carries a
 max_transition equal to the transition that such a driver gives at ss, so that timing
-analysis flags a weaker driver. The routed block's SDC gives every shifter input a driving
-cell or input transition that keeps to it.
+analysis flags a weaker driver. Each corner's library carries its own value, and the top of
+the transition index does not exceed it. Power and capacitance count only the cell's own pins,
+never the driver's. The routed block's SDC gives every shifter input a driving cell or input
+transition that keeps to it.

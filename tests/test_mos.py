@@ -25,7 +25,7 @@ def test_least_width_device_puts_contacts_side_by_side(relaxed):
 
 def test_wide_device_stacks_contacts(relaxed):
     canvas = Canvas("device", 10, relaxed)
-    device = mos.draw(canvas, "pfet_01v8_hvt", 1.0, 2.8, 1.0, 0.18, nf=3)
+    device = mos.draw(canvas, "pfet_01v8_hvt", 1.0, 2.76, 0.90, 0.18, nf=3)
     assert len(device.gates) == 3 and len(device.columns) == 4
     for column in device.columns:
         cuts = licons_in(canvas, column)
@@ -43,3 +43,15 @@ def test_wide_device_stacks_contacts(relaxed):
 def test_generator_refuses_devices_past_the_limits(relaxed, model, w, l, nf):
     with pytest.raises(mos.DeviceError):
         mos.draw(Canvas("device", 10, relaxed), model, 1.0, 0.5, w, l, nf)
+
+
+def test_threshold_implant_keeps_off_the_row_edges(relaxed):
+    levels = Canvas("device", 10, relaxed).levels
+    assert levels.lvt_bottom == pytest.approx(0.40) and levels.hvt_top == pytest.approx(3.68)
+    mos.draw(Canvas("device", 10, relaxed), "nfet_01v8_lvt", 1.0, levels.lvt_bottom, 1.0, 0.35)
+    mos.draw(Canvas("device", 10, relaxed), "pfet_01v8_hvt", 1.0, levels.hvt_top - 0.9, 0.9, 0.18)
+    with pytest.raises(mos.DeviceError, match="row edge"):
+        mos.draw(Canvas("device", 10, relaxed), "nfet_01v8_lvt", 1.0, levels.lvt_bottom - 0.005, 1.0, 0.35)
+    with pytest.raises(mos.DeviceError, match="row edge"):
+        mos.draw(Canvas("device", 10, relaxed), "pfet_01v8_hvt", 1.0, levels.hvt_top - 0.895, 0.9, 0.18)
+    mos.draw(Canvas("device", 10, relaxed), "nfet_01v8", 1.0, levels.ndiff_bottom, 1.0, 0.18)

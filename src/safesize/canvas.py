@@ -213,22 +213,10 @@ class Canvas:
         out["NSDM_DRAWING"] = nsdm.merged()
         out["PSDM_DRAWING"] = psdm.merged()
 
-        # Threshold implants that come within their spacing of the top or
-        # bottom edge are carried to it, so they merge with the next row's.
         for layer, rule in CLOSED.items():
-            if layer not in out:
-                continue
-            grow = _dbu(self.rules.half(rule))
-            space = _dbu(self.rules[rule])
-            region = out[layer].sized(grow).sized(-grow).merged()
-            if layer != "NPC_DRAWING":
-                for polygon in list(region.each()):
-                    box = polygon.bbox()
-                    if box.bottom < space:
-                        region.insert(kdb.Box(box.left, 0, box.right, box.bottom + 1))
-                    if full.top - box.top < space:
-                        region.insert(kdb.Box(box.left, box.top - 1, box.right, full.top))
-            out[layer] = region.merged()
+            if layer in out:
+                grow = _dbu(self.rules.half(rule))
+                out[layer] = out[layer].sized(grow).sized(-grow).merged()
 
         out["AREAID_STANDARDC"] = kdb.Region(full)
         return out

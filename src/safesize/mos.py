@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from safesize.canvas import Box
-from safesize.template import snap
+from safesize.template import CELL_HEIGHT, snap
 
 # Polarity and threshold implant of each kit device
 MODELS = {
@@ -116,10 +116,13 @@ def draw(canvas, model, x, y, w, l, nf=1, li_low=None, li_high=None):
                                 cuts.x1 + side, cuts.y1 + r["li.5"])
         device.columns.append(strip)
 
-    # threshold implant
+    # Threshold implants keep half their spacing from the top and bottom edges,
+    # since carried to the edge they would meet the next row's at any offset.
     implant = MODELS[model][1]
     if implant:
-        enclosure = r["lvtn.4b"] if implant == "LVTN_DRAWING" else r["hvtp.3"]
-        canvas.rect(implant, device.gates[0].x0 - enclosure, y - enclosure,
-                    device.gates[-1].x1 + enclosure, y + w + enclosure)
+        enclosure, space = (("lvtn.4b", "lvtn.2") if implant == "LVTN_DRAWING" else ("hvtp.3", "hvtp.2"))
+        box = canvas.rect(implant, device.gates[0].x0 - r[enclosure], y - r[enclosure],
+                          device.gates[-1].x1 + r[enclosure], y + w + r[enclosure])
+        if box.y0 < r.half(space) - 1e-9 or box.y1 > CELL_HEIGHT - r.half(space) + 1e-9:
+            raise DeviceError(f"{model}: its threshold implant comes within {r.half(space)} um of a row edge")
     return device

@@ -62,6 +62,8 @@ class Levels:
     ndiff_top:      float
     pdiff_bottom:   float
     pdiff_top:      float
+    lvt_bottom:     float   # lowest diffusion of an lvt device
+    hvt_top:        float   # highest diffusion of an hvt device
     contact_bottom: float   # poly contact row, licon edges
     contact_top:    float
     implant_y:      float   # nsdm below, psdm above
@@ -94,6 +96,8 @@ def levels(relaxed):
         ndiff_top      = ndiff_top,
         pdiff_bottom   = pdiff_bottom,
         pdiff_top      = snap(CELL_HEIGHT - ndiff_bottom),
+        lvt_bottom     = snap(max(ndiff_bottom, r.half("lvtn.2") + r["lvtn.4b"])),
+        hvt_top        = snap(min(CELL_HEIGHT - ndiff_bottom, CELL_HEIGHT - r.half("hvtp.2") - r["hvtp.3"])),
         contact_bottom = contact_bottom,
         contact_top    = snap(contact_bottom + cut),
         implant_y      = NWELL_Y,

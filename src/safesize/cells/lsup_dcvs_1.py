@@ -6,6 +6,7 @@ import math
 
 from safesize import mos
 from safesize.canvas import Canvas
+from safesize.rules import GRID_UM
 from safesize.template import CELL_HEIGHT, MAX_SITES, NWELL_Y, SITE_WIDTH, VDDL_Y, snap
 
 NAME       = "lsup_dcvs_1"
@@ -20,12 +21,12 @@ LEF_CLASS  = "CORE"
 SIZES = {
     "MNI": ("nfet_01v8_lvt", 0.95,  0.35, 1),
     "MPI": ("pfet_01v8_lvt", 0.80,  0.35, 1),
-    "MN1": ("nfet_01v8_lvt", 1.63,  0.35, 11),
-    "MN2": ("nfet_01v8_lvt", 1.63,  0.35, 11),
+    "MN1": ("nfet_01v8_lvt", 1.51,  0.35, 11),
+    "MN2": ("nfet_01v8_lvt", 1.51,  0.35, 11),
     "MP1": ("pfet_01v8_hvt", 0.55,  7.40, 1),
     "MP2": ("pfet_01v8_hvt", 0.55,  7.40, 1),
     "MNO": ("nfet_01v8",     1.00,  0.18, 1),
-    "MPO": ("pfet_01v8_hvt", 1.00,  0.18, 1),
+    "MPO": ("pfet_01v8_hvt", 0.92,  0.18, 1),
 }
 
 
@@ -53,11 +54,14 @@ def build(relaxed, sizes=None):
     island_floor = r.half("nwell.2a")
 
     model, w_ni, l_ni, _ = sizes["MNI"]
-    mni = mos.draw(canvas, model, r.half("difftap.3"), lv.ndiff_bottom, w_ni, l_ni, li_low=lv.li_low)
+    mni = mos.draw(canvas, model, r.half("difftap.3"), lv.lvt_bottom, w_ni, l_ni, li_low=lv.li_low)
 
+    # The first site keeps the template well under the bridge, so a PMOS of the
+    # neighbour at the input edge stays enclosed.
     model, w_pi, l_pi, _ = sizes["MPI"]
-    corner = math.sqrt(r["nwell.2a"] ** 2 - (NWELL_Y - island_top) ** 2)
-    island_x0 = snap(max(mni.diff.x1 + r["difftap.9"], corner))
+    stub = SITE_WIDTH
+    corner = stub + math.sqrt(r["nwell.2a"] ** 2 - (NWELL_Y - island_top) ** 2)
+    island_x0 = snap(max(mni.diff.x1 + r["difftap.9"], math.ceil(corner / GRID_UM) * GRID_UM))
     mpi_top = snap(island_top - r["difftap.8"])
     mpi = mos.draw(canvas, model, island_x0 + r["difftap.8"], mpi_top - w_pi, w_pi, l_pi)
 
@@ -77,7 +81,7 @@ def build(relaxed, sizes=None):
         raise mos.DeviceError(f"MPI of {w_pi} um takes the island within {island_floor} um of the bottom edge")
     canvas.rect("NWELL_DRAWING", island_x0, island_y0, island_x1, island_top)
     notch_x1 = snap(island_x1 + r["nwell.2a"])
-    canvas.cut_nwell(0, NWELL_Y, notch_x1, bridge_y0)
+    canvas.cut_nwell(stub, NWELL_Y, notch_x1, bridge_y0)
     canvas.implant("PSDM_DRAWING", mpi.diff.x0 - r["psd.5a"], mpi.diff.y0 - r["psd.5a"],
                    mpi.diff.x1 + r["psd.5a"], mpi.diff.y1 + r["psd.5a"])
 
@@ -124,9 +128,9 @@ def build(relaxed, sizes=None):
     middle = snap(max(pd_x0 + length_n + gap_half,
                       notch_x1 + r["difftap.8"] + column_p + l_p + column_p / 2))
 
-    mn1 = mos.draw(canvas, model_n, middle - gap_half - length_n, lv.ndiff_bottom, w_n, l_n, nf_n,
+    mn1 = mos.draw(canvas, model_n, middle - gap_half - length_n, lv.lvt_bottom, w_n, l_n, nf_n,
                    li_low=lv.li_low, li_high=nmos_li_high)
-    mn2 = mos.draw(canvas, model_n, middle + gap_half, lv.ndiff_bottom, w_n, l_n, nf_n,
+    mn2 = mos.draw(canvas, model_n, middle + gap_half, lv.lvt_bottom, w_n, l_n, nf_n,
                    li_low=lv.li_low, li_high=nmos_li_high)
     pull_up = mos.draw(canvas, model_p, middle - column_p * 1.5 - l_p, lv.pdiff_bottom, w_p, l_p, 2,
                        li_low=pmos_li_low, li_high=lv.li_high)

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from safesize.canvas import Canvas
-from safesize.template import CELL_HEIGHT
+from safesize.template import CELL_HEIGHT, snap
 
 NAME      = "tap_1"
 PORTS     = ["VGND", "VPWR"]
@@ -18,22 +18,20 @@ def build(relaxed):
     r, lv = canvas.rules, canvas.levels
     canvas.rails()
     width = canvas.width
-    clear = r.half("nsd.2")
 
-    # p+ tap to VGND in the substrate band
-    ptap = canvas.tie(width / 2, clear + r["psd.5a"], 0.0)
-    psdm_top = max(ptap.y1 + r["psd.5a"], clear + r["psd.1"])
+    # The p+ tap's psdm patch keeps the template nsdm along the bottom edge and a
+    # full spacing under the row's psdm, and the n+ tap's nsdm joins the row's
+    # nsdm and keeps the template psdm along the top edge. No patch then meets
+    # one of its own kind at a corner, beside, above or below.
+    psdm_y0 = r["nsd.1"]
+    psdm_y1 = snap(lv.implant_y - r["psd.2"])
+    nsdm_y1 = snap(CELL_HEIGHT - r["psd.1"])
+    canvas.implant("PSDM_DRAWING", 0, psdm_y0, width, psdm_y1)
+    canvas.implant("NSDM_DRAWING", 0, lv.implant_y, width, nsdm_y1)
 
-    # n+ tap to VPWR, its implant a full spacing above the row's nsdm
-    nsdm_bottom = lv.implant_y + r["nsd.2"]
-    ntap = canvas.tie(width / 2, nsdm_bottom + r["nsd.5a"], CELL_HEIGHT)
-    if ntap.y1 + r["nsd.5a"] > CELL_HEIGHT - clear:
-        raise ValueError(f"{NAME}: the n+ tap does not fit under its implant clearance")
-
-    # Swapped implants keep half their spacing from the top and bottom edges,
-    # so taps in the rows above and below never touch corner to corner.
-    canvas.implant(None, 0, 0, width, clear)
-    canvas.implant("PSDM_DRAWING", 0, clear, width, psdm_top)
-    canvas.implant("NSDM_DRAWING", 0, nsdm_bottom, width, CELL_HEIGHT - clear)
-    canvas.implant(None, 0, CELL_HEIGHT - clear, width, CELL_HEIGHT)
+    # p+ tap to VGND and n+ tap to VPWR, each inside its patch
+    ptap = canvas.tie(width / 2, psdm_y0 + r["psd.5a"], 0.0)
+    ntap = canvas.tie(width / 2, lv.pdiff_bottom, CELL_HEIGHT)
+    if ptap.y1 + r["psd.5a"] > psdm_y1 or ntap.y1 + r["nsd.5a"] > nsdm_y1:
+        raise ValueError(f"{NAME}: a tap does not fit inside its implant patch")
     return canvas
