@@ -150,7 +150,7 @@ shows it, where the part exists.
    * - S4
      - The VDDL island cut the row's n-well, leaving a VDDH well served from one end or not
        at all.
-     - Held. With the well cut up to the top edge, Magic reports LU.3 at (5.55, 3.035) in
+     - Held. With the well cut up to the top edge, Magic reports LU.3 at (5.56, 3.035) in
        signoff drc of lsup_dcvs_1.
      - A VDDH bridge over the island keeps the row's well whole (plan change 2.1), and drc
        passes. The cut is kept as the planted fault dcvs_island_cut, which must fail drc.
