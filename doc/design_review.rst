@@ -16,8 +16,8 @@ doc/plan_changes.rst.
 1 Findings of the Plan's Review
 -------------------------------
 
-The plan was reviewed once before any design work ("Design review of the architecture").
-Its findings R1 to R11 are listed below.
+The design review of the plan ("Design review of the architecture") raised the findings R1 to
+R11, listed below.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +158,10 @@ shows it, where the part exists.
 3 Review of the Changed Plan
 ----------------------------
 
-The changed plan was reviewed by a reader who had only the requirements, the plan and its
-changes. The reader computed the template distances, simulated DCVS transients with several
-drivers, the device currents and the stated driver's edges at A, and reasoned about Liberty
-and the block. The findings are listed below with their answers.
+A design review of the changed plan was made by a helper that had only the requirements, the
+plan and its changes. It computed the template distances, simulated DCVS transients with
+several drivers, the device currents and the stated driver's edges at A, and reasoned about
+Liberty and the block. The findings are listed below with their answers.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +261,9 @@ and the block. The findings are listed below with their answers.
 4 Second Review of the Changed Plan
 -----------------------------------
 
-The plan, changed after section 3, was reviewed again by a second reader with the same
-material. The reader placed flat models of the template, the DCVS, tap_1 and fill_1 in rows at
-every offset and flip and judged them with region checks, ran key cases through the kit's
+The plan, changed again after section 3, went to a second design review by another helper with
+the same material. It placed flat models of the template, the DCVS, tap_1 and fill_1 in rows
+at every offset and flip and judged them with region checks, ran key cases through the kit's
 KLayout deck and Magic, and simulated the device claims in ngspice. The findings are listed
 below with their answers.
 
@@ -340,8 +340,8 @@ below with their answers.
      - Release 2.
    * - E10
      - low
-     - The Pclm stop did not reproduce for the reader.
-     - The reader's runs had ngspice's model check turned off (ng_nomodcheck). With the check
+     - The Pclm stop did not reproduce in the helper's runs.
+     - Those runs had ngspice's model check turned off (ng_nomodcheck). With the check
        on, as in this project's runs, ngspice 45 stops on W = 0.42 um and L = 7 um at ss. The
        condition is now stated (plan change 4).
      - The datasheet's device notes.

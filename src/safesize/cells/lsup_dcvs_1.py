@@ -14,6 +14,9 @@ PORTS      = ["A", "VDDL", "VGND", "VPWR", "Y"]
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT"}
 LEF_CLASS  = "CORE"
 
+# The A pin runs this far above its pad, so a router has room for its own contact.
+PIN_RISE   = 0.60
+
 # ----------------------------------------------------------------------------
 # Device sizes: model, finger width, length, fingers
 # ----------------------------------------------------------------------------
@@ -93,7 +96,7 @@ def build(relaxed, sizes=None):
         canvas.rect("POLY_DRAWING", gate.x0, gate.y1, gate.x1, a_y1)
     a_x = snap(SITE_WIDTH * 1.5)
     _, a_li = canvas.poly_contact(a_x, snap((a_y0 + a_y1) / 2))
-    a_pin = canvas.rect("LI1_DRAWING", a_x - met1_half, a_li.y0, a_x + met1_half, a_li.y1 + 0.6)
+    a_pin = canvas.rect("LI1_DRAWING", a_x - met1_half, a_li.y0, a_x + met1_half, a_li.y1 + PIN_RISE)
     canvas.signal_pin("A", a_pin, "INPUT")
 
     # input sources: NMOS to VGND, PMOS and tie to VDDL
