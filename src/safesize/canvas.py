@@ -44,11 +44,9 @@ class Box:
 
 @dataclass(frozen=True)
 class Pin:
-    name:      str
-    layer:     str      # li1, met1 or met2
-    box:       Box
-    use:       str      # SIGNAL, POWER or GROUND
-    direction: str      # INPUT, OUTPUT or INOUT
+    name:  str
+    layer: str      # li1, met1 or met2
+    box:   Box
 
 
 def _dbu(value):
@@ -162,13 +160,12 @@ class Canvas:
             self.rect("LI1_DRAWING", 0, y - lv.li_rail_half, self.width, y + lv.li_rail_half)
             for x in site_centres(self.sites):
                 self.rect("MCON_DRAWING", x - cut, y - cut, x + cut, y + cut)
-            use = "GROUND" if name == "VGND" else "POWER"
-            self.pins.append(Pin(name, "met1", rail, use, "INOUT"))
+            self.pins.append(Pin(name, "met1", rail))
 
     def vddl_track(self):
         half = VDDL_WIDTH / 2
         track = self.rect("MET2_DRAWING", 0, VDDL_Y - half, self.width, VDDL_Y + half)
-        self.pins.append(Pin("VDDL", "met2", track, "POWER", "INOUT"))
+        self.pins.append(Pin("VDDL", "met2", track))
         return track
 
     def implant(self, layer, x0, y0, x1, y1):
@@ -178,8 +175,8 @@ class Canvas:
     def cut_nwell(self, x0, y0, x1, y1):
         self.nwell_cuts.append(Box(snap(x0), snap(y0), snap(x1), snap(y1)))
 
-    def signal_pin(self, name, box, direction):
-        self.pins.append(Pin(name, "li1", box, "SIGNAL", direction))
+    def signal_pin(self, name, box):
+        self.pins.append(Pin(name, "li1", box))
 
     # ------------------------------------------------------------------------
     # Output

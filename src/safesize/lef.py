@@ -66,8 +66,7 @@ def pins(layout, cell):
             if not text.is_text():
                 continue
             point = kdb.Point(text.text.x, text.text.y)
-            hits = [polygon for polygon in shapes.each() if polygon.inside(point) or
-                    polygon.bbox().contains(point)]
+            hits = [polygon for polygon in shapes.each() if polygon.inside(point)]
             if not hits:
                 raise LefError(f"{cell.name}: label {text.text.string} lies on no {name} pin shape")
             region = found.setdefault(text.text.string, {}).setdefault(name, kdb.Region())

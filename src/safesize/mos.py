@@ -35,14 +35,6 @@ class Device:
     columns: list = field(default_factory=list)    # li1 strip of each source or drain
     stacked: bool = True
 
-    @property
-    def polarity(self):
-        return MODELS[self.model][0]
-
-    @property
-    def width_total(self):
-        return snap(self.w * self.nf)
-
 
 def column_width(rules, stacked):
     cut, space, to_gate = rules["licon.1"], rules["licon.2"], rules["licon.11"]

@@ -97,7 +97,7 @@ def build(relaxed, sizes=None):
     a_x = snap(SITE_WIDTH * 1.5)
     _, a_li = canvas.poly_contact(a_x, snap((a_y0 + a_y1) / 2))
     a_pin = canvas.rect("LI1_DRAWING", a_x - met1_half, a_li.y0, a_x + met1_half, a_li.y1 + PIN_RISE)
-    canvas.signal_pin("A", a_pin, "INPUT")
+    canvas.signal_pin("A", a_pin)
 
     # input sources: NMOS to VGND, PMOS and tie to VDDL
     strap(canvas, mni.columns[0], 0.0)
@@ -194,7 +194,7 @@ def build(relaxed, sizes=None):
     _, out_pad = canvas.poly_contact(snap(drain_x - mno.columns[1].width / 2 - r["li.3"] - pad_half), contact_y)
     y_strip = canvas.rect("LI1_DRAWING", drain_x - mno.columns[1].width / 2, mno.columns[1].y0,
                           drain_x + mno.columns[1].width / 2, mpo.columns[1].y1)
-    canvas.signal_pin("Y", y_strip, "OUTPUT")
+    canvas.signal_pin("Y", y_strip)
 
     # ------------------------------------------------------------------------
     # Wiring: L and R buses in met1, the L-R crossing in the gap
