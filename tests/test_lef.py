@@ -9,7 +9,7 @@ import pytest
 
 from safesize import lef
 from safesize.cells import CELLS
-from safesize.cli import print_table
+from safesize.cli import compare, print_table
 
 
 def size_of(text):
@@ -46,7 +46,7 @@ def test_pins_follow_the_port_order(built):
 
 def test_table_prints_every_cell(built, capsys):
     _, rows = built
-    print_table(list(rows.values()))
+    print_table(compare(list(rows.values())))
     out = capsys.readouterr().out
     assert "lsup_dcvs_1" in out and "tap_1" in out
 

@@ -5,14 +5,19 @@
 from collections import defaultdict
 from dataclasses import dataclass
 
+import hashlib
+
 import gdsfactory as gf
 import klayout.db as kdb
 
+from safesize import pdk
 from safesize.layers import LAYERS, PIN_LAYERS
-from safesize.template import (CELL_HEIGHT, NWELL_Y, RAIL_WIDTH, SITE_WIDTH, VDDL_WIDTH, VDDL_Y,
-                               check_sites, levels, site_centres, snap)
+from safesize.template import CELL_HEIGHT, NWELL_Y, SITE_WIDTH, VDDL_Y, check_sites, levels, site_centres, snap
 
 DBU = 0.001
+
+# Port orientation of each supply pin; signal pins face up
+ORIENTATION = {"VGND": 270, "VPWR": 90, "VDDL": 0}
 
 # Layers whose gaps under their spacing are closed after drawing
 CLOSED = {"LVTN_DRAWING": "lvtn.2", "HVTP_DRAWING": "hvtp.2", "NPC_DRAWING": "npc.2"}
@@ -49,6 +54,24 @@ class Pin:
     box:   Box
 
 
+class PinError(ValueError):
+    """A signal pin off the site grid or outside its cell."""
+
+
+def check_pins(name, pins, width):
+    """Refuse a signal pin whose centre is not a site centre, or that leaves the outline."""
+    centres = site_centres(check_sites(round(width / SITE_WIDTH)))
+    for pin in pins:
+        if pin.layer != "li1":
+            continue
+        if not any(abs(pin.box.xc - centre) < 1e-6 for centre in centres):
+            raise PinError(f"{name}: pin {pin.name} is centred at x = {pin.box.xc:.3f} um, "
+                           f"not on a site centre")
+        if pin.box.x0 < -1e-6 or pin.box.x1 > width + 1e-6 or pin.box.y0 < -1e-6 \
+                or pin.box.y1 > CELL_HEIGHT + 1e-6:
+            raise PinError(f"{name}: pin {pin.name} leaves the cell outline")
+
+
 def _dbu(value):
     return int(round(value / DBU))
 
@@ -62,6 +85,7 @@ class Canvas:
         self.width = snap(self.sites * SITE_WIDTH)
         self.rules = relaxed
         self.levels = levels(relaxed)
+        self.sections = {name: factory() for name, factory in pdk.cross_sections(relaxed).items()}
         self.shapes = defaultdict(list)
         self.pins = []
         self.implants = []      # (layer or None, box) in drawing order
@@ -81,6 +105,31 @@ class Canvas:
             raise ValueError(f"{self.name}: empty {layer} rectangle {box}")
         self.shapes[layer].append(box)
         return box
+
+    def wire(self, section, *points):
+        """A Manhattan wire through the named cross-section, flush at its two ends.
+
+        Each segment takes the cross-section's width and layer. Inner corners are
+        filled by carrying each segment half a width past its joint.
+        """
+        xs = self.sections[section]
+        layer, half = xs.layer.name, xs.width / 2
+        if len(points) < 2:
+            raise ValueError(f"{self.name}: a {section} wire needs two points")
+        boxes = []
+        last = len(points) - 2
+        for index, ((x0, y0), (x1, y1)) in enumerate(zip(points, points[1:])):
+            if x0 != x1 and y0 != y1:
+                raise ValueError(f"{self.name}: {section} segment ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
+            start = half if index > 0 else 0
+            end = half if index < last else 0
+            if y0 == y1:
+                left, right = (x0 - start, x1 + end) if x0 <= x1 else (x1 - end, x0 + start)
+                boxes.append(self.rect(layer, left, y0 - half, right, y0 + half))
+            else:
+                low, high = (y0 - start, y1 + end) if y0 <= y1 else (y1 - end, y0 + start)
+                boxes.append(self.rect(layer, x0 - half, low, x0 + half, high))
+        return boxes
 
     def cut_pair(self, layer, x, y, size, space, horizontal):
         """Two cuts centred on (x, y), side by side along x or along y."""
@@ -150,21 +199,20 @@ class Canvas:
     # Template
     # ------------------------------------------------------------------------
 
-    def rails(self):
-        """met1 rails with li1 under them and one mcon at every site centre."""
+    def rails(self, contacts=True):
+        """met1 rails; with contacts, li1 under them and one mcon at every site centre."""
         r, lv = self.rules, self.levels
-        half = RAIL_WIDTH / 2
         cut = r["ct.1"] / 2
         for name, y in (("VGND", 0.0), ("VPWR", CELL_HEIGHT)):
-            rail = self.rect("MET1_DRAWING", 0, y - half, self.width, y + half)
-            self.rect("LI1_DRAWING", 0, y - lv.li_rail_half, self.width, y + lv.li_rail_half)
-            for x in site_centres(self.sites):
-                self.rect("MCON_DRAWING", x - cut, y - cut, x + cut, y + cut)
+            rail, = self.wire("rail", (0, y), (self.width, y))
+            if contacts:
+                self.rect("LI1_DRAWING", 0, y - lv.li_rail_half, self.width, y + lv.li_rail_half)
+                for x in site_centres(self.sites):
+                    self.rect("MCON_DRAWING", x - cut, y - cut, x + cut, y + cut)
             self.pins.append(Pin(name, "met1", rail))
 
     def vddl_track(self):
-        half = VDDL_WIDTH / 2
-        track = self.rect("MET2_DRAWING", 0, VDDL_Y - half, self.width, VDDL_Y + half)
+        track, = self.wire("vddl", (0, VDDL_Y), (self.width, VDDL_Y))
         self.pins.append(Pin("VDDL", "met2", track))
         return track
 
@@ -218,15 +266,27 @@ class Canvas:
         out["AREAID_STANDARDC"] = kdb.Region(full)
         return out
 
-    def component(self):
-        component = gf.Component(name=self.name)
+    def component(self, sizes=None):
+        """The cell as a gdsfactory Component, with a pin shape, label and port on each pin.
+
+        A cell drawn with its own sizes takes a name with a digest of them, so that it
+        never meets the library's cell of the same function in one layout.
+        """
+        check_pins(self.name, self.pins, self.width)
+        name = self.name
+        if sizes:
+            name += "_" + hashlib.sha1(repr(sorted(sizes.items())).encode()).hexdigest()[:8]
+        component = gf.Component(name=name)
         for layer, region in self.regions().items():
             layer_index = component.kcl.layer(*getattr(LAYERS, layer))
             component.shapes(layer_index).insert(region)
         for pin in self.pins:
-            _, pin_layer, label_layer = PIN_LAYERS[pin.layer]
+            drawing, pin_layer, label_layer = PIN_LAYERS[pin.layer]
             box = pin.box
             component.add_polygon([(box.x0, box.y0), (box.x1, box.y0), (box.x1, box.y1), (box.x0, box.y1)],
                                   layer=pin_layer)
             component.add_label(pin.name, position=(box.xc, box.yc), layer=label_layer)
+            component.add_port(name=pin.name, center=(box.xc, box.yc), width=box.width,
+                               orientation=ORIENTATION.get(pin.name, 90), layer=drawing,
+                               port_type="electrical")
         return component

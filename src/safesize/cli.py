@@ -6,15 +6,19 @@ import argparse
 import sys
 from pathlib import Path
 
-from safesize import lef, pdk
+import klayout.db as kdb
+
+from safesize import kit, lef, pdk
+from safesize.canvas import PinError
+from safesize.mos import DeviceError
 from safesize.rules import RuleError
-from safesize.template import CELL_HEIGHT, SITE_NAME, WidthError
+from safesize.template import SITE_NAME, SITE_WIDTH, WidthError
 
 
 def build_cells(names, gds_dir, lef_dir, rules_path=None):
     """Draw each cell, write its GDS and LEF, and return (name, sites, width, area) rows."""
-    relaxed = pdk.activate(rules_path)
-    from safesize.cells import CELLS
+    pdk.activate(rules_path)
+    from safesize.cells import CELLS, FUNCTIONS
 
     unknown = [name for name in names if name not in CELLS]
     if unknown:
@@ -27,35 +31,51 @@ def build_cells(names, gds_dir, lef_dir, rules_path=None):
     rows = []
     for name in names or list(CELLS):
         module = CELLS[name]
-        canvas = module.build(relaxed)
         gds_path = gds_dir / f"{name}.gds"
-        canvas.component().write_gds(gds_path, with_metadata=False)
+        FUNCTIONS[name]().write_gds(gds_path, with_metadata=False)
         lef.write_cell(gds_path, name, module.PORTS, getattr(module, "DIRECTIONS", {}),
                        module.LEF_CLASS, lef_dir / f"{name}.lef")
-        rows.append((name, canvas.sites, canvas.width, round(canvas.width * CELL_HEIGHT, 4)))
+        layout = kdb.Layout()
+        layout.read(str(gds_path))
+        width, height = lef.outline(layout, layout.cell(name))
+        rows.append((name, round(width / SITE_WIDTH), width, round(width * height, 4)))
     return rows
+
+
+def compare(rows, kit_lef=None):
+    """Each row with the kit cell of the same function and drive, its area and the ratio."""
+    from safesize.cells import CELLS
+
+    names = {row[0]: CELLS[row[0]].KIT for row in rows}
+    kit_areas = kit.areas(kit_lef or kit.hd_lef(), names.values())
+    return [row + (names[row[0]], kit_areas[names[row[0]]], round(row[3] / kit_areas[names[row[0]]], 2))
+            for row in rows]
 
 
 def print_table(rows, out=None):
     out = out or sys.stdout
-    out.write(f"{'cell':<14} {'sites':>5} {'width_um':>9} {'area_um2':>9}\n")
-    for name, sites, width, area in rows:
-        out.write(f"{name:<14} {sites:>5} {width:>9.2f} {area:>9.3f}\n")
+    out.write(f"{'cell':<14} {'sites':>5} {'width_um':>9} {'area_um2':>9}  "
+              f"{'kit cell':<50} {'kit_um2':>8} {'ratio':>6}\n")
+    for name, sites, width, area, kit_cell, kit_area, ratio in rows:
+        out.write(f"{name:<14} {sites:>5} {width:>9.2f} {area:>9.3f}  "
+                  f"{kit_cell:<50} {kit_area:>8.3f} {ratio:>6.2f}\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="safesize", description="safesize level shifter library")
     commands = parser.add_subparsers(dest="command", required=True)
-    cells = commands.add_parser("cells", help="draw cells and write their GDS and LEF")
+    cells = commands.add_parser("cells", help="draw cells, write their GDS and LEF, compare with the kit")
     cells.add_argument("names", nargs="*", help="cells to draw (default: all)")
     cells.add_argument("--gds", default="build/gds", help="GDS folder")
     cells.add_argument("--lef", default="build/lef", help="LEF folder")
     cells.add_argument("--rules", default=None, help="rule table (default: tech/rules.csv)")
+    cells.add_argument("--kit-lef", default=None,
+                       help="the kit's hd LEF (default: $PDK_ROOT/$PDK/" + str(kit.HD_LEF) + ")")
     args = parser.parse_args(argv)
 
     try:
-        rows = build_cells(args.names, args.gds, args.lef, args.rules)
-    except (RuleError, WidthError, lef.LefError) as error:
+        rows = compare(build_cells(args.names, args.gds, args.lef, args.rules), args.kit_lef)
+    except (RuleError, WidthError, DeviceError, PinError, lef.LefError, kit.KitError) as error:
         print(f"safesize: {error}", file=sys.stderr)
         return 1
     print_table(rows)

@@ -4,7 +4,9 @@
 
 import math
 
-from safesize import mos
+import gdsfactory as gf
+
+from safesize import mos, pdk
 from safesize.canvas import Canvas
 from safesize.rules import GRID_UM
 from safesize.template import CELL_HEIGHT, MAX_SITES, NWELL_Y, SITE_WIDTH, VDDL_Y, snap
@@ -13,6 +15,7 @@ NAME       = "lsup_dcvs_1"
 PORTS      = ["A", "VDDL", "VGND", "VPWR", "Y"]
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT"}
 LEF_CLASS  = "CORE"
+KIT        = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
 
 # The A pin runs this far above its pad, so a router has room for its own contact.
 PIN_RISE   = 0.60
@@ -249,3 +252,9 @@ def build(relaxed, sizes=None):
 def strap(canvas, column, rail_y):
     """Carry a source column's li1 strip to the li1 under its rail."""
     canvas.rect("LI1_DRAWING", column.x0, min(column.y0, rail_y), column.x1, max(column.y1, rail_y))
+
+
+@gf.cell(set_name=False)
+def lsup_dcvs_1(sizes: dict | None = None) -> gf.Component:
+    """lsup_dcvs_1 as a gdsfactory Component; sizes replace entries of SIZES."""
+    return build(pdk.relaxed(), sizes).component(sizes)

@@ -2,12 +2,16 @@
 # tap_1.py   n-well and substrate tie cell
 # ----------------------------------------------------------------------------
 
+import gdsfactory as gf
+
+from safesize import pdk
 from safesize.canvas import Canvas
 from safesize.template import CELL_HEIGHT, snap
 
 NAME      = "tap_1"
 PORTS     = ["VGND", "VPWR"]
 LEF_CLASS = "CORE WELLTAP"
+KIT       = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 # Two sites give each rail two mcons, so the ties keep two cuts to metal.
 SITES     = 2
@@ -35,3 +39,9 @@ def build(relaxed):
     if ptap.y1 + r["psd.5a"] > psdm_y1 or ntap.y1 + r["nsd.5a"] > nsdm_y1:
         raise ValueError(f"{NAME}: a tap does not fit inside its implant patch")
     return canvas
+
+
+@gf.cell(set_name=False)
+def tap_1() -> gf.Component:
+    """tap_1 as a gdsfactory Component, with a port on each rail."""
+    return build(pdk.relaxed()).component()
