@@ -106,11 +106,13 @@ class Canvas:
         self.shapes[layer].append(box)
         return box
 
-    def wire(self, section, *points):
-        """A Manhattan wire through the named cross-section, flush at its two ends.
+    def wire(self, section, *points, square=False):
+        """A Manhattan wire through the named cross-section.
 
         Each segment takes the cross-section's width and layer. Inner corners are
-        filled by carrying each segment half a width past its joint.
+        filled by carrying each segment half a width past its joint. The two ends
+        are flush, or carried half a width on with square=True, as a bus needs
+        where a riser lands on its end.
         """
         xs = self.sections[section]
         layer, half = xs.layer.name, xs.width / 2
@@ -119,10 +121,11 @@ class Canvas:
         boxes = []
         last = len(points) - 2
         for index, ((x0, y0), (x1, y1)) in enumerate(zip(points, points[1:])):
-            if x0 != x1 and y0 != y1:
-                raise ValueError(f"{self.name}: {section} segment ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
-            start = half if index > 0 else 0
-            end = half if index < last else 0
+            if (x0 != x1) == (y0 != y1):
+                raise ValueError(f"{self.name}: {section} segment ({x0}, {y0}) to ({x1}, {y1}) "
+                                 f"is not one Manhattan step")
+            start = half if index > 0 or square else 0
+            end = half if index < last or square else 0
             if y0 == y1:
                 left, right = (x0 - start, x1 + end) if x0 <= x1 else (x1 - end, x0 + start)
                 boxes.append(self.rect(layer, left, y0 - half, right, y0 + half))
@@ -182,8 +185,8 @@ class Canvas:
         """Two vias between met1 and met2; returns (met1, met2)."""
         return self._stack("via", x, y, horizontal)
 
-    def tie(self, x, y0, rail_y):
-        """A tap with two stacked licons at centre x, strapped in li1 to a rail."""
+    def tie(self, x, y0, rail_y=None):
+        """A tap with two stacked licons at centre x, strapped in li1 to a rail if one is given."""
         r = self.rules
         cut, space = r["licon.1"], r["licon.2"]
         width = cut + 2 * r["licon.7"]
@@ -191,8 +194,9 @@ class Canvas:
         tap = self.rect("TAP_DRAWING", x - width / 2, y0, x + width / 2, y0 + height)
         cuts = self.cut_pair("LICON1_DRAWING", x, tap.yc, cut, space, horizontal=False)
         half = max(r["li.1"], cut + 2 * r["ct.4"]) / 2
-        self.rect("LI1_DRAWING", x - half, min(cuts.y0 - r["li.5"], rail_y),
-                  x + half, max(cuts.y1 + r["li.5"], rail_y))
+        pad = self.rect("LI1_DRAWING", x - half, cuts.y0 - r["li.5"], x + half, cuts.y1 + r["li.5"])
+        if rail_y is not None:
+            self.wire("li1", (x, pad.yc), (x, rail_y))
         return tap
 
     # ------------------------------------------------------------------------

@@ -75,10 +75,9 @@ def build(relaxed, sizes=None):
     tie_width = snap(r["licon.1"] + 2 * r["licon.7"])
     tie_height = snap(2 * r["licon.1"] + r["licon.2"] + 2 * r["licon.5a"])
     tie_y0 = snap(mpi.diff.yc - tie_height / 2)
-    tie = canvas.tie(mpi.diff.x1 + r["difftap.3"] + tie_width / 2, tie_y0, tie_y0 + tie_height / 2)
+    tie = canvas.tie(mpi.diff.x1 + r["difftap.3"] + tie_width / 2, tie_y0)
     source = mpi.columns[1]
-    canvas.rect("LI1_DRAWING", source.x1 - r["li.1"], source.yc - r["li.1"] / 2,
-                tie.xc, source.yc + r["li.1"] / 2)
+    canvas.wire("li1", (source.xc, source.yc), (tie.xc, source.yc))
 
     island_x1 = snap(tie.x1 + r["difftap.10"])
     island_y0 = min(snap(mpi.diff.y0 - r["difftap.8"]), snap(tie.y0 - r["difftap.10"]),
@@ -105,16 +104,14 @@ def build(relaxed, sizes=None):
     # input sources: NMOS to VGND, PMOS and tie to VDDL
     strap(canvas, mni.columns[0], 0.0)
     _, vddl_source = canvas.mcon_pair(source.xc, source.yc, horizontal=False)
-    via_x = snap((source.xc + tie.xc) / 2 + r["via.1a"])
-    vddl_via, _ = canvas.via_pair(via_x, VDDL_Y, horizontal=True)
-    canvas.rect("MET1_DRAWING", vddl_source.x0, vddl_source.y0, vddl_via.x1, vddl_via.y1)
+    canvas.via_pair(source.xc, VDDL_Y, horizontal=True)
+    canvas.wire("met1", (source.xc, vddl_source.yc), (source.xc, VDDL_Y))
 
     # AB: the two drains joined in li1, then up to the top met1 track
     ab_nmos, ab_pmos = mni.columns[1], mpi.columns[0]
-    canvas.rect("LI1_DRAWING", ab_nmos.x0, ab_pmos.yc - r["li.1"] / 2, ab_pmos.x1, ab_pmos.yc + r["li.1"] / 2)
-    canvas.rect("LI1_DRAWING", ab_nmos.x0, ab_nmos.y0, ab_nmos.x1, ab_pmos.yc + r["li.1"] / 2)
+    canvas.wire("li1", (ab_nmos.xc, ab_nmos.yc), (ab_nmos.xc, ab_pmos.yc), (ab_pmos.xc, ab_pmos.yc))
     _, ab_low = canvas.mcon_pair(ab_pmos.xc, ab_pmos.yc, horizontal=False)
-    top_track = (snap(lv.met1_high - 2 * met1_half), lv.met1_high)
+    top_track_y = snap(lv.met1_high - canvas.sections["met1"].width / 2)
 
     # ------------------------------------------------------------------------
     # Latch: lvt pull-downs in two groups, hvt pull-ups sharing one source
@@ -142,19 +139,16 @@ def build(relaxed, sizes=None):
                        li_low=pmos_li_low, li_high=lv.li_high)
 
     # pull-down gates joined by a poly bar along the contact row
-    bar_y0 = snap(lv.ndiff_top + r["poly.4"])
-    bar_y1 = snap(lv.contact_top + r["licon.8"])
+    bar_top = snap(contact_y + canvas.sections["poly"].width / 2)
     for group in (mn1, mn2):
         for gate in group.gates:
-            canvas.rect("POLY_DRAWING", gate.x0, gate.y0, gate.x1, bar_y1)
-        canvas.rect("POLY_DRAWING", group.gates[0].x0, bar_y0, group.gates[-1].x1, bar_y1)
+            canvas.rect("POLY_DRAWING", gate.x0, gate.y0, gate.x1, bar_top)
+        canvas.wire("poly", (group.gates[0].x0, contact_y), (group.gates[-1].x1, contact_y))
 
     # A reaches the MN1 bar past the end of its diffusion
-    drop_x1 = snap(mn1.diff.x0 - r["poly.4"])
-    drop_x0 = snap(drop_x1 - r["poly.1a"])
-    canvas.rect("POLY_DRAWING", mni.gates[0].x0, a_y0, drop_x1, a_y1)
-    canvas.rect("POLY_DRAWING", drop_x0, a_y0, drop_x1, bar_y1)
-    canvas.rect("POLY_DRAWING", drop_x0, bar_y0, mn1.gates[0].x1, bar_y1)
+    drop_x = snap(mn1.diff.x0 - r["poly.4"] - canvas.sections["poly"].width / 2)
+    a_y = snap((a_y0 + a_y1) / 2)
+    canvas.wire("poly", (mni.gates[0].x0, a_y), (drop_x, a_y), (drop_x, contact_y), (mn1.gates[0].x1, contact_y))
 
     # sources: pull-downs start with VGND on MN1 and with a drain on MN2
     mn1_drains = mn1.columns[1::2]
@@ -191,7 +185,8 @@ def build(relaxed, sizes=None):
                    li_low=lv.li_low, li_high=nmos_li_high)
     mpo = mos.draw(canvas, model_po, gate_x1 - l_po - column_po, lv.pdiff_bottom, w_po, l_po,
                    li_low=pmos_li_low, li_high=lv.li_high)
-    canvas.rect("POLY_DRAWING", gate_x1 - min(l_no, l_po), mno.gates[0].y1, gate_x1, mpo.gates[0].y0)
+    gate_x = snap(gate_x1 - canvas.sections["poly"].width / 2)
+    canvas.wire("poly", (gate_x, mno.gates[0].y1), (gate_x, mpo.gates[0].y0))
     strap(canvas, mno.columns[0], 0.0)
     strap(canvas, mpo.columns[0], CELL_HEIGHT)
     _, out_pad = canvas.poly_contact(snap(drain_x - mno.columns[1].width / 2 - r["li.3"] - pad_half), contact_y)
@@ -211,32 +206,25 @@ def build(relaxed, sizes=None):
     _, mn2_gate_m1 = canvas.mcon_pair(mn2_pad.xc, contact_y, horizontal=True)
     _, out_gate_m1 = canvas.mcon_pair(out_pad.xc, contact_y, horizontal=True)
 
-    bus_low, bus_high = l_pads[0].y0, l_pads[0].y1
+    bus_high = l_pads[0].y1
 
     # L: MN1 drains, MP1 drain, and across the gap up to the MP2 gate pad
-    l_x0 = min(mp1_drain.xc, l_pads[0].xc) - met1_half
-    canvas.rect("MET1_DRAWING", l_x0, bus_low, mp2_gate_m1.xc + met1_half, bus_high)
-    canvas.rect("MET1_DRAWING", mp1_drain.xc - met1_half, bus_low, mp1_drain.xc + met1_half, mp1_drain.y1)
-    canvas.rect("MET1_DRAWING", mp2_gate_m1.xc - met1_half, bus_low, mp2_gate_m1.xc + met1_half,
-                mp2_gate_m1.y1)
+    canvas.wire("met1", (min(mp1_drain.xc, l_pads[0].xc), bus_y), (mp2_gate_m1.xc, bus_y), square=True)
+    canvas.wire("met1", (mp1_drain.xc, bus_y), (mp1_drain.xc, mp1_drain.yc))
+    canvas.wire("met1", (mp2_gate_m1.xc, bus_y), (mp2_gate_m1.xc, mp2_gate_m1.yc))
 
     # R: MN2 drains, MP2 drain, output gate, and in li1 under L to the MP1 gate pad
-    r_x1 = max(mp2_drain.xc, out_gate_m1.xc) + met1_half
-    canvas.rect("MET1_DRAWING", r_pads[0].x0, bus_low, r_x1, bus_high)
-    canvas.rect("MET1_DRAWING", mp2_drain.xc - met1_half, bus_low, mp2_drain.xc + met1_half, mp2_drain.y1)
-    canvas.rect("MET1_DRAWING", out_gate_m1.xc - met1_half, bus_low, out_gate_m1.xc + met1_half,
-                out_gate_m1.y1)
-    first_r = mn2_drains[0]
-    r_branch_y0 = snap(bus_high + r["li.3"])
-    r_x0 = snap(max(mp1_pad.x0, mn1.columns[-1].x1 + r["li.3"]))
-    canvas.rect("LI1_DRAWING", r_x0, r_branch_y0, first_r.x1, r_branch_y0 + r["li.1"])
-    canvas.rect("LI1_DRAWING", r_x0, r_branch_y0, r_x0 + 2 * met1_half, mp1_pad.y1)
+    canvas.wire("met1", (r_pads[0].xc, bus_y), (max(mp2_drain.xc, out_gate_m1.xc), bus_y), square=True)
+    canvas.wire("met1", (mp2_drain.xc, bus_y), (mp2_drain.xc, mp2_drain.yc))
+    canvas.wire("met1", (out_gate_m1.xc, bus_y), (out_gate_m1.xc, out_gate_m1.yc))
+    wire_half = canvas.sections["li1"].width / 2
+    branch_y = snap(bus_high + r["li.3"] + wire_half)
+    branch_x = snap(max(mp1_pad.x0, mn1.columns[-1].x1 + r["li.3"]) + wire_half)
+    canvas.wire("li1", (mn2_drains[0].xc, branch_y), (branch_x, branch_y), (branch_x, mp1_pad.yc))
 
     # AB: top met1 track from the input drains to the MN2 gate pad
-    canvas.rect("MET1_DRAWING", ab_low.x0, ab_low.y0, ab_low.x1, top_track[1])
-    canvas.rect("MET1_DRAWING", ab_low.x0, top_track[0], mn2_gate_m1.xc + met1_half, top_track[1])
-    canvas.rect("MET1_DRAWING", mn2_gate_m1.xc - met1_half, mn2_gate_m1.y0, mn2_gate_m1.xc + met1_half,
-                top_track[1])
+    canvas.wire("met1", (ab_low.xc, ab_low.yc), (ab_low.xc, top_track_y), (mn2_gate_m1.xc, top_track_y),
+                (mn2_gate_m1.xc, mn2_gate_m1.yc))
 
     # ------------------------------------------------------------------------
     # Template
@@ -251,7 +239,7 @@ def build(relaxed, sizes=None):
 
 def strap(canvas, column, rail_y):
     """Carry a source column's li1 strip to the li1 under its rail."""
-    canvas.rect("LI1_DRAWING", column.x0, min(column.y0, rail_y), column.x1, max(column.y1, rail_y))
+    canvas.wire("li1", (column.xc, column.yc), (column.xc, rail_y))
 
 
 @gf.cell(set_name=False)
