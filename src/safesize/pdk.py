@@ -53,7 +53,8 @@ def activate(rules_path=None):
 
     relaxed = rule_table.Relaxed(rule_table.load(path))
     pdk = gf.Pdk(name="safesize", layers=LAYERS, cross_sections=cross_sections(relaxed), cells=FUNCTIONS)
-    pdk.activate()
+    # gdsfactory keeps a PDK of the same name active unless forced
+    pdk.activate(force=True)
     if _active:
         gf.clear_cache()
     _active.update(path=path, relaxed=relaxed)
