@@ -176,15 +176,17 @@ Liberty and the block. The findings are listed below with their answers.
      - high
      - No release can be cut, because the dcvs1 rows stay pending and any pending row blocks
        every release.
-     - Open. The rule that no release is cut while a row stands is kept. The evidence for the
-       dcvs1 rows goes to the owner of the locked specification.
+     - Answered by the owner of the locked specification in section 3.1 of the plan (plan
+       change 2.3). The rows bind and are never eased, and no release is cut while a row
+       stands.
      - signoff/pending, study:dcvs_form.
    * - D2
      - high
      - A DCVS large enough to convert 0.4 V at ss loads A so heavily that the stated
        4 um / 8 um driver does not swing it (A falls only to 0.24 V at ss).
-     - Candidate DCVS forms are judged on the driven deck, so the load on A is part of the
-       choice (plan change 2.3). Open.
+     - Candidate DCVS forms are judged on the driven deck with the stated driver, so the load
+       on A is part of the choice (plan change 2.3). Open until the DCVS form study of
+       release 2.
      - study:dcvs_form in signoff/pending.
    * - D3
      - high
@@ -365,5 +367,57 @@ below with their answers.
      - low
      - Two of the DCVS forms that the plan offered break the 52-site limit or the
        single-height template.
-     - Such a form is raised as a requirement change before it is drawn (plan change 2.3).
+     - The owner allows a multi-height form that meets both rows, under its own design review
+       and no wider than the span free in every row it covers (plan change 2.3).
      - study:dcvs_form in signoff/pending.
+
+5 Review of the DCVS Decision
+-----------------------------
+
+The owner's answer on the DCVS rows (section 3.1 of the plan) was reviewed before it was issued
+("Design review of the architecture", review of the DCVS decision). That review raised the
+findings R12 to R15. Each is listed below with the release in which it is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - high
+     - The kept 52-site DCVS fails 0.4 V at every corner, so its logic items, arcs, Liberty and
+       driver_min_um fail too. With only the two level rows pending, the verdict is FAIL.
+     - Every item that a DCVS fails at a corner where it does not convert is its own row of
+       signoff/pending, with the DCVS form study as reason (plan change 2.3). The characteriser
+       refuses an arc whose output misses the 10% levels.
+     - Release 1: signoff/pending holds the logic items of lsup_dcvs_1 at tt and at ss, which
+       fail in ``make test``, and rows for its arcs, Liberty and driver_min_um at each corner.
+       Release 2: a characteriser test with a netlist that never flips, which must end in an
+       error naming the arc.
+   * - R13
+     - high
+     - A DCVS whose R node never leaves VDDH keeps Y low, so out_low_v passes while the cell
+       never switches, and the sizing loop sees the same 1.62 V shortfall at every such point.
+     - The level figures are printed only after the output crossed VDDH/2 in that period, and
+       the loop grades a point that does not convert by how close it came.
+     - Release 2: a bench case with a cell stuck low and one stuck high, each failing both
+       level rows, and objective tests with two unequal excursions in both orders.
+   * - R14
+     - high
+     - OpenROAD's tapcell with a distance alone leaves 28 free sites in the first and last
+       rows, where no 52-site shifter fits.
+     - tap_1 every 60 sites in every row, aligned from row to row (plan change 1.5), and a
+       multi-height cell no wider than the span free in every row it covers.
+     - Release 1: ``signoff run --early`` on the placed block, and the routed block with its
+       shifter rows at the input edge.
+   * - R15
+     - medium
+     - Section 3.1 of the plan and the designers' plan change 2.3 gave two answers on a DCVS
+       that can not meet ss.
+     - Section 3.1 replaces plan change 2.3 where they differ.
+     - Release 1: plan change 2.3 now states the owner's answer, and this table lists R12 to
+       R15.

@@ -104,14 +104,35 @@ abuts the island end of every DCVS, are withdrawn.
 2.3 Conversion at 0.4 V
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The rows dcvs1_out_low and dcvs1_out_high bind at tt and ss with VDDL = 0.4 V. A DCVS that
-does not meet them is not released. The plan's exit that drew a DCVS at the width limit and
-recorded its shortfall is withdrawn. Until a form that meets both rows at ss is chosen, both
-rows stay in signoff/pending. Candidate forms are judged on the driven deck with the stated
-driver, so that the load on A is part of the choice, and the form is chosen before the cell's
-layout is redrawn. A form that leaves the single-height template or the 52-site limit (a
-wider cell with its own taps, a double-height cell) changes a requirement, and is raised with
-the owner of the locked specification before it is drawn.
+The owner of the locked specification answered the designers' question on the DCVS rows in
+section 3.1 of the plan. That answer replaces the earlier text of this change, which withdrew
+the plan's exit for a DCVS that can not convert and asked for the owner's decision on forms
+outside the row template. The answer is applied as follows.
+
+The rows dcvs1_out_low and dcvs1_out_high bind at tt and ss with VDDL = 0.4 V on the driven deck
+with the stated driver, and they are never eased. The stated driver is the same for every
+shifter, and no cell is given a stronger one to pass.
+
+The DCVS form study (release 2) maps the lowest working VDDL at tt and ss, with the stated
+driver, against cell area for the classic form and for the form with a buffered input. It finds
+why the buffered form failed in every point tried, and states whether any classic DCVS meets
+both rows at ss.
+
+A form that meets both rows is drawn, even if it needs more than one row height. A multi-height
+cell keeps the site, the rails, the n-well line of each row and VDDL on the met2 track of each
+row. It is no wider than the span that the block's taps leave free in every row that it covers
+(58 sites with tap_1 every 60 sites), and it has its own design review before it is drawn.
+
+If no form meets both rows, lsup_dcvs_1 keeps the form with the lowest working VDDL at ss that
+fits one row height and 52 sites. Its two rows then stay in signoff/pending with the study's
+table as their reason, and the datasheet states that the classic DCVS does not meet the
+specification at ss. No release is cut while those rows stand. The owner may later record the
+study's attempts under the out_of_reach key of the locked rows, which leaves the limits and the
+pending rows as they are.
+
+A DCVS that does not convert at a corner fails more than its level rows. Its logic items, its
+arcs and Liberty at that corner and its driver_min_um at that corner are each a row of
+signoff/pending, with the study as their reason, so that the verdict stays OPEN and not FAIL.
 
 3 Benches (section 6)
 ---------------------

@@ -2,8 +2,9 @@
 
 safesize sizes, draws and characterises low-to-high level shifters (0.4 V to 1.8 V) for SKY130
 and delivers them as standard cells on relaxed rules with two cuts on every connection. This
-release holds the row template, the rule table, the tap cell `tap_1` and the DCVS level shifter
-`lsup_dcvs_1`. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+release holds the row template, the rule table, the support cells `tap_1`, `fill_1`, `tie_1`,
+`inv_1` and `buf_2`, and the DCVS level shifter `lsup_dcvs_1`. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Commands
 
@@ -11,7 +12,7 @@ On a fresh machine, from the project's root:
 
 | Command     | What it does                                                                          |
 |-------------|---------------------------------------------------------------------------------------|
-| `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints cell, sites, width and area |
+| `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints each cell's sites, width and area beside the area of the kit's hd cell of the same function |
 | `make test` | runs pytest, the build and `signoff run signoff/safesize.toml`, then prints `signoff/pending` |
 
 Other targets: `make setup` (the virtual environment only), `make cells`, `make views` (copies
@@ -21,7 +22,17 @@ schematic VDDL sweep of the DCVS, outside CI).
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
 
-    safesize cells [NAME ...] [--gds build/gds] [--lef build/lef] [--rules tech/rules.csv]
+    safesize cells [NAME ...] [--gds build/gds] [--lef build/lef] [--rules tech/rules.csv] [--kit-lef FILE]
+
+Every cell is also a gdsfactory cell function that returns a Component with a port on each pin.
+The project's PDK registers the cells and the wire cross-sections:
+
+    from safesize import pdk
+    from safesize.cells.inv_1 import inv_1
+
+    pdk.activate()
+    inverter = inv_1()
+    inverter.write_gds("inv_1.gds")
 
 ## Tools needed
 
@@ -48,6 +59,7 @@ are served by PyPI under the names that the plan gives, and their dependencies a
 | `tech/rules.csv`  | relaxed rule table beside the kit minimum                   |
 | `cells/`          | hand-written CDL schematics                                 |
 | `lef/`            | committed LEF views, written by `make views`                |
+| `verilog/`        | functional Verilog models, without delays, written by hand  |
 | `benches/`        | SPICE benches                                               |
 | `signoff/`        | sign-off configuration, locked limits and the pending list  |
 | `tests/`          | pytest cases, their inputs in `tests/cases`, planted faults in `tests/faults` |
