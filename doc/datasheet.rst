@@ -10,19 +10,25 @@ safesize Level Shifter Library
 ----------
 
 safesize is a SKY130 standard-cell library of low-to-high level shifters that take a signal
-from a 0.4 V domain (VDDL) to the 1.8 V core supply (VPWR). Every cell is drawn by the
-project's own generators on one row template, with relaxed rules and two cuts on every
-connection between conducting layers. This release contains two cells.
+from a 0.4 V domain (VDDL) to the 1.8 V core supply (VPWR), with the support cells that a block
+needs around them. Every cell is drawn by the project's own generators on one row template,
+with relaxed rules and two cuts on every connection between conducting layers. This release
+contains the six cells below.
 
 =============  ==========================  ===================  =======  =========  ==========
 Cell           Function                    Supplies             Sites    Width um   Area um2
 =============  ==========================  ===================  =======  =========  ==========
 tap_1          n-well and substrate ties   VPWR, VGND           2        0.92       3.754
+fill_1         none                        VPWR, VGND           1        0.46       1.877
+tie_1          HI = 1, LO = 0              VPWR, VGND           4        1.84       7.507
+inv_1          Y = !A                      VPWR, VGND           4        1.84       7.507
+buf_2          X = A                       VPWR, VGND           7        3.22       13.138
 lsup_dcvs_1    Y = !A, A on VDDL           VDDL, VPWR, VGND     52       23.92      97.594
 =============  ==========================  ===================  =======  =========  ==========
 
 The widths and areas are those that ``make`` prints, taken from the drawn outline. Area is the
-LEF width times the LEF height.
+LEF width times the LEF height. The first-cut lsup_dcvs_1 does not convert VDDL = 0.4 V at tt
+or at ss, so it does not meet the specification (section 11.4).
 
 2 Row Template
 --------------
@@ -44,7 +50,7 @@ Low supply               VDDL on met2, y = 1.80 um to 2.28 um, across the whole 
 n-well line              y = 2.56 um
 Implant line             y = 2.56 um, nsdm below and psdm above
 NMOS band                diffusion from y = 0.275 um to 1.91 um, from 0.40 um for lvt devices
-Contact row              poly licons from y = 2.13 um to 2.30 um
+Contact row              poly licons from y = 2.13 um to 2.30 um (lsup_dcvs_1)
 PMOS band                diffusion from y = 2.76 um to 3.805 um, up to 3.68 um for hvt devices
 Tap pitch                tap_1 every 60 sites (27.60 um)
 Widest cell              52 sites (23.92 um)
@@ -62,6 +68,13 @@ licons side by side on each pad. It keeps lvt pull-downs 0.80 um from hvt pull-u
 relaxed lvtn.9 with both threshold-implant enclosures, and it lets a poly pad sit under a PMOS
 gate of another net at the relaxed poly spacing.
 
+The small logic cells (tie_1, inv_1 and buf_2) place their gate pads between the bands in
+another way. A pad of two licons side by side in the contact row would leave no room for a drain
+to cross the band beside it in li1. These cells therefore use a pad of two stacked licons from
+y = 1.89 um to 2.43 um, whose top licon keeps the relaxed licon.9 (0.13 um) from the psdm at the
+implant line, and they lower the NMOS diffusion to y = 0.85 um to 1.59 um to keep its li1 clear
+of the pad.
+
 2.3 Edges
 ~~~~~~~~~
 
@@ -74,7 +87,30 @@ that no swapped patch meets an implant of its own kind at a corner of a neighbou
 below. Threshold implants (lvtn, hvtp) keep 0.20 um from the top and bottom edges, so an lvt
 device starts 0.40 um above the bottom edge and an hvt device ends 0.40 um below the top edge.
 
-2.4 Width limit
+2.4 Wires and pins
+~~~~~~~~~~~~~~~~~~
+
+Every wire that joins two parts of a cell (a strap to a rail, a bus, a track, a poly line between
+gates) is drawn through one of the cross-sections of the project's gdsfactory PDK, so that its
+width comes from one place. The cross-sections are listed below. Contact pads, cut landings,
+device columns and gate extensions take their sizes from the contact and device rules instead.
+
+============  =======  =========  ==============================================
+Section       Layer    Width um   Source of the width
+============  =======  =========  ==============================================
+poly          poly     0.18       relaxed poly.1a
+li1           li1      0.20       relaxed li.1
+met1          met1     0.17       relaxed m1.1
+met2          met2     0.17       relaxed m2.1
+rail          met1     0.48       template rail width
+vddl          met2     0.48       template VDDL track width
+============  =======  =========  ==============================================
+
+A wire is flush at its two ends, and its segments run on half a width past each corner. A bus
+on which a riser lands at the end is drawn with square ends instead. Every signal pin is li1
+centred on a site centre, and the generators refuse a cell whose pin is centred anywhere else.
+
+2.5 Width limit
 ~~~~~~~~~~~~~~~
 
 The kit's latch-up rule allows at most 15 um from any diffusion to a tap. With tap_1 cells
@@ -120,13 +156,39 @@ inverter       pfet_01v8_hvt
 pfet_01v8_lvt is drawn only inside a VDDL island, so that no lvt gate faces an hvt gate across a
 shared VPWR edge. Every gate is at least 0.18 um long (0.35 um for pfet_01v8_lvt).
 
-5 tap_1
+5 Area against the Kit
+----------------------
+
+The table below sets each cell beside the kit's hd cell of the same function and drive. It is
+the table that ``make`` prints, and the kit's areas come from the SIZE lines of the kit's own
+LEF (sky130_fd_sc_hd.lef under libs.ref). The kit's shifter does not invert and holds its own
+taps, so it is the nearest kit cell to lsup_dcvs_1 rather than an equal.
+
+=============  ==================================================  ===========  ===========  =======
+Cell           Kit cell                                            Area um2     Kit um2      Ratio
+=============  ==================================================  ===========  ===========  =======
+tap_1          sky130_fd_sc_hd__tapvpwrvgnd_1                      3.754        1.251        3.00
+fill_1         sky130_fd_sc_hd__fill_1                             1.877        1.251        1.50
+tie_1          sky130_fd_sc_hd__conb_1                             7.507        3.754        2.00
+inv_1          sky130_fd_sc_hd__inv_1                              7.507        3.754        2.00
+buf_2          sky130_fd_sc_hd__buf_2                              13.138       5.005        2.62
+lsup_dcvs_1    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1   97.594       35.034       2.79
+=============  ==================================================  ===========  ===========  =======
+
+The template is 4.08 um tall against the kit's 2.72 um, which alone costs a factor of 1.5, as
+fill_1 shows. The rest comes from the relaxed rules and the second cut on every connection. A
+device of the least width sets its two contacts side by side, which lengthens its diffusion, and
+the gate pads between the bands take a site of their own in tie_1, inv_1 and buf_2. tap_1 is two
+sites wide so that each rail keeps two mcons.
+
+6 tap_1
 -------
 
 tap_1 ties the n-well to VPWR and the substrate to VGND. It is two sites wide, so that each
 rail has two mcons. A p+ tap in the substrate band and an n+ tap in the n-well, each with two
 stacked licons, are strapped in li1 to their rails. The p+ tap lies in a psdm patch from
-y = 0.40 um to 2.16 um, and the n+ tap in an nsdm patch from the implant line to 3.68 um.
+y = 0.40 um to 2.16 um, and the n+ tap in an nsdm patch from the implant line to 3.68 um. tap_1
+takes 3.754 um2 against 1.251 um2 for the kit's tapvpwrvgnd_1.
 
 The LEF class of tap_1 is CORE WELLTAP. Its ports are listed below.
 
@@ -137,11 +199,150 @@ VGND    inout      met1    ground rail
 VPWR    inout      met1    power rail
 ======  =========  ======  ==========================
 
-6 lsup_dcvs_1
--------------
+7 fill_1
+--------
 
-6.1 Function
+fill_1 closes the gaps of a row. It is one site wide and holds no device. One site has room for
+one mcon on each rail only, so fill_1 draws its met1 rails without li1 rails or mcons and makes no
+connection with a single cut. It keeps the template n-well and implants, so that it never leaves
+a hole in them between two cells. Its LEF class is CORE SPACER, and its area is 1.877 um2 against
+1.251 um2 for the kit's fill_1.
+
+The ports of fill_1 are listed below.
+
+======  =========  ======  ==========================
+Port    Direction  Layer   Use
+======  =========  ======  ==========================
+VGND    inout      met1    ground rail
+VPWR    inout      met1    power rail
+======  =========  ======  ==========================
+
+8 tie_1
+-------
+
+8.1 Function
 ~~~~~~~~~~~~
+
+tie_1 gives a constant high (HI) and a constant low (LO) to the nets of a block that must not
+switch, so that no gate of the block is tied straight to a rail. Each output is driven through a
+transistor whose gate is the other output. The PMOS MP pulls HI to VPWR while LO holds its gate
+low, and the NMOS MN pulls LO to VGND while HI holds its gate high. HI has a channel only to
+VPWR and LO only to VGND, so the pair has one stable state. signoff's logic check passes on the
+extracted cell at tt and ss (``make test``).
+
+The ports are listed below in the order of the schematic's subcircuit line.
+
+======  =========  ======  ============================================
+Port    Direction  Layer   Use
+======  =========  ======  ============================================
+HI      output     li1     constant 1, the drain of MP
+LO      output     li1     constant 0, the pad of the MP gate
+VGND    inout      met1    ground rail
+VPWR    inout      met1    power rail
+======  =========  ======  ============================================
+
+8.2 Devices and floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The devices of tie_1 are listed below.
+
+======  ===============  =========  =========  ========  ===========================
+Device  Model            W um       L um       Fingers   Nets (drain, gate, source)
+======  ===============  =========  =========  ========  ===========================
+MP      pfet_01v8_hvt    0.92       0.18       1         HI, LO, VPWR
+MN      nfet_01v8        0.74       0.18       1         LO, HI, VGND
+======  ===============  =========  =========  ========  ===========================
+
+MN lies under MP with their gates in line but not joined. The LO pad of the MP gate is a stacked
+pad at x = 0.69 um, fed by the MP gate from above and by the LO drain's li1 from below. The HI
+pad of the MN gate is a pad of two licons side by side at y = 1.405 um, into which the HI drain
+drops at x = 1.15 um. The NMOS diffusion therefore lies lower than in inv_1, from y = 0.34 um to
+1.08 um. One npc shape covers both pads, because their npc would otherwise face corner to corner
+nearer than npc.2. tie_1 takes 7.507 um2 against 3.754 um2 for the kit's conb_1, which ties its
+outputs through poly resistors.
+
+9 inv_1
+-------
+
+9.1 Function
+~~~~~~~~~~~~
+
+inv_1 is the library's reference inverter, Y = !A, on VPWR. The ports are listed below in the
+order of the schematic's subcircuit line.
+
+======  =========  ======  ============================================
+Port    Direction  Layer   Use
+======  =========  ======  ============================================
+A       input      li1     gate pad at x = 0.69 um
+VGND    inout      met1    ground rail
+VPWR    inout      met1    power rail
+Y       output     li1     NMOS drain column at x = 1.15 um
+======  =========  ======  ============================================
+
+9.2 Devices and floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The devices of inv_1 are listed below.
+
+======  ===============  =========  =========  ========  ===========================
+Device  Model            W um       L um       Fingers   Nets (drain, gate, source)
+======  ===============  =========  =========  ========  ===========================
+MN      nfet_01v8        0.74       0.18       1         Y, A, VGND
+MP      pfet_01v8_hvt    0.92       0.18       1         Y, A, VPWR
+======  ===============  =========  =========  ========  ===========================
+
+MN is 0.74 um wide, so its two contacts stack across the finger (from 0.70 um on), which keeps
+the diffusion short. MP is 0.92 um wide, the widest hvt finger that the PMOS band holds.
+The two devices share one gate line, with their sources at the left strapped to the rails. The
+drain column at x = 1.15 um crosses the band in li1 and is the Y pin. The A pad sits one site to
+the left, over the sources, and a short poly wire joins it to the gate line. inv_1 takes 7.507
+um2 against 3.754 um2 for the kit's inv_1.
+
+10 buf_2
+--------
+
+10.1 Function
+~~~~~~~~~~~~~
+
+buf_2 is a two-stage buffer, X = A, on VPWR. The first stage is inv_1's and makes AB, the
+complement of A. The second stage has two fingers a side, so it drives twice the current of
+inv_1. The ports are listed below in the order of the schematic's subcircuit line.
+
+======  =========  ======  ============================================
+Port    Direction  Layer   Use
+======  =========  ======  ============================================
+A       input      li1     gate pad at x = 0.69 um
+VGND    inout      met1    ground rail
+VPWR    inout      met1    power rail
+X       output     li1     landing at x = 2.53 um, joined to the X drain
+======  =========  ======  ============================================
+
+10.2 Devices and floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The devices of buf_2 are listed below.
+
+======  ===============  =========  =========  ========  ===========================
+Device  Model            W um       L um       Fingers   Nets (drain, gate, source)
+======  ===============  =========  =========  ========  ===========================
+MN1     nfet_01v8        0.74       0.18       1         AB, A, VGND
+MP1     pfet_01v8_hvt    0.92       0.18       1         AB, A, VPWR
+MN2     nfet_01v8        0.74       0.18       2         X, AB, VGND
+MP2     pfet_01v8_hvt    0.92       0.18       2         X, AB, VPWR
+======  ===============  =========  =========  ========  ===========================
+
+The first stage is drawn as inv_1, with A at x = 0.69 um and the AB drain at 1.15 um. The second
+stage lies 0.30 um to its right, with its sources at the outer columns and the X drain between
+its two gates. The AB pad sits beside the X drain, and its poly wire runs under X to both
+second-stage gates. The X drain is not on a site centre, so the X pin is an li1 landing of
+0.68 um by 0.23 um centred on the site at x = 2.53 um, which takes a router's two mcons side by
+side. buf_2 takes 13.138 um2 against 5.005 um2 for the kit's buf_2.
+
+11 lsup_dcvs_1
+--------------
+
+11.1 Function
+~~~~~~~~~~~~~
 
 lsup_dcvs_1 is the classic DCVS level shifter. An input inverter on VDDL makes AB, the
 complement of A. The lvt pull-downs MN1 (gate A, node L) and MN2 (gate AB, node R) flip a pair
@@ -160,8 +361,8 @@ VPWR    inout      met1    power rail
 Y       output     li1     signal on VPWR
 ======  =========  ======  ============================================
 
-6.2 Devices
-~~~~~~~~~~~
+11.2 Devices
+~~~~~~~~~~~~
 
 The first-cut sizes below fill the 52-site limit. They were chosen by schematic simulation at
 tt, and they are the ones in cells/lsup_dcvs_1.cdl and in the generator.
@@ -186,8 +387,8 @@ stops on the ss model of pfet_01v8_hvt with "Pclm is not positive" at 0.42 um an
 7 um or more. The pull-downs and the output PMOS fill the NMOS and PMOS bands that lvt and hvt
 devices may use.
 
-6.3 Floorplan and the VDDL island
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+11.3 Floorplan and the VDDL island
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The input NMOS sits at the input edge. The input PMOS and its VDDL tie sit in a VDDL n-well
 island from x = 1.57 um to 3.71 um and y = 0.68 um to 1.88 um. The island keeps 1.30 um (the
@@ -202,8 +403,8 @@ MP2 pad in met1 and node R crosses to the MP1 pad in li1. A reaches the MN1 gate
 AB reaches the MN2 gates over a met1 track along the top of the cell. The output inverter sits at
 the far edge with Y on a site centre.
 
-6.4 Conversion on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+11.4 Conversion on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The schematic (cells/lsup_dcvs_1.cdl) was swept in VDDL by benches/dcvs_vddl_sweep.sp, run by
 ``make dcvs-sweep``. The bench drives A from an ideal 1 MHz square wave on VDDL, loads Y with
@@ -220,28 +421,43 @@ ss      0.30-0.70   0.49 V (every step above converts)   0.48 V (Y stays low, 0.
 ======  ==========  ===================================  ================================
 
 Both start levels gave the same edges. At 0.40 V Y holds the level that the operating point
-gave it at both corners (1.8 V with A starting low, 0 V with A starting high), so the first-cut
-cell does not meet dcvs1_out_low and dcvs1_out_high.
-Those rows stay in signoff/pending until a DCVS form that meets them at ss on the driven deck is
-chosen. While sizing, a second deck with its own copy of the netlist found the same edges
+gave it at both corners (1.8 V with A starting low, 0 V with A starting high). The first-cut
+lsup_dcvs_1 therefore does not meet dcvs1_out_low and dcvs1_out_high at tt or at ss, and it does
+not meet the specification. signoff's logic check on the extracted cell agrees: with A swinging
+from 0 V to 0.4 V in steps of 500 ns, Y stays low at both corners (``make test``). The two rows
+and the logic items stand in signoff/pending. The DCVS form study of the next release maps the
+lowest working VDDL against area for the classic and the buffered forms, with the stated
+driver, and the form is chosen from it (plan change 2.3). While sizing, a second deck with its own copy of the netlist found the same edges
 (0.46 V at tt and 0.49 V at ss) for an earlier version of these sizes, with 1.63 um pull-down
 fingers and a 1.70 um output NMOS. A study with that deck also found that the classic DCVS
 converts 0.4 V at ss only with about 75 um of pull-down per side or more (with 20 um pull-ups
 and a doubled input inverter), several times what a row cell holds. Neither deck is kept in the
 repository.
 
-6.5 Area
-~~~~~~~~
+11.5 Area
+~~~~~~~~~
 
 lsup_dcvs_1 takes 97.59 um2. The kit's shifter, sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1,
 takes 35.03 um2 (6.44 um x 5.44 um from the SIZE of its LEF in the kit). Delay and energy are
 compared with the kit's once the benches are built.
 
-7 Views
--------
+12 Views
+--------
 
 Each cell has a hand-written CDL schematic in cells/ and a LEF abstract in lef/, written by
 src/safesize/lef.py from the drawn GDS and copied there by ``make views``. The LEF gives SIZE,
 SITE, the signal pins on li1, VPWR and VGND on their met1 rails with SHAPE ABUTMENT, VDDL on its
 met2 track with USE POWER, and OBS for every other piece of li1, met1 and met2. The site's own
 LEF is lef/safesize_site.lef.
+
+Each cell with a logic function (tie_1, inv_1, buf_2 and lsup_dcvs_1) has a functional Verilog
+model in verilog/, written by hand with the ports of the schematic in the same order. The models
+have no delays. Their specify delays are written later from the typical Liberty view.
+signoff/safesize.toml names the models for the logic check.
+
+Every cell is also a gdsfactory cell function, named as the cell, that takes the cell's sizes
+(where it has devices) and returns a Component with a port on each pin. The project's PDK
+registers these functions and the cross-sections of section 2.4, so that a gdsfactory user can
+place, plot and write a cell without the command line (see the README). A cell drawn with sizes
+of its own takes a name with a digest of them, and only the cells at their listed sizes are
+signed off.

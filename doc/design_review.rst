@@ -240,7 +240,8 @@ Liberty and the block. The findings are listed below with their answers.
      - low
      - A fill_1 one site wide has one mcon a rail.
      - Single-site cells draw met1 rails only (plan change 1.4).
-     - Release 1, with fill_1.
+     - fill_1 draws its met1 rails with no li1 rail and no mcon, and passes signoff drc, lvs,
+       lef and abutment in ``make test``.
    * - D11
      - low
      - The driven deck counted the energy into A twice.
@@ -300,7 +301,7 @@ below with their answers.
      - high
      - fill_1 drawn with rails and n-well only leaves implant holes that touch at corners.
      - fill_1 keeps the template implants (plan change 1.4).
-     - Release 1, with fill_1.
+     - signoff drc and abutment of fill_1 beside every cell in ``make test``.
    * - E4
      - high
      - Threshold implants carried to an edge meet those of a DCVS one row up, one site over,
@@ -314,8 +315,9 @@ below with their answers.
      - The input end had no n-well under the bridge, so a neighbour's PMOS 0.15 um from the
        shared edge was enclosed by 0.15 um (Magic diff/tap.8).
      - Fixed. The first site at the input end keeps the template well (plan change 2.1).
-     - signoff drc and abutment of lsup_dcvs_1. No cell of this release draws a PMOS 0.15 um
-       from its edge, so the case itself waits for inv_1 and buf_2 (release 1).
+     - signoff drc and abutment of lsup_dcvs_1 beside every cell of release 1. No cell of
+       release 1 draws a PMOS nearer than 0.475 um to its side (inv_1, buf_2 and tie_1 start
+       their PMOS there), so the case itself is not drawn yet.
    * - E6
      - medium
      - Two DCVS cells with facing input ends across a one-site fill_1 left a tooth of n-well
