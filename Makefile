@@ -65,5 +65,19 @@ dcvs-sweep:
 	    grep LEVELS sweep.out > levels.txt; cd ../../..; \
 	done
 
+# Device choice of the support cells, both corners at once, one thread each
+DEVICE_CORNERS := tt ss
+
+.PHONY: device-choice
+
+device-choice:
+	for corner in $(DEVICE_CORNERS); do \
+	    mkdir -p build/study/devices/$$corner && \
+	    echo ".lib $(MODELS) $$corner" > build/study/devices/$$corner/corner.spice && \
+	    ( cd build/study/devices/$$corner && \
+	      ngspice -b ../../../../benches/support_devices.sp > bench.out 2>&1 ) & \
+	done; wait
+	$(PYTHON) benches/device_figures.py build/study/devices $(DEVICE_CORNERS)
+
 clean:
 	rm -rf build
