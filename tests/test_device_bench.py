@@ -70,8 +70,8 @@ def test_threshold_is_where_output_equals_input(bench, check):
 
 def test_leakage_is_the_off_device_current(bench, check):
     found = check[0]
-    assert bench["inv.svt_hvt.leak_a_low"] == pytest.approx(found["check.leak.nmos_off"], rel=0.01)
-    assert bench["inv.svt_hvt.leak_a_high"] == pytest.approx(found["check.leak.pmos_off"], rel=0.01)
+    assert bench["inv.svt_hvt.leak_a_low"] == pytest.approx(found["check.leak.nmos_off"], rel=0.01, abs=0)
+    assert bench["inv.svt_hvt.leak_a_high"] == pytest.approx(found["check.leak.pmos_off"], rel=0.01, abs=0)
 
 
 def test_inverter_delays_match_waveform_crossings(bench, check):
@@ -84,8 +84,8 @@ def test_inverter_delays_match_waveform_crossings(bench, check):
 
     # The edges differ by more than twice the tolerance, so a swap would show.
     assert abs(rise - fall) > 0.04 * max(rise, fall)
-    assert bench["inv.svt_hvt.rise"] == pytest.approx(rise, rel=0.02)
-    assert bench["inv.svt_hvt.fall"] == pytest.approx(fall, rel=0.02)
+    assert bench["inv.svt_hvt.rise"] == pytest.approx(rise, rel=0.02, abs=0)
+    assert bench["inv.svt_hvt.fall"] == pytest.approx(fall, rel=0.02, abs=0)
 
 
 def test_buffer_delays_match_waveform_crossings(bench, check):
@@ -97,8 +97,8 @@ def test_buffer_delays_match_waveform_crossings(bench, check):
     rise, fall = x_rise - d_rise, x_fall - d_fall
 
     assert abs(rise - fall) > 0.04 * max(rise, fall)
-    assert bench["buf.svt_hvt.rise"] == pytest.approx(rise, rel=0.02)
-    assert bench["buf.svt_hvt.fall"] == pytest.approx(fall, rel=0.02)
+    assert bench["buf.svt_hvt.rise"] == pytest.approx(rise, rel=0.02, abs=0)
+    assert bench["buf.svt_hvt.fall"] == pytest.approx(fall, rel=0.02, abs=0)
 
 
 def test_tie_levels_match_power_up(bench, check):
