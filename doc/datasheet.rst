@@ -138,23 +138,74 @@ stacks them across it.
 4 Devices
 ---------
 
-The cells draw the kit's devices listed below. The comparison of lvt, standard and hvt devices
-for each role at tt and ss, which the plan requires as the justification of this choice, has
-not been run yet and stands in signoff/pending.
+4.1 Shifter roles
+~~~~~~~~~~~~~~~~~
 
-=============  ===================  ================================================================
-Role           Device               Reason
-=============  ===================  ================================================================
-Pull-down      nfet_01v8_lvt        conducts at a gate voltage of 0.4 V to 0.5 V
-Pull-up        pfet_01v8_hvt        weak against the pull-downs, low leakage on VDDH
-Input inverter nfet_01v8_lvt and    switches on VDDL; with an hvt PMOS the DCVS failed at 0.6 V
-on VDDL        pfet_01v8_lvt        during planning
-Output         nfet_01v8 and        VDDH logic levels, low leakage
-inverter       pfet_01v8_hvt
-=============  ===================  ================================================================
+The shifters draw the kit's devices listed below. The comparison of lvt, standard and hvt devices
+for each role of the shifters at tt and ss, which the plan requires as the justification of this
+choice, has not been run yet and stands in signoff/pending.
+
+===============  ===================  ================================================================
+Role             Device               Reason
+===============  ===================  ================================================================
+Pull-down        nfet_01v8_lvt        conducts at a gate voltage of 0.4 V to 0.5 V
+Pull-up          pfet_01v8_hvt        weak against the pull-downs, low leakage on VDDH
+Input inverter   nfet_01v8_lvt and    switches on VDDL; with an hvt PMOS the DCVS failed at 0.6 V
+on VDDL          pfet_01v8_lvt        during planning
+Output           nfet_01v8 and        VDDH logic levels, low leakage
+inverter         pfet_01v8_hvt
+===============  ===================  ================================================================
 
 pfet_01v8_lvt is drawn only inside a VDDL island, so that no lvt gate faces an hvt gate across a
 shared VPWR edge. Every gate is at least 0.18 um long (0.35 um for pfet_01v8_lvt).
+
+4.2 Support cell roles
+~~~~~~~~~~~~~~~~~~~~~~
+
+The support cells use nfet_01v8 for every pull-down and pfet_01v8_hvt for every pull-up, the pair
+with the least leakage that the row allows. The choice rests on the comparison below, made by
+``make device-choice`` at 27 C and VPWR = 1.8 V. It runs benches/support_devices.sp at tt and at
+ss on candidate inverters of the drawn sizes (pfet_01v8_lvt at 0.35 um, as a comparison point
+only). The threshold is the input at which the output equals the input on a DC transfer.
+Leakage is the supply current with A low and with A high. Delays are from 50% to 50% with a
+fanout of four, with the input edge made by a stage of the same candidate.
+
+=============  =============  ===============  =================  =================  =============  =============
+NMOS           PMOS           Threshold V      Leakage A low pA   Leakage A high pA  Rise ps        Fall ps
+=============  =============  ===============  =================  =================  =============  =============
+nfet_01v8      pfet_01v8_hvt  0.763 / 0.759    0.0495 / 0.0176    0.520 / 0.395      130.2 / 153.4  86.7 / 103.2
+nfet_01v8      pfet_01v8      0.809 / 0.810    0.0495 / 0.0176    4.06 / 0.756       69.4 / 80.6    67.1 / 79.0
+nfet_01v8      pfet_01v8_lvt  0.903 / 0.901    0.0495 / 0.0176    3282 / 137.7       72.1 / 86.2    79.7 / 92.1
+nfet_01v8_lvt  pfet_01v8_hvt  0.713 / 0.724    1.024 / 0.209      0.520 / 0.395      94.9 / 112.8   41.1 / 51.4
+nfet_01v8_lvt  pfet_01v8      0.753 / 0.768    1.024 / 0.209      4.06 / 0.756       41.7 / 49.5    27.6 / 34.4
+nfet_01v8_lvt  pfet_01v8_lvt  0.833 / 0.846    1.024 / 0.209      3282 / 137.7       47.6 / 57.7    37.6 / 45.1
+=============  =============  ===============  =================  =================  =============  =============
+
+Each entry gives the tt figure before the ss figure. nfet_01v8 leaks 21 times less than
+nfet_01v8_lvt at tt and 12 times less at ss, and pfet_01v8_hvt leaks 7.8 times less than
+pfet_01v8 at tt and 1.9 times less at ss. The price of the hvt pull-up is a rise delay about
+twice that of pfet_01v8 and a threshold 46 mV lower at tt and 51 mV lower at ss. Where speed
+matters more than a few pA a cell, pfet_01v8 is the device to reconsider.
+
+buf_2 uses the inverter's devices in both stages, and its two output fingers keep each hvt
+finger at the 0.92 um that the PMOS band holds. With a fanout of four on its output it rises in
+185.8 ps and falls in 147.7 ps at tt, and in 220.7 ps and 175.2 ps at ss. For tie_1 the run does
+not separate the candidates: with each of three pairs HI is 1.8 V, LO is 0 V and the supply
+current is below 1e-16 A at tt and ss, because neither output has a DC path to the other rail.
+tie_1 therefore keeps the inverters' devices.
+
+Each kind of figure is compared once, at tt for the chosen devices, with a second simulation by
+tests/test_device_bench.py, which runs in ``make test``. The threshold is compared with an
+operating point at that input (within 10 mV), leakage with the off transistor alone at the same
+voltages (within 1%), the inv_1 and buf_2 delays with 50% crossings read from a waveform that a
+second deck saves (within 2%, rise and fall apart), and the tie levels with a power-up transient
+(within 1 mV). The bench sets gmin to 1e-18 S, because the default of 1e-12 S adds about 1.8 pA
+through the junctions, more than the NMOS leakage.
+
+The comparison was not run at ff or other corners, temperatures or supplies, with mismatch, or on
+extracted netlists, and ss leaks less than tt, so the worst leakage is not among these figures.
+Only the drawn widths were compared. The diffusion areas are estimated from the generator's
+contact columns.
 
 5 Area against the Kit
 ----------------------

@@ -16,8 +16,9 @@ On a fresh machine, from the project's root:
 | `make test` | runs pytest, the build and `signoff run signoff/safesize.toml`, then prints `signoff/pending` |
 
 Other targets: `make setup` (the virtual environment only), `make cells`, `make views` (copies
-`build/lef` into the committed `lef/`), `make pytest`, `make signoff` and `make dcvs-sweep` (the
-schematic VDDL sweep of the DCVS, outside CI).
+`build/lef` into the committed `lef/`), `make pytest`, `make signoff`, `make dcvs-sweep` (the
+schematic VDDL sweep of the DCVS, outside CI) and `make device-choice` (the device comparison of
+the support cells at tt and ss, outside CI).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
