@@ -7,7 +7,7 @@ import gdsfactory as gf
 from safesize import mos, pdk
 from safesize.canvas import Canvas
 from safesize.cells import pair
-from safesize.template import CELL_HEIGHT, MAX_SITES, SITE_WIDTH, snap
+from safesize.template import CELL_HEIGHT, MAX_SITES, snap
 
 NAME       = "buf_2"
 PORTS      = ["A", "VGND", "VPWR", "X"]
@@ -32,31 +32,13 @@ def build(relaxed, sizes=None):
     if (sizes["MN1"][3], sizes["MN2"][3]) != (1, 2):
         raise mos.DeviceError(f"{NAME} draws its first stage with one finger and its second with two")
     canvas = Canvas(NAME, MAX_SITES, relaxed)
-    r, lv = canvas.rules, canvas.levels
+    r = canvas.rules
     pad = pair.pad_size(r, horizontal=False)
-    pad_y = pair.upper_y(r, lv)
-    nmos_top, nmos_li_high = pair.below(canvas, pad_y, horizontal=False)
-    pmos_li_low = pair.above(canvas, pad_y, horizontal=False)
+    pad_y, nmos_top, nmos_li_high, pmos_li_low = pair.bands(canvas)
 
-    # ------------------------------------------------------------------------
-    # First stage: A to AB, as in inv_1
-    # ------------------------------------------------------------------------
-
-    ab_reach = pair.reach(r, sizes["MN1"], 1)
-    ab_x = pair.site_centre(max(r.half("difftap.3") + ab_reach,
-                                r.half("npc.2") + pad["npc"][0] + SITE_WIDTH))
-    a_x = snap(ab_x - SITE_WIDTH)
-    if a_x + pad["li1"][0] + r["li.3"] > ab_x - r["li.1"] / 2 + 1e-9:
-        raise mos.DeviceError(f"{NAME}: the A pad does not clear the AB drain")
-
-    mn1, mp1 = pair.stage(canvas, sizes["MN1"], sizes["MP1"], snap(ab_x - ab_reach),
-                          nmos_top, nmos_li_high, pmos_li_low)
-    pair.gate_lines(canvas, mn1, mp1)
-    a_pad = pair.gate_pad(canvas, mn1.gates[0], a_x, pad_y, horizontal=False)
-    canvas.signal_pin("A", a_pad)
-    pair.strap(canvas, mn1.columns[0], 0.0)
-    pair.strap(canvas, mp1.columns[0], CELL_HEIGHT)
-    pair.join(canvas, mn1.columns[1], mp1.columns[1])
+    # first stage, A to AB, as in inv_1
+    mn1, mp1 = pair.inverter(canvas, sizes["MN1"], sizes["MP1"], "A")
+    ab_x = mn1.columns[1].xc
 
     # ------------------------------------------------------------------------
     # Second stage: AB to X, sources outside, X in the middle

@@ -6,7 +6,7 @@ import math
 
 from safesize import mos
 from safesize.canvas import Canvas
-from safesize.template import SITE_WIDTH, snap
+from safesize.template import CELL_HEIGHT, SITE_WIDTH, snap
 
 # Spacing rule whose half each layer keeps from a cell side
 EDGE_RULES = {
@@ -129,6 +129,51 @@ def strap(canvas, column, rail_y):
 def join(canvas, lower, upper):
     """Join an NMOS drain column to the PMOS drain column above it."""
     canvas.wire("li1", (lower.xc, lower.yc), (upper.xc, upper.yc))
+
+
+# ----------------------------------------------------------------------------
+# Inverter at the input edge
+# ----------------------------------------------------------------------------
+
+def bands(canvas):
+    """Centre of the stacked gate pads, with the NMOS top and li1 bounds that they leave."""
+    r, lv = canvas.rules, canvas.levels
+    pad_y = upper_y(r, lv)
+    nmos_top, nmos_li_high = below(canvas, pad_y, horizontal=False)
+    return pad_y, nmos_top, nmos_li_high, above(canvas, pad_y, horizontal=False)
+
+
+def drain_site(canvas, size):
+    """Site centre of the first drain, one site right of a stacked pad at the input edge."""
+    r = canvas.rules
+    pad = pad_size(r, horizontal=False)
+    return site_centre(max(r.half("difftap.3") + reach(r, size, 1),
+                           r.half("npc.2") + pad["npc"][0] + SITE_WIDTH))
+
+
+def inverter(canvas, nmos_size, pmos_size, pin):
+    """An inverter at the input edge with its input pad as the pin; returns (nmos, pmos)."""
+    r = canvas.rules
+    pad = pad_size(r, horizontal=False)
+    pad_y, nmos_top, nmos_li_high, pmos_li_low = bands(canvas)
+
+    # The input pad sits one site left of the drain, over the source, so that
+    # the drain crosses the band beside it in li1.
+    drain_x = drain_site(canvas, nmos_size)
+    pad_x = snap(drain_x - SITE_WIDTH)
+    if pad_x + pad["li1"][0] + r["li.3"] > drain_x - r["li.1"] / 2 + 1e-9:
+        raise mos.DeviceError(f"{canvas.name}: the {pin} pad does not clear the drain")
+
+    nmos, pmos = stage(canvas, nmos_size, pmos_size, snap(drain_x - reach(r, nmos_size, 1)),
+                       nmos_top, nmos_li_high, pmos_li_low)
+    gate_lines(canvas, nmos, pmos)
+    canvas.signal_pin(pin, gate_pad(canvas, nmos.gates[0], pad_x, pad_y, horizontal=False))
+
+    # sources to the rails, drains joined across the band
+    strap(canvas, nmos.columns[0], 0.0)
+    strap(canvas, pmos.columns[0], CELL_HEIGHT)
+    join(canvas, nmos.columns[1], pmos.columns[1])
+    return nmos, pmos
 
 
 # ----------------------------------------------------------------------------

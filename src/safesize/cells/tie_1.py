@@ -47,11 +47,9 @@ def build(relaxed, sizes=None):
 
     # The LO pad sits one site left of the HI drain, where it meets the LO
     # drain's li1 that rises on the left.
-    hi_reach = pair.reach(r, sizes["MP"], 1)
-    hi_x = pair.site_centre(max(r.half("difftap.3") + hi_reach,
-                                r.half("npc.2") + lo_size["npc"][0] + SITE_WIDTH))
+    hi_x = pair.drain_site(canvas, sizes["MP"])
     lo_x = snap(hi_x - SITE_WIDTH)
-    mn, mp = pair.stage(canvas, sizes["MN"], sizes["MP"], snap(hi_x - hi_reach),
+    mn, mp = pair.stage(canvas, sizes["MN"], sizes["MP"], snap(hi_x - pair.reach(r, sizes["MP"], 1)),
                         nmos_top, nmos_li_high, pmos_li_low)
     lo_drain, ground = mn.columns
     power, hi_drain = mp.columns
