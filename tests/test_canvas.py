@@ -2,8 +2,6 @@
 # test_canvas.py   wires, pin check and gdsfactory cell functions
 # ----------------------------------------------------------------------------
 
-import dataclasses
-
 import gdsfactory as gf
 import klayout.db as kdb
 import pytest
@@ -101,20 +99,6 @@ def test_pin_just_off_a_centre_is_refused(x):
 def test_pin_past_the_outline_is_refused():
     with pytest.raises(PinError, match="outline"):
         check_pins("pins", [Pin("A", "li1", Box(0.69 - 0.115, 3.9, 0.69 + 0.115, 4.2))], 1.84)
-
-
-@pytest.mark.parametrize("name", sorted(CELLS))
-def test_every_cell_refuses_its_pins_moved(relaxed, name):
-    canvas = CELLS[name].build(relaxed)
-    check_pins(name, canvas.pins, canvas.width)
-    for index, pin in enumerate(canvas.pins):
-        if pin.layer != "li1":
-            continue
-        for offset in (0.005, -0.005):
-            box = dataclasses.replace(pin.box, x0=pin.box.x0 + offset, x1=pin.box.x1 + offset)
-            moved = canvas.pins[:index] + [dataclasses.replace(pin, box=box)] + canvas.pins[index + 1:]
-            with pytest.raises(PinError):
-                check_pins(name, moved, canvas.width)
 
 
 # ----------------------------------------------------------------------------

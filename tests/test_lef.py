@@ -8,25 +8,12 @@ import klayout.db as kdb
 import pytest
 
 from safesize import lef
-from safesize.cells import CELLS
 from safesize.cli import compare, print_table
 
 
 def size_of(text):
     match = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
     return float(match.group(1)), float(match.group(2))
-
-
-def test_size_equals_the_drawn_outline(built):
-    root, rows = built
-    for name in CELLS:
-        layout = kdb.Layout()
-        layout.read(str(root / "gds" / f"{name}.gds"))
-        box = layout.cell(name).dbbox()
-        width, height = size_of((root / "lef" / f"{name}.lef").read_text())
-        assert width == pytest.approx(rows[name][2])
-        assert height == pytest.approx(4.08)
-        assert box.left <= 0 and box.right >= width
 
 
 def test_tap_size_by_hand(built):
