@@ -376,9 +376,9 @@ below with their answers.
 5 Review of the DCVS Decision
 -----------------------------
 
-The owner's answer on the DCVS rows (section 3.1 of the plan) was reviewed before it was issued
-("Design review of the architecture", review of the DCVS decision). That review raised the
-findings R12 to R15. Each is listed below with the release in which it is covered.
+The owner's answer on the DCVS rows (section 3.1 of the plan) comes with four findings, R12 to
+R15, given in the section on the DCVS decision of "Design review of the architecture". Each is
+listed below with the release in which it is covered.
 
 .. list-table::
    :header-rows: 1
