@@ -2,10 +2,9 @@
 # canvas.py   rectangles, cuts and rails of one row cell
 # ----------------------------------------------------------------------------
 
+import hashlib
 from collections import defaultdict
 from dataclasses import dataclass
-
-import hashlib
 
 import gdsfactory as gf
 import klayout.db as kdb
