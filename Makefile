@@ -11,7 +11,7 @@ CONFIG   := signoff/safesize.toml
 # The package runs from src, so that a copy of the project runs its own code.
 SAFESIZE := PYTHONPATH=src $(BIN)/python -m safesize
 
-.PHONY: all setup cells views test pytest signoff dcvs-sweep clean
+.PHONY: all setup cells views test pytest signoff fault-proof dcvs-sweep clean
 
 all: cells
 
@@ -49,6 +49,10 @@ signoff: cells
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# Each DFM fault in a copy of the project, judged by signoff and make check
+fault-proof: setup
+	$(SAFESIZE) fault-proof --signoff "$(SIGNOFF)" --venv $(abspath $(VENV))
 
 # ----------------------------------------------------------------------------
 # Studies outside CI

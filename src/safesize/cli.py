@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from safesize import kit, lef, pdk
+from safesize import kit, lef, pdk, proof
 from safesize.canvas import PinError
 from safesize.mos import DeviceError
 from safesize.rules import RuleError
@@ -71,7 +71,12 @@ def main(argv=None):
     cells.add_argument("--rules", default=None, help="rule table (default: tech/rules.csv)")
     cells.add_argument("--kit-lef", default=None,
                        help="the kit's hd LEF (default: $PDK_ROOT/$PDK/" + str(kit.HD_LEF) + ")")
+    fault_proof = commands.add_parser("fault-proof", help="plant the DFM faults and judge the kit and the checker")
+    proof.add_arguments(fault_proof)
     args = parser.parse_args(argv)
+
+    if args.command == "fault-proof":
+        return proof.run_proof(args)
 
     try:
         rows = compare(build_cells(args.names, args.gds, args.lef, args.rules), args.kit_lef)

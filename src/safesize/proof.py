@@ -1,0 +1,287 @@
+# ----------------------------------------------------------------------------
+# proof.py   planted DFM faults against the kit and the checker
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import shlex
+import shutil
+import signal
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CONFIG     = "signoff/safesize.toml"
+OUT        = Path("build/fault-proof")
+CHECKER    = "make check"
+KIT_CHECKS = ("drc", "lvs", "abutment")
+FINDINGS   = Path("build/check/report.txt")
+LEFT_OUT   = {"build", ".venv", ".git"}
+TIMEOUT_S  = 600
+
+
+class ProofError(ValueError):
+    """A fault list or a report that the proof can not use."""
+
+
+@dataclass
+class Outcome:
+    name:     str
+    says:     str = ""
+    verdicts: dict = field(default_factory=dict)
+    exit:     str = "-"
+    rules:    list = field(default_factory=list)
+    problems: list = field(default_factory=list)
+
+    @property
+    def proven(self):
+        return not self.problems
+
+
+# ----------------------------------------------------------------------------
+# Fault list
+# ----------------------------------------------------------------------------
+
+def load_faults(config, names=None):
+    """The [[fault]] entries judged by the checker, in the configuration's order."""
+    try:
+        with open(config, "rb") as handle:
+            entries = tomllib.load(handle).get("fault", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ProofError(f"{config}: {error}") from None
+
+    faults = [entry for entry in entries if entry.get("command") == CHECKER and "says" in entry]
+    for entry in faults:
+        missing = [key for key in ("name", "patch", "says") if not entry.get(key)]
+        if missing:
+            raise ProofError(f"{config}: a fault run by {CHECKER} has no {', '.join(missing)}")
+    if names:
+        unknown = sorted(set(names) - {entry["name"] for entry in faults})
+        if unknown:
+            raise ProofError(f"{config}: no fault run by {CHECKER} named {', '.join(unknown)}")
+        faults = [entry for entry in faults if entry["name"] in names]
+    if not faults:
+        raise ProofError(f"{config}: no fault is run by {CHECKER}")
+    return faults
+
+
+# ----------------------------------------------------------------------------
+# Copies and commands
+# ----------------------------------------------------------------------------
+
+def copy_project(root, dest):
+    """Copy the project into dest, leaving out its build, environment and history."""
+    def left_out(folder, entries):
+        return [entry for entry in entries if Path(folder) == root and entry in LEFT_OUT]
+
+    if dest.exists():
+        shutil.rmtree(dest)
+    shutil.copytree(root, dest, symlinks=True, ignore=left_out)
+
+
+def run(words, cwd, log, timeout=TIMEOUT_S):
+    """Run a command with its output in the log; the exit code, or None if it could not run or end."""
+    log.write(f"$ {shlex.join(words)}\n")
+    log.flush()
+    try:
+        process = subprocess.Popen(words, cwd=cwd, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, start_new_session=True)
+    except OSError as error:
+        log.write(f"{error}\n")
+        return None
+    try:
+        code = process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        # The whole group is killed, so that no make or python child outlives it.
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+        log.write(f"stopped after {timeout} s\n")
+        return None
+    log.write(f"exit {code}\n")
+    log.flush()
+    return code
+
+
+def make_words(text, make, venv):
+    """Words of a build or test command, with make run on the parent's environment."""
+    words = shlex.split(text)
+    if words and words[0] == "make":
+        words = make + words[1:] + [f"VENV={venv}"]
+    return words
+
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+def kit_verdicts(path):
+    """Status of each kit check in a signoff report.json."""
+    try:
+        text = path.read_text()
+    except OSError:
+        raise ProofError(f"{path.name} is missing") from None
+    try:
+        checks = json.loads(text)["checks"]
+    except (ValueError, KeyError, TypeError):
+        raise ProofError(f"{path.name} can not be read") from None
+    if not isinstance(checks, dict):
+        raise ProofError(f"{path.name} has no checks")
+    return {name: checks[name].get("status", "none") if isinstance(checks.get(name), dict) else "missing"
+            for name in KIT_CHECKS}
+
+
+def reported_rules(path):
+    """Rule names at the start of the checker's report lines, or None without a report."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        return None
+    return [line.split()[0].rstrip(":") for line in lines if line.strip()]
+
+
+# ----------------------------------------------------------------------------
+# Proof of one fault
+# ----------------------------------------------------------------------------
+
+def prove(root, out, fault, config, tools):
+    """Plant a fault in a copy, and judge the kit's checks and the checker there."""
+    outcome = Outcome(fault["name"], fault["says"])
+    copy = out / fault["name"]
+    copy_project(root, copy)
+    with open(out / f"{fault['name']}.log", "w") as log:
+        if run(["patch", "-p1", "--batch", "--fuzz=0", "-i", fault["patch"]], copy, log) != 0:
+            outcome.problems.append(f"patch {fault['patch']} does not apply")
+            return outcome
+        code = run(make_words(fault.get("build", "make cells"), tools.make, tools.venv), copy, log)
+        if code != 0:
+            outcome.problems.append(f"the copy can not be built (exit {code})")
+            return outcome
+
+        # kit checks
+        report = Path("build/signoff") / Path(config).stem
+        code = run(tools.signoff + ["run", config, "--only", ",".join(KIT_CHECKS), "-j", str(tools.jobs),
+                                    "--out", str(report)], copy, log)
+        try:
+            outcome.verdicts = kit_verdicts(copy / report / "report.json")
+        except ProofError as error:
+            outcome.problems.append(f"signoff (exit {code}): {error}")
+        for name, status in outcome.verdicts.items():
+            if status != "pass":
+                outcome.problems.append(f"{name} is {status}")
+
+        # checker
+        code = run(make_words(CHECKER, tools.make, tools.venv), copy, log)
+        outcome.exit = "none" if code is None else str(code)
+        rules = reported_rules(copy / FINDINGS)
+        outcome.rules = rules or []
+        if code != 1:
+            outcome.problems.append(f"{CHECKER} exits {outcome.exit}, not 1")
+        if rules is None:
+            outcome.problems.append(f"{CHECKER} wrote no {FINDINGS}")
+        elif fault["says"] not in rules:
+            outcome.problems.append(f"{CHECKER} does not report {fault['says']}")
+    return outcome
+
+
+def prove_clean(root, out, tools):
+    """The checker on a copy without a fault, which must pass."""
+    outcome = Outcome("clean")
+    copy = out / "clean"
+    copy_project(root, copy)
+    with open(out / "clean.log", "w") as log:
+        code = run(make_words("make cells", tools.make, tools.venv), copy, log)
+        if code != 0:
+            outcome.problems.append(f"the copy can not be built (exit {code})")
+            return outcome
+        code = run(make_words(CHECKER, tools.make, tools.venv), copy, log)
+        outcome.exit = "none" if code is None else str(code)
+        outcome.rules = reported_rules(copy / FINDINGS) or []
+        if code != 0:
+            outcome.problems.append(f"{CHECKER} exits {outcome.exit} on the clean copy, not 0")
+    return outcome
+
+
+def count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+def line(outcome):
+    """Kit verdicts, the checker's exit and finding, and the outcome of one copy."""
+    verdicts = "  ".join(f"{name} {outcome.verdicts.get(name, '-'):<4}" for name in KIT_CHECKS)
+    finding = f"check exit {outcome.exit}, {count(len(outcome.rules), 'violation')}"
+    if outcome.says:
+        finding += f", {outcome.says} " + ("reported" if outcome.says in outcome.rules else "not reported")
+    verdict = "proven" if outcome.proven else "FAILED: " + "; ".join(outcome.problems)
+    if outcome.name == "clean":
+        verdict = "passes" if outcome.proven else "FAILED: " + "; ".join(outcome.problems)
+    return f"{outcome.name:<12} {verdicts}  {finding:<46} {verdict}"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Tools:
+    signoff: list
+    make:    list
+    venv:    str
+    jobs:    int
+
+
+def add_arguments(parser):
+    parser.add_argument("names", nargs="*", help="faults to prove (default: every one run by make check)")
+    parser.add_argument("--config", default=CONFIG, help="signoff configuration holding the faults")
+    parser.add_argument("--root", default=".", help="project root")
+    parser.add_argument("--signoff", default=os.environ.get("SAFESIZE_SIGNOFF", "signoff"),
+                        help="signoff command (default: $SAFESIZE_SIGNOFF or signoff)")
+    parser.add_argument("--make", default=os.environ.get("SAFESIZE_MAKE", "make"),
+                        help="make command (default: $SAFESIZE_MAKE or make)")
+    parser.add_argument("--venv", default=None, help="virtual environment of the copies (default: ROOT/.venv)")
+    parser.add_argument("--jobs", type=int, default=2, help="cores given to signoff")
+
+
+def run_proof(args, out=None):
+    out_stream = out or sys.stdout
+    start = time.monotonic()
+    root = Path(args.root).resolve()
+    try:
+        faults = load_faults(root / args.config, args.names)
+    except ProofError as error:
+        print(f"fault-proof: {error}", file=sys.stderr)
+        return 2
+    tools = Tools(shlex.split(args.signoff), shlex.split(args.make),
+                  str(Path(args.venv).absolute() if args.venv else root / ".venv"), args.jobs)
+
+    folder = root / OUT
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    outcomes = [prove_clean(root, folder, tools)]
+    lines.append(line(outcomes[0]))
+    print(lines[-1], file=out_stream, flush=True)
+    for fault in faults:
+        outcomes.append(prove(root, folder, fault, args.config, tools))
+        lines.append(line(outcomes[-1]))
+        print(lines[-1], file=out_stream, flush=True)
+
+    failed = sum(not outcome.proven for outcome in outcomes)
+    lines.append(f"fault-proof: {count(len(faults), 'fault')} and the clean copy, {failed} failed "
+                 f"in {time.monotonic() - start:.0f} s")
+    print(lines[-1], file=out_stream)
+    (folder / "report.txt").write_text("\n".join(lines) + "\n")
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="safesize fault-proof",
+                                     description="plant the DFM faults and judge the kit and the checker")
+    add_arguments(parser)
+    return run_proof(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
