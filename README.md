@@ -17,13 +17,16 @@ On a fresh machine, from the project's root:
 
 Other targets: `make setup` (the virtual environment only), `make cells`, `make views` (copies
 `build/lef` into the committed `lef/`), `make pytest`, `make signoff`, `make dcvs-sweep` (the
-schematic VDDL sweep of the DCVS, outside CI) and `make device-choice` (the device comparison of
-the support cells at tt and ss, outside CI).
+schematic VDDL sweep of the DCVS, outside CI), `make device-choice` (the device comparison of
+the support cells at tt and ss, outside CI) and `make fault-proof` (each DFM fault of
+`signoff/safesize.toml` planted in a copy under `build/fault-proof`, where the kit's DRC, LVS and
+abutment must pass and `make check` must report the fault's rule, while it passes a clean copy).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
 
     safesize cells [NAME ...] [--gds build/gds] [--lef build/lef] [--rules tech/rules.csv] [--kit-lef FILE]
+    safesize fault-proof [NAME ...] [--signoff CMD] [--make CMD] [--venv DIR] [--jobs 2]
 
 Every cell is also a gdsfactory cell function that returns a Component with a port on each pin.
 The project's PDK registers the cells and the wire cross-sections:
