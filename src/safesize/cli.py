@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-from safesize import kit, lef, pdk
+from safesize import check, kit, lef, pdk, rules
 from safesize.canvas import PinError
 from safesize.mos import DeviceError
 from safesize.rules import RuleError
@@ -61,6 +62,29 @@ def print_table(rows, out=None):
                   f"{kit_cell:<50} {kit_area:>8.3f} {ratio:>6.2f}\n")
 
 
+def run_check(args):
+    """Judge the library and its pairs, or the GDS files named; 0 clean, 1 violations, 2 unreadable."""
+    try:
+        table_path = Path(args.rules or os.environ.get("SAFESIZE_RULES", rules.DEFAULT_TABLE))
+        checker = check.Checker(rules.load(table_path))
+        if args.gds:
+            cells = {str(path): check.read(path, args.top) for path in args.gds}
+            result = check.layouts(checker, cells)
+            sources = args.gds
+        else:
+            from safesize.cells import CELLS
+            folder = Path(args.library)
+            cells = {name: check.read(folder / f"{name}.gds", name) for name in CELLS}
+            result = check.library(checker, cells)
+            sources = [folder]
+    except (check.CheckError, RuleError) as error:
+        print(f"safesize check: {error}", file=sys.stderr)
+        return 2
+
+    print("\n".join(check.write_report(result, args.report, table_path, sources)))
+    return 1 if result.findings else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="safesize", description="safesize level shifter library")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -71,8 +95,16 @@ def main(argv=None):
     cells.add_argument("--rules", default=None, help="rule table (default: tech/rules.csv)")
     cells.add_argument("--kit-lef", default=None,
                        help="the kit's hd LEF (default: $PDK_ROOT/$PDK/" + str(kit.HD_LEF) + ")")
+    judge = commands.add_parser("check", help="judge layouts against the relaxed rules and the two-cut rule")
+    judge.add_argument("gds", nargs="*", help="GDS files, each judged alone (default: the library and its pairs)")
+    judge.add_argument("--top", default=None, help="top cell of the named GDS files (default: the one top cell)")
+    judge.add_argument("--library", default="build/gds", help="folder of the library's GDS")
+    judge.add_argument("--rules", default=None, help="rule table (default: tech/rules.csv)")
+    judge.add_argument("--report", default="build/check/report.txt", help="report file")
     args = parser.parse_args(argv)
 
+    if args.command == "check":
+        return run_check(args)
     try:
         rows = compare(build_cells(args.names, args.gds, args.lef, args.rules), args.kit_lef)
     except (RuleError, WidthError, DeviceError, PinError, lef.LefError, kit.KitError) as error:

@@ -2,6 +2,7 @@
 # lsup_dcvs_1.py   DCVS low-to-high level shifter, Y = !A
 # ----------------------------------------------------------------------------
 
+import itertools
 import math
 
 import gdsfactory as gf
@@ -217,6 +218,15 @@ def build(relaxed, sizes=None):
     canvas.wire("met1", (r_pads[0].xc, bus_y), (max(mp2_drain.xc, out_gate_m1.xc), bus_y), square=True)
     canvas.wire("met1", (mp2_drain.xc, bus_y), (mp2_drain.xc, mp2_drain.yc))
     canvas.wire("met1", (out_gate_m1.xc, bus_y), (out_gate_m1.xc, out_gate_m1.yc))
+    # A riser beside a bus pad leaves a notch under m1.2 above the bus, so the notch is filled
+    riser_half = canvas.sections["met1"].width / 2
+    for pads, risers in ((l_pads, (mp1_drain.xc, mp2_gate_m1.xc)), (r_pads, (mp2_drain.xc, out_gate_m1.xc))):
+        for pad, x in itertools.product(pads, risers):
+            if 0 < pad.x0 - (x + riser_half) < r["m1.2"]:
+                canvas.rect("MET1_DRAWING", x + riser_half, bus_y, pad.x0, pad.y1)
+            elif 0 < (x - riser_half) - pad.x1 < r["m1.2"]:
+                canvas.rect("MET1_DRAWING", pad.x1, bus_y, x - riser_half, pad.y1)
+
     wire_half = canvas.sections["li1"].width / 2
     branch_y = snap(bus_high + r["li.3"] + wire_half)
     branch_x = snap(max(mp1_pad.x0, mn1.columns[-1].x1 + r["li.3"]) + wire_half)
