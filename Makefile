@@ -11,7 +11,7 @@ CONFIG   := signoff/safesize.toml
 # The package runs from src, so that a copy of the project runs its own code.
 SAFESIZE := PYTHONPATH=src $(BIN)/python -m safesize
 
-.PHONY: all setup cells views test pytest signoff fault-proof dcvs-sweep clean
+.PHONY: all setup cells views check test pytest signoff fault-proof dcvs-sweep clean
 
 all: cells
 
@@ -40,6 +40,10 @@ views: cells
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
+
+# Relaxed rules and two cuts on every cell and abutted pair
+check: cells
+	$(SAFESIZE) check
 
 pytest: setup
 	$(BIN)/pytest -q

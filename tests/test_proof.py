@@ -93,7 +93,7 @@ def test_failing_build_fails(project, monkeypatch):
 def test_checker_that_passes_the_copy_fails(project, monkeypatch):
     code, _, line = prove(project, monkeypatch, PROOF_CHECK_EXIT="0")
     assert code == 1
-    assert "make check exits 0, not 1" in line
+    assert "make check exits 0, not with a failure" in line
 
 
 def test_checker_that_names_another_rule_fails(project, monkeypatch):
@@ -105,5 +105,5 @@ def test_checker_that_names_another_rule_fails(project, monkeypatch):
 def test_checker_that_fails_the_clean_copy_fails(project, monkeypatch):
     code, clean, line = prove(project, monkeypatch, PROOF_CLEAN_EXIT="1")
     assert code == 1
-    assert clean.startswith("clean") and "exits 1 on the clean copy" in clean
+    assert clean.startswith("clean") and "make check exits 1 with 0 violations on the clean copy" in clean
     assert line.endswith("proven")

@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import re
 import shlex
 import shutil
 import signal
@@ -23,6 +24,10 @@ FINDINGS   = Path("build/check/report.txt")
 LEFT_OUT   = {"build", ".venv", ".git"}
 TIMEOUT_S  = 600
 
+# A report line that names a rule, and the checker's last line
+RULE_LINE  = re.compile(r"^([a-z0-9]+\.[a-z0-9]+)\s")
+SUMMARY    = re.compile(r"^check: \d+ cells, \d+ pairs, (\d+) violations in ")
+
 
 class ProofError(ValueError):
     """A fault list or a report that the proof can not use."""
@@ -34,7 +39,8 @@ class Outcome:
     says:     str = ""
     verdicts: dict = field(default_factory=dict)
     exit:     str = "-"
-    rules:    list = field(default_factory=list)
+    found:    str = "no report"
+    rules:    set = field(default_factory=set)
     problems: list = field(default_factory=list)
 
     @property
@@ -106,6 +112,10 @@ def run(words, cwd, log, timeout=TIMEOUT_S):
     return code
 
 
+def ending(code):
+    return "no exit, it did not run or end" if code is None else f"exit {code}"
+
+
 def make_words(text, make, venv):
     """Words of a build or test command, with make run on the parent's environment."""
     words = shlex.split(text)
@@ -134,13 +144,44 @@ def kit_verdicts(path):
             for name in KIT_CHECKS}
 
 
-def reported_rules(path):
-    """Rule names at the start of the checker's report lines, or None without a report."""
+def count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+def read_findings(path):
+    """Rules named in the checker's report and its count of violations; None for either it lacks."""
     try:
         lines = path.read_text().splitlines()
     except OSError:
-        return None
-    return [line.split()[0].rstrip(":") for line in lines if line.strip()]
+        return None, None
+    rules = {match.group(1) for match in map(RULE_LINE.match, lines) if match}
+    totals = [int(match.group(1)) for match in map(SUMMARY.match, lines) if match]
+    return rules, totals[-1] if totals else None
+
+
+def judge_checker(outcome, copy, code, fails):
+    """Record the checker's exit and report, and what is wrong with them.
+
+    make exits 2 whenever a recipe fails, so a planted copy is judged by a
+    non-zero exit with violations in the report, not by the checker's own 1.
+    """
+    outcome.exit = "none" if code is None else str(code)
+    rules, total = read_findings(copy / FINDINGS)
+    if rules is None:
+        outcome.problems.append(f"{CHECKER} wrote no {FINDINGS}")
+        return
+    outcome.rules = rules
+    outcome.found = "no summary" if total is None else count(total, "violation")
+    if total is None:
+        outcome.problems.append(f"{FINDINGS} has no summary line")
+    if fails and code in (0, None):
+        outcome.problems.append(f"{CHECKER} exits {outcome.exit}, not with a failure")
+    if fails and total == 0:
+        outcome.problems.append(f"{FINDINGS} holds no violation")
+    if not fails and (code != 0 or total):
+        outcome.problems.append(f"{CHECKER} exits {outcome.exit} with {outcome.found} on the clean copy")
+    if outcome.says and outcome.says not in rules:
+        outcome.problems.append(f"{CHECKER} does not report {outcome.says}")
 
 
 # ----------------------------------------------------------------------------
@@ -158,7 +199,7 @@ def prove(root, out, fault, config, tools):
             return outcome
         code = run(make_words(fault.get("build", "make cells"), tools.make, tools.venv), copy, log)
         if code != 0:
-            outcome.problems.append(f"the copy can not be built (exit {code})")
+            outcome.problems.append(f"the copy can not be built ({ending(code)})")
             return outcome
 
         # kit checks
@@ -168,22 +209,13 @@ def prove(root, out, fault, config, tools):
         try:
             outcome.verdicts = kit_verdicts(copy / report / "report.json")
         except ProofError as error:
-            outcome.problems.append(f"signoff (exit {code}): {error}")
+            outcome.problems.append(f"signoff ({ending(code)}): {error}")
         for name, status in outcome.verdicts.items():
             if status != "pass":
                 outcome.problems.append(f"{name} is {status}")
 
         # checker
-        code = run(make_words(CHECKER, tools.make, tools.venv), copy, log)
-        outcome.exit = "none" if code is None else str(code)
-        rules = reported_rules(copy / FINDINGS)
-        outcome.rules = rules or []
-        if code != 1:
-            outcome.problems.append(f"{CHECKER} exits {outcome.exit}, not 1")
-        if rules is None:
-            outcome.problems.append(f"{CHECKER} wrote no {FINDINGS}")
-        elif fault["says"] not in rules:
-            outcome.problems.append(f"{CHECKER} does not report {fault['says']}")
+        judge_checker(outcome, copy, run(make_words(CHECKER, tools.make, tools.venv), copy, log), fails=True)
     return outcome
 
 
@@ -195,29 +227,21 @@ def prove_clean(root, out, tools):
     with open(out / "clean.log", "w") as log:
         code = run(make_words("make cells", tools.make, tools.venv), copy, log)
         if code != 0:
-            outcome.problems.append(f"the copy can not be built (exit {code})")
+            outcome.problems.append(f"the copy can not be built ({ending(code)})")
             return outcome
-        code = run(make_words(CHECKER, tools.make, tools.venv), copy, log)
-        outcome.exit = "none" if code is None else str(code)
-        outcome.rules = reported_rules(copy / FINDINGS) or []
-        if code != 0:
-            outcome.problems.append(f"{CHECKER} exits {outcome.exit} on the clean copy, not 0")
+        judge_checker(outcome, copy, run(make_words(CHECKER, tools.make, tools.venv), copy, log), fails=False)
     return outcome
-
-
-def count(number, noun):
-    return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
 def line(outcome):
     """Kit verdicts, the checker's exit and finding, and the outcome of one copy."""
     verdicts = "  ".join(f"{name} {outcome.verdicts.get(name, '-'):<4}" for name in KIT_CHECKS)
-    finding = f"check exit {outcome.exit}, {count(len(outcome.rules), 'violation')}"
+    finding = f"check exit {outcome.exit}, {outcome.found}"
     if outcome.says:
         finding += f", {outcome.says} " + ("reported" if outcome.says in outcome.rules else "not reported")
-    verdict = "proven" if outcome.proven else "FAILED: " + "; ".join(outcome.problems)
-    if outcome.name == "clean":
-        verdict = "passes" if outcome.proven else "FAILED: " + "; ".join(outcome.problems)
+    verdict = "FAILED: " + "; ".join(outcome.problems)
+    if outcome.proven:
+        verdict = "passes" if outcome.name == "clean" else "proven"
     return f"{outcome.name:<12} {verdicts}  {finding:<46} {verdict}"
 
 
@@ -245,8 +269,8 @@ def add_arguments(parser):
     parser.add_argument("--jobs", type=int, default=2, help="cores given to signoff")
 
 
-def run_proof(args, out=None):
-    out_stream = out or sys.stdout
+def run_proof(args):
+    """Prove every fault run by the checker, after the checker passes a clean copy."""
     start = time.monotonic()
     root = Path(args.root).resolve()
     try:
@@ -262,16 +286,16 @@ def run_proof(args, out=None):
     lines = []
     outcomes = [prove_clean(root, folder, tools)]
     lines.append(line(outcomes[0]))
-    print(lines[-1], file=out_stream, flush=True)
+    print(lines[-1], flush=True)
     for fault in faults:
         outcomes.append(prove(root, folder, fault, args.config, tools))
         lines.append(line(outcomes[-1]))
-        print(lines[-1], file=out_stream, flush=True)
+        print(lines[-1], flush=True)
 
     failed = sum(not outcome.proven for outcome in outcomes)
     lines.append(f"fault-proof: {count(len(faults), 'fault')} and the clean copy, {failed} failed "
                  f"in {time.monotonic() - start:.0f} s")
-    print(lines[-1], file=out_stream)
+    print(lines[-1])
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return 1 if failed else 0
 

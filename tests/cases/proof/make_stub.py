@@ -22,9 +22,11 @@ if targets == ["cells"]:
 if targets == ["check"]:
     report = Path("build/check/report.txt")
     report.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"{CHECK_RULE} buf_2 li1 space 0.185 um at (2.175, 2.045)"] if planted else []
-    report.write_text("".join(line + "\n" for line in lines))
-    print("".join(line + "\n" for line in lines) + f"check: 1 cells, 0 pairs, {len(lines)} violations in 0 s")
+    findings = [f"{CHECK_RULE:<12} cell buf_2  (2.175, 2.045)  li1 spacing 0.185 um under 0.200 um"]
+    findings = findings if planted else []
+    lines = findings + [f"check: 1 cells, 4 pairs, {len(findings)} violations in 0.1 s"]
+    report.write_text("\n".join(["# stub report", "rule table  tech/rules.csv", ""] + lines) + "\n")
+    print("\n".join(lines))
     sys.exit(CHECK_EXIT if planted else CLEAN_EXIT)
 
 sys.exit(f"make_stub: no target {' '.join(targets)}")

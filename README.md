@@ -16,11 +16,13 @@ On a fresh machine, from the project's root:
 | `make test` | runs pytest, the build and `signoff run signoff/safesize.toml`, then prints `signoff/pending` |
 
 Other targets: `make setup` (the virtual environment only), `make cells`, `make views` (copies
-`build/lef` into the committed `lef/`), `make pytest`, `make signoff`, `make dcvs-sweep` (the
-schematic VDDL sweep of the DCVS, outside CI), `make device-choice` (the device comparison of
-the support cells at tt and ss, outside CI) and `make fault-proof` (each DFM fault of
-`signoff/safesize.toml` planted in a copy under `build/fault-proof`, where the kit's DRC, LVS and
-abutment must pass and `make check` must report the fault's rule, while it passes a clean copy).
+`build/lef` into the committed `lef/`), `make check` (the relaxed rules and the two-cut rule on
+every cell and abutted pair, report in `build/check/report.txt`), `make pytest`, `make signoff`,
+`make dcvs-sweep` (the schematic VDDL sweep of the DCVS, outside CI), `make device-choice` (the
+device comparison of the support cells at tt and ss, outside CI) and `make fault-proof` (each DFM
+fault of `signoff/safesize.toml` planted in a copy under `build/fault-proof`, where the kit's DRC,
+LVS and abutment must pass and `make check` must report the fault's rule, while it passes a clean
+copy).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
