@@ -11,9 +11,9 @@ CONFIG   := signoff/safesize.toml
 # The package runs from src, so that a copy of the project runs its own code.
 SAFESIZE := PYTHONPATH=src $(BIN)/python -m safesize
 
-.PHONY: all setup cells views test pytest signoff dcvs-sweep clean
+.PHONY: all setup cells check check-time views test pytest signoff dcvs-sweep clean
 
-all: cells
+all: cells check
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -33,6 +33,14 @@ $(VENV)/.installed:
 cells: setup
 	$(SAFESIZE) cells --gds build/gds --lef build/lef
 
+# Relaxed rules and two cuts on every cell and abutted pair
+check: cells
+	$(SAFESIZE) check --library build/gds --report build/check/report.txt
+
+# The checker on one core, for its time budget
+check-time: cells
+	PYTHONPATH=src taskset -c 0 $(BIN)/python -m safesize check --library build/gds --report build/check/report.txt
+
 views: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
@@ -48,7 +56,7 @@ signoff: cells
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest check signoff
 
 # ----------------------------------------------------------------------------
 # Studies outside CI

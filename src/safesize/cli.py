@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as kdb
@@ -64,6 +65,7 @@ def print_table(rows, out=None):
 
 def run_check(args):
     """Judge the library and its pairs, or the GDS files named; 0 clean, 1 violations, 2 unreadable."""
+    start = time.perf_counter()
     try:
         table_path = Path(args.rules or os.environ.get("SAFESIZE_RULES", rules.DEFAULT_TABLE))
         checker = check.Checker(rules.load(table_path))
@@ -81,6 +83,11 @@ def run_check(args):
         print(f"safesize check: {error}", file=sys.stderr)
         return 2
 
+    result.seconds = time.perf_counter() - start
+    try:
+        table_path = table_path.resolve().relative_to(Path.cwd())
+    except ValueError:
+        pass
     print("\n".join(check.write_report(result, args.report, table_path, sources)))
     return 1 if result.findings else 0
 

@@ -12,18 +12,26 @@ On a fresh machine, from the project's root:
 
 | Command     | What it does                                                                          |
 |-------------|---------------------------------------------------------------------------------------|
-| `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints each cell's sites, width and area beside the area of the kit's hd cell of the same function |
-| `make test` | runs pytest, the build and `signoff run signoff/safesize.toml`, then prints `signoff/pending` |
+| `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints each cell's sites, width and area beside the area of the kit's hd cell of the same function, then runs `safesize check` on every cell and abutted pair and prints its summary |
+| `make test` | runs pytest, the build, `safesize check`, `signoff run signoff/safesize.toml` and `make fault-proof`, then prints `signoff/pending` |
 
-Other targets: `make setup` (the virtual environment only), `make cells`, `make views` (copies
-`build/lef` into the committed `lef/`), `make pytest`, `make signoff`, `make dcvs-sweep` (the
-schematic VDDL sweep of the DCVS, outside CI) and `make device-choice` (the device comparison of
-the support cells at tt and ss, outside CI).
+Other targets: `make setup` (the virtual environment only), `make cells`, `make check` (the
+relaxed-rule and two-cut checker on the library, report in `build/check/report.txt`),
+`make check-time` (the same on one core, for its time), `make fault-proof` (the planted DFM
+faults against the kit's checks), `make views` (copies `build/lef` into the committed `lef/`),
+`make pytest`, `make signoff`, `make dcvs-sweep` (the schematic VDDL sweep of the DCVS, outside
+CI) and `make device-choice` (the device comparison of the support cells at tt and ss, outside
+CI).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
 
     safesize cells [NAME ...] [--gds build/gds] [--lef build/lef] [--rules tech/rules.csv] [--kit-lef FILE]
+    safesize check [GDS ...] [--top CELL] [--library build/gds] [--rules tech/rules.csv] [--report build/check/report.txt]
+
+`safesize check` without GDS files judges the library in `build/gds`, each cell alone and every
+abutted pair. With GDS files, it judges each file's top cell whole. It exits 0 when clean, 1 on
+any violation and 2 on input that it can not read.
 
 Every cell is also a gdsfactory cell function that returns a Component with a port on each pin.
 The project's PDK registers the cells and the wire cross-sections:
@@ -56,7 +64,7 @@ are served by PyPI under the names that the plan gives, and their dependencies a
 
 | Path              | Contents                                                    |
 |-------------------|-------------------------------------------------------------|
-| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, command line |
+| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, checker, command line |
 | `tech/rules.csv`  | relaxed rule table beside the kit minimum                   |
 | `cells/`          | hand-written CDL schematics                                 |
 | `lef/`            | committed LEF views, written by `make views`                |
