@@ -529,8 +529,8 @@ def library(checker, cells, pairs=True):
                             for finding in checker.judge(shapes, Sides(_sides(shapes.outline)))]
 
     if pairs:
-        # Each turned cell judged once in full; its own findings are left out of its pairs
-        own = {key: set(checker.judge(shapes)) for key, shapes in turned.items()}
+        # Each turned cell judged once alone; what it shows alone is not repeated in its pairs
+        own = {key: set(checker.judge(shapes, Sides(_sides(shapes.outline)))) for key, shapes in turned.items()}
         outlines = {name: turned[(name, "N")].outline for name in cells}
         for first, second in itertools.product(outlines.items(), repeat=2):
             for label, (axis, position), *places in placements(first, second):
