@@ -28,7 +28,8 @@ lsup_dcvs_1    Y = !A, A on VDDL           VDDL, VPWR, VGND     52       23.92  
 
 The widths and areas are those that ``make`` prints, taken from the drawn outline. Area is the
 LEF width times the LEF height. The first-cut lsup_dcvs_1 does not convert VDDL = 0.4 V at tt
-or at ss, so it does not meet the specification (section 11.4).
+or at ss, so it does not meet the specification (section 11.4). The project's checker judges
+the relaxed rules and the two cuts on every cell and every abutted pair (section 13).
 
 2 Row Template
 --------------
@@ -512,3 +513,100 @@ registers these functions and the cross-sections of section 2.4, so that a gdsfa
 place, plot and write a cell without the command line (see the README). A cell drawn with sizes
 of its own takes a name with a digest of them, and only the cells at their listed sizes are
 signed off.
+
+13 Relaxed-Rule Checker
+-----------------------
+
+13.1 Rules judged
+~~~~~~~~~~~~~~~~~
+
+``safesize check`` (src/safesize/check.py) reads GDS with the KLayout Python module and judges
+every row of tech/rules.csv at its relaxed value, together with the rule of two cuts. It judges
+nothing of the kit's own rule set, which signoff's drc and abutment checks judge. The kind column
+of each row sets the check, as the table below shows.
+
+=============  ==========================================================================
+Kind           Check
+=============  ==========================================================================
+width          every width of each named layer, corner to corner included
+spacing        with one layer, every space and notch; with two, the space between them
+enclosure      every shape of the second layer that overlaps the first lies inside it, at
+               the relaxed value on all sides (a shape reaching outside is reported at 0)
+enclosure_one  as enclosure, at the relaxed value on both sides along x or along y, and the
+               better of the two axes is reported
+extension      the first layer carried past the edges of the second where the two overlap
+               (source and drain past the gate, the poly end cap past the diffusion)
+exact          every cut a square of the relaxed size
+area           every merged shape of each named layer at least the relaxed area
+=============  ==========================================================================
+
+The layers column uses the kit's layer names (nwell, diff, tap, nsdm, psdm, lvtn, hvtp, npc,
+poly, licon, li1, mcon, met1, via and met2). Two names joined by a plus sign are merged into one
+layer, so that difftap.3 judges diff and tap together. Three layers are derived: gate (diff and
+poly), gate_sd (the gate edges that face the source and drain, for lvtn.3b) and poly_licon (a
+licon on poly and off diffusion and tap, for licon.9, licon.14 and npc.5). A rule that names
+any other layer stops the checker before it judges anything.
+
+A connection is one merged shape of a lower layer and one merged shape of the upper layer, and
+it needs at least two cuts inside both. The checker counts the cuts of every connection under the
+three rules below, and reports under the same rule a cut that is not inside both a lower and an
+upper shape.
+
+============  ======  ===================  ===========
+Rule          Cut     Lower layers         Upper layer
+============  ======  ===================  ===========
+licon.cuts    licon   diff, tap and poly   li1
+mcon.cuts     mcon    li1                  met1
+via.cuts      via     met1                 met2
+============  ======  ===================  ===========
+
+13.2 Cells, pairs and layouts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without GDS files on its command line, the checker judges the library in build/gds. Each cell
+is judged alone first. A width measured across a cell's left or right side, or an area that
+reaches it, is left to the pairs, because the row's wells, implants and rails go on into the
+neighbour there. fill_1 alone has an n-well 0.46 um wide, for example, which is 0.92 um wide
+beside any other cell.
+
+Every ordered pair of library cells is then judged in twelve placements: side by side in one
+row, each cell upright (N) or mirrored (FN), and the second cell in the row above sharing VPWR or
+in the row below sharing VGND, upright or mirrored (FS or S), aligned at the left edges. Six cells
+give 36 ordered pairs and 432 placements. A pair reports only what neither cell shows alone.
+Each rule is judged on the shapes within twice its relaxed value of the shared edge, and its
+findings within the relaxed value are kept, since two cells can break a rule only there. Areas
+and cut counts are judged on the whole shapes that touch the shared edge.
+
+GDS files named on the command line are each judged whole, to their outline, without pairs.
+The routed block is to be judged this way.
+
+The checker does not judge the kit's rules, antenna ratios or density, and it does not place
+cells of neighbouring rows at other horizontal offsets than aligned left edges. Those offsets
+wait for the routed block (block:row_offsets in signoff/pending).
+
+13.3 Report
+~~~~~~~~~~~
+
+The checker writes build/check/report.txt. It names the rule table, the layouts, the cells and
+the count of pairs, then gives one line for each violation with the rule, the cell or pair, the
+place in um from the lower left corner of the cell (or of the first cell of a pair), the value
+measured and the relaxed value. A table of the least value of each violated rule follows, and
+the last line is the summary, which ``make`` also prints. The command exits with 0 when nothing
+is violated, 1 on any violation and 2 on any input that it can not read: a missing or garbled
+GDS, a missing rule table, a rule naming an unknown layer or a top cell that is not found.
+
+13.4 Figures on the library
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check-time`` judged the library on one core of the development machine as follows.
+
+=====  =====  ==========  ======
+Cells  Pairs  Violations  Time
+=====  =====  ==========  ======
+6      432    0           8.5 s
+=====  =====  ==========  ======
+
+The first run of the checker found two met1 notches of 0.16 um in lsup_dcvs_1, where a bus riser
+passed beside a bus pad. They meet the kit's m1.2 (0.14 um) but not the relaxed value (0.17 um),
+and each is now filled with met1 of the same net. signoff's drc, abutment, lvs, pex, lef and
+rebuilt checks passed on the changed cell.
