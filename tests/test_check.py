@@ -129,17 +129,12 @@ def test_enclosure_one_measures_the_better_axis(checker, drawn, name):
     assert values == pytest.approx([0.085] * len(values))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: licon.7 (0.13 um) is more than half of licon.2 (0.20 um), "
-                                       "so the two contacts grown along x merge, and the enclosed contact is "
-                                       "reported beside the short one at 0.130 um under 0.130 um")
 def test_enclosure_one_reports_only_the_short_contact(checker, drawn):
     findings = judged(checker, drawn("licon_tap.txt", "right_short"))
     assert [(finding.rule, finding.box, finding.measured) for finding in findings] == [
         ("licon.7", (370, 0, 540, 170), 0.125)]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: an enclosure judges only shapes that overlap the outer "
-                                       "layer, so poly contacts with no npc at all pass npc.5")
 def test_poly_contacts_outside_npc_fail_npc_5(checker, drawn):
     assert "npc.5" in {finding.rule for finding in judged(checker, drawn("licon_poly.txt", "no_npc"))}
 
@@ -244,6 +239,14 @@ def test_thin_li1_at_the_right_side_fails_alone(checker, row_cells):
     result = check.library(checker, {"sliver": row_cells["sliver"]}, pairs=False)
     assert [(where, finding.rule, finding.measured) for where, finding in result.findings] == [
         ("cell sliver", "li.1", pytest.approx(0.15))]
+
+
+def test_width_cut_off_at_a_side_is_judged_beside_each_neighbour(checker, row_cells):
+    result = check.library(checker, {"stub": row_cells["stub"], "filler": row_cells["filler"]})
+    labels = {where for where, finding in result.findings if finding.rule == "li.1"}
+    assert labels == {"pair stub N | stub N", "pair stub FN | stub FN", "pair stub N | filler N",
+                      "pair stub N | filler FN", "pair filler N | stub FN", "pair filler FN | stub FN"}
+    assert measured([finding for _, finding in result.findings], "li.1") == [pytest.approx(0.10)] * 6
 
 
 # ----------------------------------------------------------------------------

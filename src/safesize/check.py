@@ -40,6 +40,10 @@ DERIVED = {"gate", "gate_sd", "poly_licon"}
 EDGE_LAYERS = {"gate_sd"}
 BASES = {"gate": ("diff", "poly"), "gate_sd": ("diff", "poly"), "poly_licon": ("licon", "poly", "diff", "tap")}
 
+# A contact on field poly needs npc around it wherever it is, so an enclosure
+# of poly_licon judges every one, not only those that overlap the outer layer
+ENCLOSED_EVERYWHERE = {"poly_licon"}
+
 # Each cut layer with the conducting layers below it and the one above
 CUTS = {
     "licon": (("diff", "tap", "poly"), "li1"),
@@ -311,9 +315,13 @@ class Checker:
             return self._edge_pairs(rule, first.edges().separation_check(second, distance, False, EUCLIDIAN), what)
         return self._edge_pairs(rule, first.separation_check(second, distance, False, EUCLIDIAN), what)
 
+    def _inner(self, shapes, operands, outer):
+        inner = self._operand(shapes, operands[1])
+        return inner if ENCLOSED_EVERYWHERE & set(operands[1]) else inner.overlapping(outer)
+
     def _enclosure(self, rule, shapes, operands, sides):
         outer = self._operand(shapes, operands[0])
-        inner = self._operand(shapes, operands[1]).overlapping(outer)
+        inner = self._inner(shapes, operands, outer)
         names = ["+".join(names) for names in operands]
         found = [_finding(rule, polygon.bbox(), 0.0, f"{names[1]} reaches outside {names[0]}")
                  for polygon in (inner - outer).each()]
@@ -324,14 +332,23 @@ class Checker:
     def _enclosure_one(self, rule, shapes, operands, sides):
         """Each shape of the second layer, enclosed on both sides along x or along y."""
         outer = self._operand(shapes, operands[0])
-        inner = self._operand(shapes, operands[1]).overlapping(outer)
+        inner = self._inner(shapes, operands, outer)
         names = ["+".join(names) for names in operands]
         distance = _dbu(rule.relaxed)
 
-        # Carried out along one axis, a shape and the neighbours it meets stay inside the outer layer
-        kept = inner.sized(distance, 0, 2).inside(outer) + inner.sized(0, distance, 2).inside(outer)
+        # Each shape carried out along one axis on its own, kept if it stays inside,
+        # then brought back, so that neighbours grown into each other are not merged
+        alone = inner.dup()
+        alone.merged_semantics = False
+        kept = kdb.Region()
+        for dx, dy in ((distance, 0), (0, distance)):
+            grown = alone.sized(dx, dy, 2)
+            grown.merged_semantics = False
+            inside = grown.inside(outer)
+            inside.merged_semantics = False
+            kept += inside.sized(-dx, -dy, 2)
         found = []
-        for polygon in inner.not_interacting(kept).each():
+        for polygon in inner.not_overlapping(kept).each():
             box = polygon.bbox()
             sides_reached = [_reach(outer, box, side, distance) for side in range(4)]
             best = max(min(sides_reached[0], sides_reached[2]), min(sides_reached[1], sides_reached[3]))
