@@ -56,7 +56,12 @@ signoff: cells
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest check signoff
+# signoff and the fault proof both run after the checker, and the pending list comes last
+test: pytest check
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory fault-proof || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Each DFM fault in a copy of the project, judged by signoff and make check
 fault-proof: setup

@@ -610,3 +610,35 @@ The first run of the checker found two met1 notches of 0.16 um in lsup_dcvs_1, w
 passed beside a bus pad. They meet the kit's m1.2 (0.14 um) but not the relaxed value (0.17 um),
 and each is now filled with met1 of the same net. signoff's drc, abutment, lvs, pex, lef and
 rebuilt checks passed on the changed cell.
+
+13.5 Planted faults
+~~~~~~~~~~~~~~~~~~~
+
+Three patches in tests/faults each plant one fault that keeps the kit's rules and breaks a
+relaxed rule or the two-cut rule. Each is a [[fault]] entry of signoff/safesize.toml whose command
+is ``make check`` and whose ``says`` names the rule that the checker must report, as the table
+below lists.
+
+===========  ===========  ====================================================================
+Fault        Rule         Change
+===========  ===========  ====================================================================
+dfm_spacing  li.3         the buf_2 X landing drawn 0.015 um wider on each side, 0.185 um from
+                          the AB pad (kit 0.17 um, relaxed 0.20 um)
+dfm_contact  mcon.cuts    one mcon of the pair on the lsup_dcvs_1 AB drain left out
+dfm_edge     difftap.3    the tap_1 p+ tap moved to 0.135 um from the right edge, half the
+                          kit's 0.27 um, so that only pairs show it
+===========  ===========  ====================================================================
+
+``make fault-proof`` (src/safesize/proof.py) shows that the kit's checks do not see these faults.
+It first runs ``make check`` on a clean copy of the project, which must pass. Then, for each
+fault, it applies the patch to a fresh copy under build/fault-proof, rebuilds the copy, runs
+``signoff run signoff/safesize.toml --only drc,lvs,abutment`` there, and requires drc, lvs and
+abutment to pass in that copy's report.json while the copy's ``make check`` fails naming the
+rule. It reads only the verdicts of the report and judges no layout itself. A patch that does not
+apply, a copy that can not be built, a missing or unreadable report, or a check missing from it
+fails the proof. ``make test`` runs it after signoff.
+
+A run of ``make fault-proof`` on two cores took 151 s. The three copies passed drc, lvs and
+abutment, and the clean copy passed the checker. The checker reported li.3 at 0.185 um in buf_2,
+mcon.cuts in lsup_dcvs_1, and difftap.3 in three pairs and in no cell alone: tap_1 beside a
+mirrored tap_1 (0.27 um) and tap_1 beside lsup_dcvs_1 in both orders (0.285 um).

@@ -95,8 +95,13 @@ R11, listed below.
      - An edge clearance of half the relaxed spacing in the template. The checker judges
        pairs in every flip and the block.
      - The template keeps the clearance in every drawn cell, and signoff abutment passes on
-       every pair in ``make test``. The checker on pairs and the planted dfm_edge come in
-       release 1.
+       every pair in ``make test``. ``safesize check`` judges every cell alone and every
+       abutted pair in twelve placements in ``make`` and ``make test`` (datasheet section 13).
+       tests/test_check.py holds the pair gaps of each flip against hand sums and a width cut
+       off at a cell side judged beside each neighbour. The planted dfm_edge (a tap 0.135 um
+       from the edge) fails the checker on pairs only while drc, lvs and abutment pass
+       (``make fault-proof`` and its [[fault]] entry). The router's technology LEF and two-cut
+       vias come with the routed block.
    * - R10
      - medium
      - PDP in nW times ns labelled fJ, and an area from width times 4.08 um that is wrong for

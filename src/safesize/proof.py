@@ -8,7 +8,6 @@ import os
 import re
 import shlex
 import shutil
-import signal
 import subprocess
 import sys
 import time
@@ -22,7 +21,6 @@ CHECKER    = "make check"
 KIT_CHECKS = ("drc", "lvs", "abutment")
 FINDINGS   = Path("build/check/report.txt")
 LEFT_OUT   = {"build", ".venv", ".git"}
-TIMEOUT_S  = 600
 
 # A report line that names a rule, and the checker's last line
 RULE_LINE  = re.compile(r"^([a-z0-9]+\.[a-z0-9]+)\s")
@@ -89,23 +87,15 @@ def copy_project(root, dest):
     shutil.copytree(root, dest, symlinks=True, ignore=left_out)
 
 
-def run(words, cwd, log, timeout=TIMEOUT_S):
-    """Run a command with its output in the log; the exit code, or None if it could not run or end."""
+def run(words, cwd, log):
+    """Run a command with its output in the log; the exit code, or None if it could not start."""
     log.write(f"$ {shlex.join(words)}\n")
     log.flush()
     try:
-        process = subprocess.Popen(words, cwd=cwd, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, start_new_session=True)
+        code = subprocess.run(words, cwd=cwd, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL).returncode
     except OSError as error:
         log.write(f"{error}\n")
-        return None
-    try:
-        code = process.wait(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        # The whole group is killed, so that no make or python child outlives it.
-        os.killpg(process.pid, signal.SIGKILL)
-        process.wait()
-        log.write(f"stopped after {timeout} s\n")
         return None
     log.write(f"exit {code}\n")
     log.flush()
@@ -113,7 +103,7 @@ def run(words, cwd, log, timeout=TIMEOUT_S):
 
 
 def ending(code):
-    return "no exit, it did not run or end" if code is None else f"exit {code}"
+    return "no exit, it did not start" if code is None else f"exit {code}"
 
 
 def make_words(text, make, venv):

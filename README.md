@@ -3,7 +3,8 @@
 safesize sizes, draws and characterises low-to-high level shifters (0.4 V to 1.8 V) for SKY130
 and delivers them as standard cells on relaxed rules with two cuts on every connection. This
 release holds the row template, the rule table, the support cells `tap_1`, `fill_1`, `tie_1`,
-`inv_1` and `buf_2`, and the DCVS level shifter `lsup_dcvs_1`. The datasheet is
+`inv_1` and `buf_2`, the DCVS level shifter `lsup_dcvs_1`, and the project's checker of the
+relaxed rules and the two cuts, `safesize check`. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Commands
