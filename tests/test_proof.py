@@ -54,52 +54,21 @@ def test_only_faults_run_by_the_checker_are_proven(project, monkeypatch):
 # Faults that are not proven
 # ----------------------------------------------------------------------------
 
-def test_failing_drc_fails(project, monkeypatch):
-    code, _, line = prove(project, monkeypatch, PROOF_REPORT="drc_fail.json")
+@pytest.mark.parametrize("settings, words", [
+    ({"PROOF_REPORT": "drc_fail.json"},      "drc is fail"),
+    ({"PROOF_REPORT": "lvs_missing.json"},   "lvs is missing"),
+    ({"PROOF_REPORT": "garbled.json"},       "report.json can not be read"),
+    ({"PROOF_REPORT": ""},                   "report.json is missing"),
+    ({"config": "signoff/stale.toml"},       "does not apply"),
+    ({"PROOF_BUILD_EXIT": "2"},              "can not be built"),
+    ({"PROOF_CHECK_EXIT": "0"},              "make check exits 0, not with a failure"),
+    ({"PROOF_CHECK_RULE": "m1.2"},           "does not report li.3"),
+], ids=["drc-fails", "lvs-missing", "garbled-report", "missing-report", "stale-patch", "build-fails",
+        "checker-passes", "another-rule"])
+def test_fault_that_is_not_proven_fails(project, monkeypatch, settings, words):
+    code, _, line = prove(project, monkeypatch, **settings)
     assert code == 1
-    assert "drc is fail" in line
-
-
-def test_missing_lvs_fails(project, monkeypatch):
-    code, _, line = prove(project, monkeypatch, PROOF_REPORT="lvs_missing.json")
-    assert code == 1
-    assert "lvs is missing" in line
-
-
-def test_garbled_report_fails(project, monkeypatch):
-    code, _, line = prove(project, monkeypatch, PROOF_REPORT="garbled.json")
-    assert code == 1
-    assert "report.json can not be read" in line
-
-
-def test_missing_report_fails(project, monkeypatch):
-    code, _, line = prove(project, monkeypatch, PROOF_REPORT="")
-    assert code == 1
-    assert "report.json is missing" in line
-
-
-def test_patch_that_does_not_apply_fails(project, monkeypatch):
-    code, _, line = prove(project, monkeypatch, config="signoff/stale.toml")
-    assert code == 1
-    assert "does not apply" in line
-
-
-def test_failing_build_fails(project, monkeypatch):
-    code, _, line = prove(project, monkeypatch, PROOF_BUILD_EXIT="2")
-    assert code == 1
-    assert "can not be built" in line
-
-
-def test_checker_that_passes_the_copy_fails(project, monkeypatch):
-    code, _, line = prove(project, monkeypatch, PROOF_CHECK_EXIT="0")
-    assert code == 1
-    assert "make check exits 0, not with a failure" in line
-
-
-def test_checker_that_names_another_rule_fails(project, monkeypatch):
-    code, _, line = prove(project, monkeypatch, PROOF_CHECK_RULE="m1.2")
-    assert code == 1
-    assert "does not report li.3" in line
+    assert words in line
 
 
 def test_checker_that_fails_the_clean_copy_fails(project, monkeypatch):
