@@ -56,9 +56,6 @@ LEAST_CUTS = 2
 OPERANDS = {"width": None, "exact": None, "area": None, "spacing": (1, 2),
             "enclosure": (2,), "enclosure_one": (2,), "extension": (2,)}
 
-# Kinds whose shapes go on into the neighbour across a cell's side
-ROW_KINDS = {"width", "area"}
-
 # Placements of a row cell, by their DEF names
 ORIENTATIONS = ("N", "FN", "FS", "S")
 
@@ -235,7 +232,6 @@ class Checker:
     def __init__(self, table):
         self.rules = list(table.values())
         self.operands = {rule.name: self._operands(rule) for rule in self.rules}
-        self.kinds = {rule.name: rule.kind for rule in self.rules}
 
     @staticmethod
     def _operands(rule):
