@@ -75,6 +75,8 @@ def read_static(path):
             raise FigureError(f"{path}:{number}: unparsed line") from None
         if state not in STATIC_STATES or not math.isfinite(watts) or len(fields) != 2:
             raise FigureError(f"{path}:{number}: unparsed line")
+        if state in powers:
+            raise FigureError(f"{path}:{number}: {state} given twice")
         powers[state] = watts
     missing = [state for state in STATIC_STATES if state not in powers]
     if missing:
@@ -135,6 +137,9 @@ def mean_power(wave, start, end, sources):
     """Mean power in W delivered by the named sources over [start, end]."""
     total = 0.0
     for source in sources:
+        for key in (f"v({source})", f"i({source})"):
+            if key not in wave:
+                raise FigureError(f"no column {key}")
         power = -wave[f"v({source})"] * wave[f"i({source})"]
         total += integral(wave["time"], power, start, end)
     return total / (end - start)
@@ -142,8 +147,15 @@ def mean_power(wave, start, end, sources):
 
 def input_power(wave, start, end):
     """Mean power that the ideal source delivers into A; charge flowing back is not credited."""
-    power = np.maximum(-wave["v(a)"] * wave[f"i({INPUT})"], 0.0)
-    return integral(wave["time"], power, start, end) / (end - start)
+    # The saved source current rings from sample to sample under the trapezoidal
+    # rule, so only each step's mean power is clipped. Clipping single samples
+    # counts half the ringing as delivered energy.
+    time = wave["time"]
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    power = window(time, -wave["v(a)"] * wave[f"i({INPUT})"], start, end)
+    steps = (power[1:] + power[:-1]) * np.diff(t) / 2
+    return float(np.sum(np.maximum(steps, 0.0))) / (end - start)
 
 
 def shifter_figures(wave, static=None, inverting=True, period=PERIOD, startup=STARTUP):
@@ -225,10 +237,12 @@ def main(argv=None):
     parser.add_argument("--non-inverting", action="store_true", help="the output follows A")
     args = parser.parse_args(argv)
 
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder):
+    # Path("") is the working folder, so the name is checked before it becomes a path
+    name = args.folder or os.environ.get("SIGNOFF_DIR", "")
+    if not name:
         print("figures: no run folder and no SIGNOFF_DIR", file=sys.stderr)
         return 2
+    folder = Path(name)
     try:
         figures = shifter_figures(read_wave(folder / "wave.txt"), read_static(folder / "static.txt"),
                                   inverting=not args.non_inverting)
