@@ -67,6 +67,14 @@ test: pytest check
 fault-proof: setup
 	$(SAFESIZE) fault-proof --signoff "$(SIGNOFF)" --venv $(abspath $(VENV))
 
+# Bench figures against a second reading of the same runs, then the numbers
+.PHONY: bench-proof
+
+bench-proof: setup
+	status=0; \
+	$(BIN)/pytest -q tests/test_bench_proof.py || status=1; \
+	echo "== build/bench-proof/numbers.txt"; cat build/bench-proof/numbers.txt; exit $$status
+
 # ----------------------------------------------------------------------------
 # Studies outside CI
 # ----------------------------------------------------------------------------
