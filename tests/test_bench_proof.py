@@ -33,8 +33,8 @@ BENCHES = {
     "kit_lsbuf":   ("sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1", False, "driven"),
 }
 
-# Runs that convert: lsup_dcvs_1 from about 0.46 V at tt and 0.49 V at ss, the
-# kit shifter from about 1.0 V at tt.
+# Runs that convert. lsup_dcvs_1 converts from about 0.46 V at tt and 0.49 V at
+# ss, and the kit shifter at 1.0 V but not at 0.8 V at tt.
 CONVERTING = [
     ("dcvs1",       TT, 0.6),
     ("dcvs1",       SS, 0.6),
@@ -92,11 +92,14 @@ class Run:
         if self.vddl is not None:
             command += ["--at", f"vddl={self.vddl}"]
             leaf += f"_vddl_{self.vddl}"
+        base = ROOT / "build" / "signoff" / f"safesize.sim.{self.bench}"
+        source = base / "spec" / self.bench / leaf
+
+        # a run folder left by an earlier sim must not pass for this one
+        shutil.rmtree(source, ignore_errors=True)
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         self.signoff_out = run.stdout + run.stderr
         self.signoff_code = run.returncode
-        base = ROOT / "build" / "signoff" / f"safesize.sim.{self.bench}"
-        source = base / "spec" / self.bench / leaf
         for name in ("run.sp", "cells.spice", "wave.txt", "static.txt", "post.log"):
             if not (source / name).is_file():
                 pytest.fail(f"signoff sim {self.name} left no {name} in {source}:\n{self.signoff_out}")
@@ -104,45 +107,67 @@ class Run:
         shutil.copy(base / "spice" / ".spiceinit", self.folder / "spiceinit")
         self.signoff_figures = read_lines((source / "post.log").read_text())
 
-    def rerun(self, cells=None):
-        """The signoff deck again with a raw file and operating-point prints added."""
-        proof = self.folder / "proof"
-        proof.mkdir()
-        shutil.copy(self.folder / "spiceinit", proof / ".spiceinit")
-        shutil.copy(cells or self.folder / "signoff" / "cells.spice", proof / "cells.spice")
-
-        # the raw file holds the vectors of wrdata, and each op prints every vector
-        lines, count = [], 0
+    def copy(self, name, edit, cells=None):
+        """A copy of the signoff deck, with each line passed through edit, run by ngspice."""
+        folder = self.folder / name
+        folder.mkdir()
+        shutil.copy(self.folder / "spiceinit", folder / ".spiceinit")
+        shutil.copy(cells or self.folder / "signoff" / "cells.spice", folder / "cells.spice")
+        lines = []
         for line in (self.folder / "signoff" / "run.sp").read_text().splitlines():
-            lines.append(line)
-            words = line.split()
-            if words[:2] == ["wrdata", "wave.txt"]:
-                lines.append("write wave.raw " + " ".join(words[2:]))
-            elif words == ["op"]:
-                count += 1
-                lines.append(f"print all > op_{count}.txt")
-        if count != 2 or not any(line.startswith("write wave.raw") for line in lines):
-            pytest.fail(f"{self.name}: run.sp has {count} op lines and wrdata wave.txt "
-                        f"{'once' if any(line.startswith('write') for line in lines) else 'never'}")
-        (proof / "run.sp").write_text("\n".join(lines) + "\n")
+            lines += edit(line)
+        (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
-        run = subprocess.run([tool("ngspice"), "-b", "run.sp"], cwd=proof, capture_output=True, text=True)
-        (proof / "run.log").write_text(run.stdout + run.stderr)
+        run = subprocess.run([tool("ngspice"), "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "run.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0:
-            pytest.fail(f"ngspice exited with {run.returncode} on the copy of {self.name}")
-        self.proof = proof
-        self.wave = figures.read_wave(proof / "wave.txt")
-        self.static = figures.read_static(proof / "static.txt")
-        self.operating = [read_lines((proof / f"op_{n}.txt").read_text()) for n in (1, 2)]
+            pytest.fail(f"ngspice exited with {run.returncode} on the {name} copy of {self.name}")
 
-        command = [sys.executable, "-m", "safesize.figures", str(proof)]
+        command = [sys.executable, "-m", "safesize.figures", str(folder)]
         if not self.inverting:
             command.append("--non-inverting")
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                              env={"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/bin:/bin"})
         if run.returncode != 0:
-            pytest.fail(f"figures exited with {run.returncode} on the copy of {self.name}: {run.stderr}")
-        self.figures = read_lines(run.stdout)
+            pytest.fail(f"figures exited with {run.returncode} on the {name} copy of {self.name}: {run.stderr}")
+        return folder, read_lines(run.stdout)
+
+    def rerun(self, cells=None):
+        """The signoff deck again with a raw file and operating-point prints added."""
+        count = []
+
+        # the raw file holds the vectors of wrdata, and each op prints every vector
+        def edit(line):
+            words = line.split()
+            if words[:2] == ["wrdata", "wave.txt"]:
+                return [line, "write wave.raw " + " ".join(words[2:])]
+            if words == ["op"]:
+                count.append(line)
+                return [line, f"print all > op_{len(count)}.txt"]
+            return [line]
+
+        self.proof, self.figures = self.copy("proof", edit, cells)
+        if len(count) != 2 or not (self.proof / "wave.raw").is_file():
+            pytest.fail(f"{self.name}: run.sp has {len(count)} op lines, and wave.raw was not written")
+        self.wave = figures.read_wave(self.proof / "wave.txt")
+        self.static = figures.read_static(self.proof / "static.txt")
+        self.operating = [read_lines((self.proof / f"op_{n}.txt").read_text()) for n in (1, 2)]
+
+    def finer(self, max_step):
+        """Figures of the signoff deck with a smaller maximum time step."""
+        found = []
+
+        def edit(line):
+            words = line.split()
+            if words[:1] == ["tran"] and len(words) == 5:
+                found.append(line)
+                return [" ".join(words[:4] + [max_step])]
+            return [line]
+
+        folder, printed = self.copy(f"step_{max_step}", edit)
+        if len(found) != 1:
+            pytest.fail(f"{self.name}: run.sp has {len(found)} tran lines with a maximum step")
+        return printed
 
     def second(self):
         """crossings.sp on the copy's raw file."""
@@ -165,13 +190,13 @@ def record():
     rows = []
     yield rows
     RECORD.parent.mkdir(parents=True, exist_ok=True)
-    header = f"{'proof':<12} {'run':<32} {'quantity':<26} {'bench':>14} {'second':>14}  tolerance"
+    header = f"{'proof':<12} {'run':<36} {'quantity':<26} {'bench':>14} {'second':>14}  tolerance"
     RECORD.write_text("\n".join([header] + rows) + "\n")
 
 
 def note(record, proof, run, quantity, bench, second, tolerance):
     name = run if isinstance(run, str) else run.name
-    record.append(f"{proof:<12} {name:<32} {quantity:<26} {bench:>14.6g} {second:>14.6g}  {tolerance}")
+    record.append(f"{proof:<12} {name:<36} {quantity:<26} {bench:>14.6g} {second:>14.6g}  {tolerance}")
 
 
 @pytest.fixture(scope="session")
@@ -324,6 +349,41 @@ def test_pdp_is_power_times_the_larger_delay(runs, record, case):
 
     delay = max(need(run.readings, f"after_{edge}_{k}", "crossings.sp") for edge in ("fall", "rise") for k in (1, 2))
     assert run.figures["pdp_fj"] == pytest.approx(run.figures["power_total_nw"] * delay * 1e9 / 1000, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Delays and power against the same deck at a finer time step
+# ----------------------------------------------------------------------------
+
+FINE_STEP = "0.25n"
+
+# The kit shifter's sub-ns edges need a step under 0.05 ns, which takes 15 s,
+# so only lsup_dcvs_1 is run here.
+STEP_MISS = ("listed miss: the benches run tran with a 2 ns maximum step, and ngspice steps over "
+             "Y's rising edge (0 to 1.65 V in one 1.8 ns step on dcvs1 at tt), so delay_rise_ns is off")
+FINE_CASES = [
+    pytest.param(("dcvs1", TT, 0.6), id="dcvs1-tt-0.6",
+                 marks=pytest.mark.xfail(strict=True, reason=STEP_MISS + " by -13 % at tt")),
+    pytest.param(("dcvs1", SS, 0.6), id="dcvs1-ss-0.6",
+                 marks=pytest.mark.xfail(strict=True, reason=STEP_MISS + " by +2.4 % at ss")),
+    pytest.param(("dcvs1_paper", TT, 0.6), id="dcvs1_paper-tt-0.6",
+                 marks=pytest.mark.xfail(strict=True, reason=STEP_MISS + " by -12 % at tt")),
+]
+
+
+@pytest.mark.parametrize("case", FINE_CASES)
+def test_delays_and_power_hold_at_a_finer_step(runs, record, case):
+    # A copy of the signoff deck with the maximum step cut from 2 ns to 0.25 ns
+    # and nothing else changed. On dcvs1, 0.1 ns moves the delays by less than
+    # 0.5 % from 0.25 ns at tt and ss, so 2 % holds a converged figure.
+    run = runs(*case)
+    fine = run.finer(FINE_STEP)
+    for name in ("delay_rise_ns", "delay_fall_ns", "power_total_nw"):
+        note(record, "step", run, f"{name} 2n/{FINE_STEP}", run.figures[name], need(fine, name, "figures"), "2 %")
+    misses = [f"{name} {run.figures[name]:.4g} against {fine[name]:.4g}"
+              for name in ("delay_rise_ns", "delay_fall_ns", "power_total_nw")
+              if run.figures[name] != pytest.approx(fine[name], rel=0.02)]
+    assert not misses
 
 
 # ----------------------------------------------------------------------------
