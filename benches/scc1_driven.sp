@@ -48,7 +48,10 @@ XMPL YL Y VLOAD VLOAD sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 3u 0 2n
+* Gear integration keeps the saved source currents free of trapezoidal
+* ringing, and a 0.25 ns step resolves the output edges.
+option method=gear
+tran 0.1n 3u 0 0.25n
 wrdata wave.txt v(a) v(y) v(vpwr) i(vpwr) v(vddl) i(vddl) v(vdrv) i(vdrv) v(vdrv0) i(vdrv0)
 
 op

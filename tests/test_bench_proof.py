@@ -355,31 +355,27 @@ def test_pdp_is_power_times_the_larger_delay(runs, record, case):
 # Delays and power against the same deck at a finer time step
 # ----------------------------------------------------------------------------
 
-FINE_STEP = "0.25n"
+FINE_STEP = "0.1n"
 
 # The kit shifter's sub-ns edges need a step under 0.05 ns, which takes 15 s,
-# so only lsup_dcvs_1 is run here.
-STEP_MISS = ("listed miss: the benches run tran with a 2 ns maximum step, and ngspice steps over "
-             "Y's rising edge (0 to 1.65 V in one 1.8 ns step on dcvs1 at tt), so delay_rise_ns is off")
+# so only lsup_dcvs_1 is run here. With the former 2 ns step these three cases
+# were listed misses (delay_rise_ns off by -13 %, +2.4 % and -12 %).
 FINE_CASES = [
-    pytest.param(("dcvs1", TT, 0.6), id="dcvs1-tt-0.6",
-                 marks=pytest.mark.xfail(strict=True, reason=STEP_MISS + " by -13 % at tt")),
-    pytest.param(("dcvs1", SS, 0.6), id="dcvs1-ss-0.6",
-                 marks=pytest.mark.xfail(strict=True, reason=STEP_MISS + " by +2.4 % at ss")),
-    pytest.param(("dcvs1_paper", TT, 0.6), id="dcvs1_paper-tt-0.6",
-                 marks=pytest.mark.xfail(strict=True, reason=STEP_MISS + " by -12 % at tt")),
+    pytest.param(("dcvs1", TT, 0.6), id="dcvs1-tt-0.6"),
+    pytest.param(("dcvs1", SS, 0.6), id="dcvs1-ss-0.6"),
+    pytest.param(("dcvs1_paper", TT, 0.6), id="dcvs1_paper-tt-0.6"),
 ]
 
 
 @pytest.mark.parametrize("case", FINE_CASES)
 def test_delays_and_power_hold_at_a_finer_step(runs, record, case):
-    # A copy of the signoff deck with the maximum step cut from 2 ns to 0.25 ns
-    # and nothing else changed. On dcvs1, 0.1 ns moves the delays by less than
-    # 0.5 % from 0.25 ns at tt and ss, so 2 % holds a converged figure.
+    # A copy of the signoff deck with the maximum step cut from 0.25 ns to 0.1 ns
+    # and nothing else changed. On dcvs1 the two steps agree within 0.5 % at tt,
+    # so 2 % holds a converged figure and catches a step that skips an edge.
     run = runs(*case)
     fine = run.finer(FINE_STEP)
     for name in ("delay_rise_ns", "delay_fall_ns", "power_total_nw"):
-        note(record, "step", run, f"{name} 2n/{FINE_STEP}", run.figures[name], need(fine, name, "figures"), "2 %")
+        note(record, "step", run, f"{name} 0.25n/{FINE_STEP}", run.figures[name], need(fine, name, "figures"), "2 %")
     misses = [f"{name} {run.figures[name]:.4g} against {fine[name]:.4g}"
               for name in ("delay_rise_ns", "delay_fall_ns", "power_total_nw")
               if run.figures[name] != pytest.approx(fine[name], rel=0.02)]

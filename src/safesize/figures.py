@@ -147,9 +147,9 @@ def mean_power(wave, start, end, sources):
 
 def input_power(wave, start, end):
     """Mean power that the ideal source delivers into A; charge flowing back is not credited."""
-    # The saved source current rings from sample to sample under the trapezoidal
-    # rule, so only each step's mean power is clipped. Clipping single samples
-    # counts half the ringing as delivered energy.
+    # Each step's mean power is clipped, not each sample, so that noise on the
+    # saved current (trapezoidal ringing in a run without gear) is not counted
+    # as delivered energy.
     time = wave["time"]
     inside = (time > start) & (time < end)
     t = np.concatenate(([start], time[inside], [end]))

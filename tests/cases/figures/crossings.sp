@@ -42,9 +42,8 @@ meas tran a_high_max_2 max v(y) from=2.95u to=3u
 * Charge drawn from each source over periods 1 and 2
 * ----------------------------------------------------------------------------
 
-* The saved source currents ring from sample to sample (trapezoidal rule), so
-* the charge is the trapezoidal integral. meas integ applies Simpson's rule on
-* equal steps, which weights the ringing and reads up to 1 % off.
+* The charge is ngspice's integ() of each saved source current, taken over
+* the run's own time steps.
 let q_vpwr = integ(-i(vpwr))
 meas tran q_vpwr_start find q_vpwr at=1u
 let charge_vpwr = q_vpwr[last] - q_vpwr_start
