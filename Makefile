@@ -96,5 +96,14 @@ device-choice:
 	done; wait
 	$(PYTHON) benches/device_figures.py build/study/devices $(DEVICE_CORNERS)
 
+# SCC topology study of lsup_scc_1 on 7 cores, one ngspice thread a run, and its plot
+.PHONY: scc-study scc-plot
+
+scc-study:
+	PYTHONPATH=src $(BIN)/python -m safesize.study all
+
+scc-plot:
+	PYTHONPATH=src $(BIN)/python -m safesize.study plot
+
 clean:
 	rm -rf build
