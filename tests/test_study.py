@@ -95,7 +95,36 @@ def r_wave(lows, highs):
 @pytest.mark.parametrize("lows, highs", [((0.1, 0.3), (1.7, 1.5)), ((0.3, 0.1), (1.5, 1.7))])
 def test_r_grades_take_the_worst_half_in_either_order(lows, highs):
     grades = study.inner_grades(r_wave(lows, highs))
-    assert grades == {"r_low_v": 0.3, "r_high_v": 1.5}
+    assert grades["r_low_v"] == 0.3 and grades["r_high_v"] == 1.5
+    assert grades["r_swing_v"] == pytest.approx(1.2)
+
+
+def y_wave(highs, lows):
+    """Y high in the A-low halves and low in the A-high halves of periods 1 and 2, each
+    following A 10 ns late."""
+    time = np.linspace(0, 3e-6, 3001)
+    y = np.zeros_like(time)
+    for k, (high, low) in enumerate(zip(highs, lows), start=1):
+        y[(time >= (k + 0.01) * 1e-6) & (time < (k + 0.51) * 1e-6)] = high
+        y[(time >= (k + 0.51) * 1e-6) & (time < (k + 1.01) * 1e-6)] = low
+    return {"time": time, "v(y)": y}
+
+
+@pytest.mark.parametrize("highs, lows, margin", [
+    ((1.70, 1.65), (0.05, 0.10), 0.03),     # the second high is the worst
+    ((1.65, 1.70), (0.10, 0.05), 0.03),     # the first high is the worst
+    ((1.80, 1.80), (0.10, 0.17), 0.01),     # a low is the worst
+    ((1.80, 1.80), (0.17, 0.10), 0.01),
+    ((1.80, 1.61), (0.00, 0.00), -0.01),    # just past the high limit
+    ((1.80, 1.80), (0.00, 0.19), -0.01),    # just past the low limit
+])
+def test_output_margin_takes_the_worst_half(highs, lows, margin):
+    assert study.output_margin(y_wave(highs, lows), LIMITS) == pytest.approx(margin, abs=1e-9)
+
+
+def test_output_margin_without_y_fails():
+    with pytest.raises(study.fig.FigureError):
+        study.output_margin({"time": np.linspace(0, 3e-6, 10)}, LIMITS)
 
 
 def test_r_grades_without_r_fail():
@@ -117,8 +146,22 @@ def test_ranking_in_either_order_of_rows(reverse):
         rows = rows[::-1]
     ranked = study.rank_points(rows)
     assert [item[2] for item in ranked] == EXPECTED_ORDER
-    # r01 is slowest by its rise, r02 and r03 tie at 15 ns by fall and rise, so area decides
+    # r01 is slowest by its rise, r02 and r03 tie at 15 ns by fall and rise, so area decides;
+    # r05 came closer to the limits than r04 though its R swung less
     assert [item[0][4] for item in ranked[:3]] == [15.0, 15.0, 20.0]
+    assert [item[0][4] for item in ranked[3:5]] == [0.3, 0.5]
+
+
+def test_best_readings_take_the_family_after_the_best(monkeypatch):
+    rows = study.read_table(CASE / "rank_runs.csv", RANK_COLUMNS)
+    monkeypatch.setattr(study, "sizes_of", lambda row: {})
+    readings = {name: {"gate": "other", "couple": "below"} for name in EXPECTED_ORDER}
+    readings["scc_r06"]["gate"] = readings["scc_r05"]["gate"] = "own"
+    chosen = [item[0] for item in study.best_readings(rows, readings, 2)]
+    assert chosen == ["scc_r03", "scc_r02", "scc_r05", "scc_r06"]
+    readings["scc_r03"]["gate"] = "own"
+    chosen = [item[0] for item in study.best_readings(rows, readings, 2)]
+    assert chosen == ["scc_r03", "scc_r02", "scc_r05"]
 
 
 def test_ranking_of_a_point_without_a_run_fails():

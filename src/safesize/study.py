@@ -44,30 +44,37 @@ JOBS     = max(1, (os.cpu_count() or 2) - 1)
 
 # Fixed seeds and counts of the two searches
 WIDE_SEED     = 1
-WIDE_POINTS   = 32
+WIDE_POINTS   = 40
 NARROW_SEED   = 2
 NARROW_POINTS = 96
 NARROW_COUNT  = 4
 NARROW_SPAN   = 3.0
 
+# The text's s1 has MP1 on with L low and MP6 on with A high, which asks for MP1 / MP2 gated
+# by their own branch node and MP5 / MP6 cross-coupled below the diodes. The narrow search
+# and the driver bisection take the best readings overall and the best of this family.
+FAMILY = {"gate": "own", "couple": "below"}
+
 # The stated driver and the ends of the driver bisection, NMOS width in um
 DRIVER_UM    = 4.0
 DRIVER_ENDS  = (1.0, 64.0)
 DRIVER_STEPS = 6
-DRIVER_COUNT = 5
+DRIVER_COUNT = 4
 
-# Search ranges in um, sampled on a log scale; paired devices share one size
+# Search ranges in um, sampled on a log scale; paired devices share one size.
+# pfet_01v8_hvt starts at 0.47 um: at ss the kit's model stops with a negative
+# Dsub below about 0.46 um for L near 0.5 um and from L = 7 um up.
 GRID = 0.005
 WMIN = 0.42
 DIMS = (
-    ("wn1",  0.42, 12.0), ("ln1",  0.15, 2.0),
-    ("wn2",  0.42, 12.0), ("ln2",  0.15, 2.0),
-    ("wp12", 0.42, 4.0),  ("lp12", 0.15, 20.0),
-    ("wp34", 0.42, 4.0),  ("lp34", 0.15, 20.0),
-    ("wp56", 0.42, 4.0),  ("lp56", 0.15, 20.0),
-    ("wp78", 0.42, 4.0),  ("lp78", 0.15, 10.0),
+    ("wn1",  0.42, 12.0), ("ln1",  0.15, 1.0),
+    ("wn2",  0.42, 12.0), ("ln2",  0.15, 1.0),
+    ("wp12", 0.47, 4.0),  ("lp12", 0.15, 20.0),
+    ("wp34", 0.47, 4.0),  ("lp34", 0.15, 20.0),
+    ("wp56", 0.47, 4.0),  ("lp56", 0.5, 20.0),
+    ("wp78", 0.47, 4.0),  ("lp78", 0.15, 4.0),
     ("wno",  0.42, 2.0),
-    ("wpo",  0.42, 2.0),  ("lpo",  0.15, 2.0),
+    ("wpo",  0.47, 4.0),  ("lpo",  0.15, 1.0),
 )
 FIXED = {"lno": 0.15}
 PAIRS = (("wn1", "ln1"), ("wn2", "ln2"), ("wp12", "lp12"), ("wp12", "lp12"), ("wp34", "lp34"),
@@ -98,7 +105,8 @@ SIM_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) ab
                        r"no such vector|singular matrix", re.I | re.M)
 
 FIGURES = ("delay_rise_ns", "delay_fall_ns", "out_low_v", "out_high_v", "power_total_nw",
-           "power_static_pw", "pdp_fj", "driver_power_nw", "r_low_v", "r_high_v")
+           "power_static_pw", "pdp_fj", "driver_power_nw", "y_margin_v", "r_low_v", "r_high_v",
+           "r_swing_v")
 
 
 class StudyError(Exception):
@@ -242,7 +250,7 @@ def gate_area(sizes):
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(folder, reading, sizes, corner, source, driver_um=None, probe=False):
+def simulate(folder, reading, sizes, corner, source, driver_um=None, probe=False, limits=None):
     """Figures of one run in its own folder; any failure raises StudyError."""
     folder = Path(folder)
     if folder.exists():
@@ -260,15 +268,17 @@ def simulate(folder, reading, sizes, corner, source, driver_um=None, probe=False
     found = SIM_ERROR.search(log)
     if found:
         raise StudyError(f"{folder}: ngspice said '{found.group(0).strip()}'")
-    return read_run(folder)
+    return read_run(folder, limits)
 
 
-def read_run(folder):
-    """The deck's figures and the inner-node grades of a finished run folder."""
+def read_run(folder, limits=None):
+    """The deck's figures and the grades of a finished run folder."""
     folder = Path(folder)
+    limits = limits or load_limits()
     try:
-        figures = fig.shifter_figures(fig.read_wave(folder / "wave.txt"),
-                                      fig.read_static(folder / "static.txt"))
+        wave = fig.read_wave(folder / "wave.txt")
+        figures = fig.shifter_figures(wave, fig.read_static(folder / "static.txt"))
+        figures["y_margin_v"] = output_margin(wave, limits)
         figures.update(inner_grades(fig.read_wave(folder / "inner.txt")))
     except fig.FigureError as error:
         raise StudyError(str(error)) from None
@@ -276,7 +286,8 @@ def read_run(folder):
 
 
 def inner_grades(inner, period=fig.PERIOD, startup=fig.STARTUP):
-    """Highest of the lowest R in each A-low half, lowest of the highest R in each A-high half."""
+    """Highest of the lowest R in each A-low half and lowest of the highest R in each A-high
+    half, and their difference, the swing of R."""
     key = "v(xdut.r)"
     if key not in inner:
         raise fig.FigureError(f"no column {key}")
@@ -288,7 +299,28 @@ def inner_grades(inner, period=fig.PERIOD, startup=fig.STARTUP):
     for k in range(startup, startup + count):
         lows.append(fig.window(time, inner[key], k * period, (k + 0.5) * period).min())
         highs.append(fig.window(time, inner[key], (k + 0.5) * period, (k + 1) * period).max())
-    return {"r_low_v": float(max(lows)), "r_high_v": float(min(highs))}
+    low, high = float(max(lows)), float(min(highs))
+    return {"r_low_v": low, "r_high_v": high, "r_swing_v": high - low}
+
+
+def output_margin(wave, limits, period=fig.PERIOD, startup=fig.STARTUP):
+    """How far Y came from both limits in V, whether or not it crossed VDDH/2: the least of
+    (lowest Y at the end of an A-low half - high limit) and (low limit - highest Y at the
+    end of an A-high half). It is at least 0 exactly when both levels are within the limits."""
+    if "v(y)" not in wave:
+        raise fig.FigureError("no column v(y)")
+    time, y = wave["time"], wave["v(y)"]
+    count = int(math.floor(time[-1] / period + 1e-6)) - startup
+    if count < 1:
+        raise fig.FigureError("the waveform ends before one whole period after start-up")
+    margins = []
+    for k in range(startup, startup + count):
+        for start, high in ((k * period, True), ((k + 0.5) * period, False)):
+            end = start + period / 2
+            tail = fig.window(time, y, end - fig.TAIL * period / 2, end)
+            margins.append(tail.min() - limits["out_high_v"] if high
+                           else limits["out_low_v"] - tail.max())
+    return float(min(margins))
 
 
 def converts(figures, limits):
@@ -301,7 +333,7 @@ def converts(figures, limits):
     for value in (low, high):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise StudyError(f"output level {value!r} is not a number")
-    return low <= limits["out_low_v"] and high >= limits["out_high_v"]
+    return bool(low <= limits["out_low_v"] and high >= limits["out_high_v"])
 
 
 def worst_delay(figures):
@@ -319,7 +351,7 @@ def run_job(job, limits):
     row["area_um2"] = round(gate_area(job["sizes"]), 4)
     try:
         figures = simulate(job["folder"], job["reading_data"], job["sizes"], job["corner"],
-                           job["source"], job.get("driver_um"))
+                           job["source"], job.get("driver_um"), limits=limits)
         row.update({name: figures.get(name) for name in FIGURES})
         row["converts"] = converts(figures, limits)
         row["status"] = "ok"
@@ -364,28 +396,31 @@ def by_point(rows):
 
 
 def point_key(runs):
-    """Rank of one point, smaller is better: converting at ss with the driver by worst delay
-    then area; else by the other conversions, then by the lowest R reached at ss."""
+    """Rank of one point, smaller is better. A point that converts at ss with the driver
+    ranks by its worst delay there, then gate area. Any other ranks by the conversions at tt
+    with the driver, at ss and at tt with the ideal source, then by how close Y came to both
+    limits at ss with the driver (to 10 mV), then by the swing of R there, then area. A point
+    with a run in error ranks last."""
     needed = [(corner, source) for corner in CORNERS for source in SOURCES]
     missing = [pair for pair in needed if pair not in runs]
     if missing:
         raise StudyError(f"point without its {missing[0][0]} {missing[0][1]} run")
     if any(runs[pair]["status"] != "ok" for pair in needed):
-        return (2, 1, 1, 1, math.inf, math.inf)
+        return (2, 1, 1, 1, math.inf, math.inf, math.inf)
     ss = runs[("ss", "driver")]
-    area = float(ss["area_um2"])
+    area = as_float(ss["area_um2"])
     if as_bool(ss["converts"]):
         delay = as_float(ss["delay_rise_ns"]), as_float(ss["delay_fall_ns"])
-        return (0, 0, 0, 0, max(delay), area)
-    r_low = as_float(ss["r_low_v"])
+        return (0, 0, 0, 0, max(delay), 0.0, area)
     return (1, int(not as_bool(runs[("tt", "driver")]["converts"])),
             int(not as_bool(runs[("ss", "ideal")]["converts"])),
-            int(not as_bool(runs[("tt", "ideal")]["converts"])), r_low, area)
+            int(not as_bool(runs[("tt", "ideal")]["converts"])),
+            -round(as_float(ss["y_margin_v"]), 2), -as_float(ss["r_swing_v"]), area)
 
 
 def as_bool(value):
-    if isinstance(value, bool):
-        return value
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
     if value in ("True", "False"):
         return value == "True"
     raise StudyError(f"converts is {value!r}, not True or False")
@@ -434,7 +469,8 @@ def summarise(rows, readings):
                 tag = f"{corner}_{source}"
                 out[f"{tag}_delay_ns"] = worst_delay_text(row)
                 out[f"{tag}_power_nw"] = number_text(row.get("power_total_nw"))
-            out["ss_driver_r_low_v"] = number_text(runs[("ss", "driver")].get("r_low_v"))
+            for name in ("y_margin_v", "r_low_v", "r_swing_v"):
+                out[f"ss_driver_{name}"] = number_text(runs[("ss", "driver")].get(name))
         summary.append(out)
     return summary
 
@@ -705,34 +741,51 @@ def timed(label, work):
     return result
 
 
-def phase_search(readings, limits, wide_count=WIDE_POINTS, narrow_count=NARROW_POINTS):
-    """The wide search over every reading, then the narrow one around the best readings."""
-    points = wide_points(wide_count)
+def phase_wide(readings, limits, count=WIDE_POINTS):
+    """The wide search: the same Latin hypercube points for every reading."""
+    points = wide_points(count)
     jobs = make_jobs("wide", readings, {name: points for name in readings})
     rows = timed("wide search", lambda: (run_all(jobs, limits), len(jobs)))
     write_table(OUT / "runs.csv", rows, RUN_COLUMNS)
+    return rows
 
-    centres = {}
-    for key, _, reading, point, runs in rank_points(rows):
-        if reading not in centres and key[0] < 2:
-            centres[reading] = sizes_of(runs[("ss", "driver")])
-        if len(centres) == NARROW_COUNT:
-            break
-    near = {name: narrow_points(centre, narrow_count) for name, centre in centres.items()}
+
+def best_readings(rows, readings, count):
+    """(reading, phase, point, sizes) of the best point of each of the count best readings,
+    then of each of the count best readings of FAMILY not already taken, best first. Points
+    with a run in error are left out."""
+    ranked = [item for item in rank_points(rows) if item[0][0] < 2]
+    chosen = {}
+    for family in (None, FAMILY):
+        seen = []
+        for key, phase, reading, point, runs in ranked:
+            if family and any(readings[reading][k] != v for k, v in family.items()):
+                continue
+            if reading in seen:
+                continue
+            seen.append(reading)
+            chosen.setdefault(reading, (reading, phase, point, sizes_of(runs[("ss", "driver")])))
+            if len(seen) == count:
+                break
+    return list(chosen.values())
+
+
+def phase_narrow(readings, rows, limits, count=NARROW_POINTS):
+    """The narrow search around the best point of each of the best readings of the wide one."""
+    rows = [row for row in rows if row["phase"] == "wide"]
+    centres = {reading: sizes for reading, _, _, sizes in best_readings(rows, readings,
+                                                                          NARROW_COUNT)}
+    near = {name: narrow_points(centre, count) for name, centre in centres.items()}
     jobs = make_jobs("narrow", {name: readings[name] for name in near}, near)
-    rows += timed("narrow search", lambda: (run_all(jobs, limits), len(jobs)))
+    rows = rows + timed("narrow search", lambda: (run_all(jobs, limits), len(jobs)))
     write_table(OUT / "runs.csv", rows, RUN_COLUMNS)
     return rows
 
 
 def phase_drivers(readings, rows, limits, count=DRIVER_COUNT):
     """Smallest driver at ss for the best point of each of the best readings."""
-    chosen = []
-    for key, phase, reading, point, runs in rank_points(rows):
-        if key[0] < 2 and reading not in {item[1] for item in chosen}:
-            chosen.append((phase, reading, point, sizes_of(runs[("ss", "driver")])))
-        if len(chosen) == count:
-            break
+    chosen = [(phase, reading, point, sizes)
+              for reading, phase, point, sizes in best_readings(rows, readings, count)]
 
     def search(item):
         phase, reading, point, sizes = item
@@ -754,14 +807,16 @@ SUMMARY_COLUMNS = (
     "ss_driver_err", "tt_ideal_run", "tt_ideal_conv", "tt_ideal_err", "ss_ideal_run",
     "ss_ideal_conv", "ss_ideal_err", "best", "best_area_um2", "ss_driver_delay_ns",
     "ss_driver_power_nw", "tt_driver_delay_ns", "tt_driver_power_nw", "ss_ideal_delay_ns",
-    "ss_ideal_power_nw", "ss_driver_r_low_v")
+    "ss_ideal_power_nw", "ss_driver_y_margin_v", "ss_driver_r_low_v", "ss_driver_r_swing_v")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m safesize.study",
                                      description="SCC topology study of lsup_scc_1")
-    parser.add_argument("step", choices=("all", "search", "drivers", "statements", "plot"),
-                        help="all: search, summary, drivers and statements; plot: the figure")
+    parser.add_argument("step", choices=("all", "narrow", "drivers", "statements", "plot"),
+                        help="all: both searches, summary, drivers and statements; narrow: from "
+                             "the narrow search on, with the wide runs of runs.csv; drivers, "
+                             "statements: that step alone, with runs.csv; plot: the figure")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
@@ -770,8 +825,10 @@ def main(argv=None):
             return 0
         limits = load_limits()
         readings = load_readings()
-        if args.step in ("all", "search"):
-            rows = phase_search(readings, limits)
+        if args.step == "all":
+            rows = phase_narrow(readings, phase_wide(readings, limits), limits)
+        elif args.step == "narrow":
+            rows = phase_narrow(readings, read_table(OUT / "runs.csv"), limits)
         else:
             rows = read_table(OUT / "runs.csv")
         summary = summarise(rows, readings)
@@ -779,13 +836,13 @@ def main(argv=None):
         write_table(SUMMARY, summary, SUMMARY_COLUMNS)
         errors = sum(1 for row in rows if row["status"] != "ok")
         print(f"study: {len(rows)} search runs, {errors} errors; summary in {SUMMARY}")
-        if args.step in ("all", "drivers"):
+        if args.step in ("all", "narrow", "drivers"):
             found = timed("driver bisection", lambda: phase_drivers(readings, rows, limits))
             write_table(OUT / "drivers.csv", found)
             for item in found:
                 print(f"study: driver {item['reading']} {item['point']}: {item['status']} "
                       f"{item['driver_um'] or ''} ({item['trace']}) {item['error']}")
-        if args.step in ("all", "statements"):
+        if args.step in ("all", "narrow", "statements"):
             checked = timed("statement check",
                             lambda: (statement_check(readings, rows, limits), len(readings)))
             write_table(OUT / "statements.csv", checked,
