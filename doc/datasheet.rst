@@ -642,3 +642,356 @@ A run of ``make fault-proof`` on two cores took 151 s. The three copies passed d
 abutment, and the clean copy passed the checker. The checker reported li.3 at 0.185 um in buf_2,
 mcon.cuts in lsup_dcvs_1, and difftap.3 in three pairs and in no cell alone: tap_1 beside a
 mirrored tap_1 (0.27 um) and tap_1 beside lsup_dcvs_1 in both orders (0.285 um).
+
+14 SCC Topology Study
+---------------------
+
+14.1 Readings
+~~~~~~~~~~~~~
+
+The SCC shifter of the reference paper (Y = !A) is reconstructed from the paper's text. A
+branch runs from VPWR through a header (MP3, MP4) to node HL or HR, a main pull-up (MP5, MP6)
+to node LT or RT, and a diode-connected PMOS (MP7, MP8, gate on its drain) to node L or R.
+MN1 (lvt, gate A) pulls L to VGND, and MN2 (lvt, gate VDDL) passes R to A. The output inverter
+has split gates: MPO on RT, above MP8, and MNO on R, below it. The text leaves four choices
+open, and benches/scc_readings.cdl holds one subcircuit for each of their 48 combinations, with
+the sizes as parameters and paired devices (MP1/MP2, MP3/MP4, MP5/MP6, MP7/MP8) sharing one
+size.
+
+==============  ================================================================================
+Choice          Readings
+==============  ================================================================================
+Header gate     VGND (gnd); own branch node, MP3 on L and MP4 on R (own); other branch node,
+                MP3 on R and MP4 on L (other); its own drain, a diode (diode)
+MP1/MP2 place   VDDH to HL/HR, beside the header; HL to LT and HR to RT, beside MP5/MP6;
+                VDDH straight to L/R
+MP1/MP2 gate    own branch node (MP1 on L, MP2 on R); other branch node (MP1 on R, MP2 on L)
+Coupling        MP5 on R and MP6 on L, below the diodes; MP5 on RT and MP6 on LT, above them
+==============  ================================================================================
+
+The readings are numbered r01 to r48 with the header gate changing fastest, then the place,
+then the gate, then the coupling: r01 to r24 couple below the diodes, r25 to r48 above them;
+r01 to r12 and r25 to r36 gate MP1/MP2 by their own node. The devices are pfet_01v8_hvt for MP1
+to MP8 and MPO, nfet_01v8_lvt for MN1 and MN2, and nfet_01v8 for MNO.
+
+14.2 What was run
+~~~~~~~~~~~~~~~~~
+
+``make scc-study`` (src/safesize/study.py) assembles each run as signoff does: the corner's model
+includes, ``.option seed=1``, ``.temp 27``, vdd = 1.8 V, vddl = 0.4 V, the cell netlist (the
+reading at the point's sizes, as lsup_scc_1), then benches/scc1_driven.sp (the stated driver,
+driver_um = 4) or benches/scc1_paper.sp (the ideal source) without its title line. The study
+adds one wrdata line of the inner nodes for its own grades. Each run has its own folder under
+build/study/scc and one ngspice thread, on 7 workers. The figures come from
+src/safesize/figures.py, and a point converts at a corner when out_low_v and out_high_v meet the
+limits of scc1_out_low (0.18 V) and scc1_out_high (1.62 V), read from
+signoff/safesize.limits.toml. A simulator error or an output that can not be read counts as an
+error.
+
+=================  ==========================================================================
+Step               Runs
+=================  ==========================================================================
+Wide search        Latin hypercube (scipy.stats.qmc, seed 1), 40 points, the same for every
+                   reading; 48 readings x 40 points x (tt, ss) x (driver, ideal): 7680 runs
+Narrow search      Latin hypercube (seed 2), 96 points within a factor of 3 of the best wide
+                   point of each of 8 readings (the 4 best, and the 4 best that gate MP1/MP2 by
+                   their own node and couple below the diodes), both corners and sources: 3072
+Driver bisection   the best point of the same 8 readings at ss, driven: 36 runs
+Statement check    the best point of every reading at tt with the ideal source, probed: 48
+=================  ==========================================================================
+
+The widths and lengths are sampled on a log scale within these ranges (um): MN1 and MN2 W 0.42
+to 12 and L 0.15 to 1; MP1/MP2 and MP3/MP4 W 0.47 to 4 and L 0.15 to 20; MP5/MP6 W 0.47 to 4 and
+L 0.5 to 20; MP7/MP8 W 0.47 to 4 and L 0.15 to 4; MNO W 0.42 to 2 (L 0.15); MPO W 0.47 to 4 and
+L 0.15 to 1. All sizes are on the 0.005 um grid. The hvt PMOS starts at 0.47 um, because ngspice
+45 stops on the kit's ss model of pfet_01v8_hvt with a fatal parameter check (Dsub negative)
+for widths under about 0.46 um at lengths near 0.5 um and from 7 um up, as an operating point of
+single devices at ss showed. A first wide search with 0.42 um PMOS was stopped after about 1250
+runs, before it wrote its table, and none of its runs is used here.
+
+A point ranks first by whether it converts at ss with the driver (then by its worst delay there
+and its gate area, the sum of W x L). Otherwise it ranks by whether it converts at tt with the
+driver, at ss with the ideal source and at tt with the ideal source, then by how close Y came
+to both limits at ss with the driver (the least of the lowest high level minus 1.62 V and
+0.18 V minus the highest low level, over the last 10% of each half-period, to 10 mV), then by
+the swing of node R there (the lowest R peak of the A-high halves minus the highest R minimum
+of the A-low halves). A point with a run in error ranks last.
+
+One ``make scc-study`` ran these 10836 ngspice runs in 1658 s on 7 workers, and wrote
+build/study/scc/runs.csv (every run), summary.csv, drivers.csv and statements.csv, with the
+summary also in doc/scc_study.csv. No run ended in a simulator error or an unread output.
+
+14.3 Results
+~~~~~~~~~~~~
+
+The table gives, for each reading, the points run and the points that convert at each corner
+through the stated driver (drv) and from the ideal source. MP1/2 at names the place of MP1/MP2:
+beside the header (header), beside MP5/MP6 (MP5/6) or from VDDH straight to L/R (node). Each
+point was run once at each corner and source, so the runs equal the points. No point of any
+reading converts at ss through the driver.
+
+=======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
+Reading  Header  MP1/2 at  MP1/2 gate  Coupling  Points  tt drv  ss drv  tt ideal  ss ideal  Errors
+=======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
+r01      gnd     header    own         below     136     5       0       18        3         0
+r02      own     header    own         below     40      0       0       0         0         0
+r03      other   header    own         below     40      0       0       0         0         0
+r04      diode   header    own         below     136     7       0       24        4         0
+r05      gnd     MP5/6     own         below     40      0       0       0         0         0
+r06      own     MP5/6     own         below     40      0       0       0         0         0
+r07      other   MP5/6     own         below     40      0       0       0         0         0
+r08      diode   MP5/6     own         below     40      0       0       0         0         0
+r09      gnd     node      own         below     136     0       0       0         0         0
+r10      own     node      own         below     136     0       0       0         0         0
+r11      other   node      own         below     40      0       0       0         0         0
+r12      diode   node      own         below     40      0       0       0         0         0
+r13      gnd     header    other       below     40      0       0       2         0         0
+r14      own     header    other       below     40      0       0       0         0         0
+r15      other   header    other       below     40      0       0       0         0         0
+r16      diode   header    other       below     136     2       0       15        3         0
+r17      gnd     MP5/6     other       below     136     2       0       22        3         0
+r18      own     MP5/6     other       below     40      0       0       0         0         0
+r19      other   MP5/6     other       below     40      0       0       1         0         0
+r20      diode   MP5/6     other       below     40      0       0       0         0         0
+r21      gnd     node      other       below     40      0       0       0         0         0
+r22      own     node      other       below     40      0       0       0         0         0
+r23      other   node      other       below     40      0       0       0         0         0
+r24      diode   node      other       below     40      0       0       0         0         0
+r25      gnd     header    own         above     40      0       0       0         0         0
+r26      own     header    own         above     40      0       0       0         0         0
+r27      other   header    own         above     40      0       0       0         0         0
+r28      diode   header    own         above     40      0       0       0         0         0
+r29      gnd     MP5/6     own         above     40      0       0       0         0         0
+r30      own     MP5/6     own         above     40      0       0       0         0         0
+r31      other   MP5/6     own         above     136     3       0       23        4         0
+r32      diode   MP5/6     own         above     40      0       0       0         0         0
+r33      gnd     node      own         above     40      0       0       0         0         0
+r34      own     node      own         above     40      0       0       0         0         0
+r35      other   node      own         above     40      0       0       0         0         0
+r36      diode   node      own         above     40      0       0       0         0         0
+r37      gnd     header    other       above     40      0       0       0         0         0
+r38      own     header    other       above     40      0       0       0         0         0
+r39      other   header    other       above     40      0       0       0         0         0
+r40      diode   header    other       above     40      0       0       0         0         0
+r41      gnd     MP5/6     other       above     136     10      0       32        8         0
+r42      own     MP5/6     other       above     40      0       0       1         0         0
+r43      other   MP5/6     other       above     40      0       0       1         0         0
+r44      diode   MP5/6     other       above     40      0       0       0         0         0
+r45      gnd     node      other       above     40      0       0       0         0         0
+r46      own     node      other       above     40      0       0       0         0         0
+r47      other   node      other       above     40      0       0       0         0         0
+r48      diode   node      other       above     40      0       0       0         0         0
+=======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
+
+At ss through the driver, Y stays low in every run: node R is not pulled low enough in the A-low
+halves, since the R branch's pull-up current flows through MN2 into the driver and lifts A. The
+readings that place MP1/MP2 from VDDH straight to L/R (r09 to r11, r21 to r24 and their
+counterparts above the diodes) never convert: MP1/MP2 then pull the node being discharged.
+
+14.4 Best points
+~~~~~~~~~~~~~~~~
+
+The best point of each reading that converts anywhere is listed below by the ranking of section
+14.2, with its gate area, its worst delay (the larger of the two edges) and mean power at 1 MHz
+at tt through the driver and at ss from the ideal source (a dash where it does not convert), and
+at ss through the driver how close Y came to the limits (margin, negative when it fails), the
+highest minimum of R in the A-low halves (R low) and the swing of R. Powers include the
+driver's (tt drv) or the energy drawn from the ideal source (ss ideal), as
+src/safesize/figures.py counts them.
+
+=======  ===========  ========  =========  =====  ===========  =====  ========  =======  =========
+Reading  Point        Area um2  tt drv ns  nW     ss ideal ns  nW     Margin V  R low V  R swing V
+=======  ===========  ========  =========  =====  ===========  =====  ========  =======  =========
+r01      narrow/p034  18.7637   379.1      119.8  236.9        118.8  -1.62     0.7583   0.2207
+r04      narrow/p034  18.7637   376.5      119.5  244.8        118.4  -1.62     0.72     0.2505
+r13      wide/p039    10.1117   -          73.34  -            110.4  -1.62     0.8571   0.1978
+r16      narrow/p071  132.497   344.7      97.73  307.9        93.02  -1.65     0.314    0.6656
+r17      narrow/p066  12.9508   373.7      94.97  -            89.24  -1.623    0.5577   0.6343
+r19      wide/p039    10.1117   -          124.3  -            128.1  -1.62     0.8242   0.205
+r31      narrow/p074  16.5128   396.8      129.8  204.8        118    -1.623    0.6334   0.3936
+r41      narrow/p044  12.4749   248.2      75.92  231.9        60.97  -1.598    0.1041   1.031
+r42      wide/p039    10.1117   -          107.6  -            98.3   -1.621    0.5836   0.4489
+r43      wide/p039    10.1117   -          104.7  -            98.92  -1.62     0.6685   0.3746
+=======  ===========  ========  =========  =====  ===========  =====  ========  =======  =========
+
+14.5 Statement check
+~~~~~~~~~~~~~~~~~~~~
+
+The paper's text states (s1) that with A steady high L is low, R is high, MP5, MP2 and MP7 are
+off and MP6 and MP1 are on; (s2) that MP4 and MP2 reduce the R branch's current while R
+discharges; (s3) that with MP1 off (A low, L high) L stays below VDDH; and (s4) that MP3 and MP4
+drop about Vdsat below VDDH. Each reading is judged at its best point, at tt with the ideal
+source, in one run that also saves the inner nodes, the Vdsat and drain current of MP3 and MP4
+during the transient, and Vgs, Vth, Vds, Vdsat and Id of every latch device at the two held
+operating points. A device is on when \|Vgs\|, from the node voltages at the stated time, exceeds
+the model's \|Vth\| at the operating point with A held in the same state. The rules are:
+
+====  ==========================================================================================
+Item  Kept when
+====  ==========================================================================================
+s1    at 2.95 us (end of an A-high half): L below VDDH/2, R above it, MP5, MP2 and MP7 off, MP6
+      and MP1 on
+s2    when R falls through VDDH/2 after A falls (third period): MP2 off and MP4's \|Vgs\| below
+      VDDH - 0.2 V (its gate is not held at ground); not kept when R does not fall
+s3    at 2.45 us (end of an A-low half): MP1 off and L between VDDH/2 and VDDH - 0.1 V
+s4    at the largest header current while L charges (MP3, 2.0 to 2.5 us) and while R charges
+      (MP4, 2.5 to 3.0 us), the header drop VDDH - HL or VDDH - HR is 0.5 to 1.5 times that
+      header's Vdsat at that instant
+====  ==========================================================================================
+
+The table below gives the result for every reading, at the point named, and whether that run
+converts. A reading whose point does not convert is judged all the same, so a statement that
+fails there may hold at another point.
+
+=======  ===========  ========  ====  ====  ====  ====
+Reading  Point        Converts  s1    s2    s3    s4
+=======  ===========  ========  ====  ====  ====  ====
+r01      narrow/p034  yes       kept  not   kept  not
+r02      wide/p039    no        kept  kept  kept  not
+r03      wide/p039    no        kept  not   kept  not
+r04      narrow/p034  yes       kept  kept  kept  kept
+r05      wide/p017    no        not   not   kept  not
+r06      wide/p039    no        not   kept  kept  not
+r07      wide/p039    no        not   not   kept  not
+r08      wide/p039    no        not   not   not   not
+r09      wide/p019    no        not   not   not   not
+r10      wide/p019    no        not   not   not   not
+r11      wide/p019    no        not   not   not   not
+r12      wide/p039    no        not   kept  kept  not
+r13      wide/p039    yes       not   not   not   not
+r14      wide/p039    no        not   not   not   not
+r15      wide/p020    no        not   not   not   not
+r16      narrow/p071  yes       not   not   not   kept
+r17      narrow/p066  yes       not   not   not   not
+r18      wide/p039    no        not   not   not   not
+r19      wide/p039    yes       not   not   not   not
+r20      wide/p039    no        not   not   not   not
+r21      wide/p013    no        not   not   not   not
+r22      wide/p013    no        not   not   not   not
+r23      wide/p013    no        not   not   not   not
+r24      wide/p013    no        not   not   not   not
+r25      wide/p033    no        not   not   kept  not
+r26      wide/p013    no        not   not   kept  not
+r27      wide/p013    no        not   not   kept  not
+r28      wide/p033    no        not   not   kept  not
+r29      wide/p033    no        not   not   kept  not
+r30      wide/p013    no        not   kept  kept  kept
+r31      narrow/p074  yes       not   not   kept  not
+r32      wide/p039    no        not   not   not   not
+r33      wide/p033    no        not   not   kept  not
+r34      wide/p039    no        not   kept  kept  not
+r35      wide/p039    no        not   kept  kept  kept
+r36      wide/p033    no        not   not   kept  not
+r37      wide/p033    no        not   not   not   not
+r38      wide/p013    no        not   not   not   not
+r39      wide/p013    no        not   not   not   not
+r40      wide/p033    no        not   not   not   not
+r41      narrow/p044  yes       not   not   not   not
+r42      wide/p039    yes       not   not   not   not
+r43      wide/p039    yes       not   not   not   not
+r44      wide/p039    no        not   not   not   not
+r45      wide/p033    no        not   not   not   not
+r46      wide/p013    no        not   not   not   not
+r47      wide/p013    no        not   not   not   not
+r48      wide/p033    no        not   not   not   not
+=======  ===========  ========  ====  ====  ====  ====
+
+r04 keeps all four: with A high, L is 0.00 V and R 0.99 V, MP5, MP2 and MP7 are off and MP6 and
+MP1 on; while R falls, MP2 is off and MP4, a diode, has \|Vgs\| 0.06 V; with A low, MP1 is off and
+L is 1.00 V; and the header drops are 0.60 and 0.56 times Vdsat. r01 (headers at VGND) keeps s1
+and s3 but not s2 (MP4's \|Vgs\| is 1.80 V) and not s4 (the drops are near 0). r41 keeps none:
+with A high MP1 is off and MP2 and MP6 on, MP2 is on while R falls, and MP1 is on with A low.
+Every reading that gates MP1/MP2 by the other node fails s1, since MP1 then sits at R, which is
+high with A high.
+
+14.6 Smallest drivers
+~~~~~~~~~~~~~~~~~~~~~
+
+For the best point of each of the 8 readings of the narrow search, the driver bisection of
+``make scc-study`` runs the driven bench at ss with the driver NMOS width driver_um (PMOS twice
+as wide), first at 1 um, which must fail, and at 64 um, which must pass, then 6 geometric
+halvings. The answer is the smallest passing width found. A simulator error would stop it as an
+error; none occurred.
+
+=======  ===========  =========  =======  ====  ================================================================
+Reading  Point        Result     NMOS um  Runs  Widths simulated in order, um (p pass, f fail)
+=======  ===========  =========  =======  ====  ================================================================
+r41      narrow/p044  found      6.168    8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 p, 5.416 f, 5.78 f
+r31      narrow/p074  found      10.375   8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 p, 9.11 f, 9.722 f
+r04      narrow/p034  found      15.321   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 f
+r01      narrow/p034  found      14.357   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 p
+r09      wide/p019    not found  -        2     1 f, 64 f
+r10      wide/p019    not found  -        2     1 f, 64 f
+=======  ===========  =========  =======  ====  ================================================================
+
+
+14.7 Choice
+~~~~~~~~~~~
+
+No point of any reading converts 0.4 V at ss through the stated 4 um driver, so the choice is
+made on the measurements that remain: conversion at tt with the driver and at ss with the ideal
+source, the smallest driver at ss, and the text's statements.
+
+The sizing loop starts from reading r04: diode-connected headers, MP1/MP2 beside the headers and
+gated by their own branch node, MP5/MP6 cross-coupled below the diodes. It is the only reading
+that keeps all four statements s1 to s4, and it converts at tt with the driver (7 of 136
+points), at ss with the ideal source (4) and at tt with the ideal source (24). Its best point
+needs a 15.3 um driver NMOS at ss (14.4 um fails). r41 and r31 convert more often and need less
+driver at ss (6.2 um and 10.4 um), but they break the text: in r41, MP1 is off and MP2 and MP6
+are on with A high, MP2 is on while R discharges and MP1 is on with A low, which is not the
+paper's circuit; in r31, MP6 and MP1 are off with A high and MP4 is fully on while R discharges.
+r41 is recorded as the measured fallback, should the plan allow a departure from the text.
+
+cells/lsup_scc_1.cdl is r04 at the point narrow/p034, written by hand with these sizes:
+
+======  ===============  ========  ========  ===========================
+Device  Model            W um      L um      Nets (drain, gate, source)
+======  ===============  ========  ========  ===========================
+MP1     pfet_01v8_hvt    0.67      0.335     HL, L, VPWR
+MP2     pfet_01v8_hvt    0.67      0.335     HR, R, VPWR
+MP3     pfet_01v8_hvt    2.65      0.855     HL, HL, VPWR
+MP4     pfet_01v8_hvt    2.65      0.855     HR, HR, VPWR
+MP5     pfet_01v8_hvt    0.715     1.085     LT, R, HL
+MP6     pfet_01v8_hvt    0.715     1.085     RT, L, HR
+MP7     pfet_01v8_hvt    1.28      1.2       L, L, LT
+MP8     pfet_01v8_hvt    1.28      1.2       R, R, RT
+MN1     nfet_01v8_lvt    5.64      0.755     L, A, VGND
+MN2     nfet_01v8_lvt    7.0       0.64      R, VDDL, A
+MPO     pfet_01v8_hvt    1.54      0.17      Y, RT, VPWR
+MNO     nfet_01v8        1.065     0.15      Y, R, VGND
+======  ===============  ========  ========  ===========================
+
+The gate area is 18.76 um2. At tt through the driver it converts with a worst delay of 376.5 ns
+(Y rising; Y falls in 48.7 ns), levels of 0.0003 V and 1.715 V, 119.5 nW at 1 MHz and 975 pW
+held. At ss with the ideal source it converts in 244.8 ns and 83.8 ns at 118.4 nW. At ss through
+the driver it does not convert: R stays above 0.72 V in the A-low halves, because the R branch's
+pull-up current flows through MN2 into the driver and lifts A, and Y stays low.
+
+The sizing loop starts from the lengths of this point and, for the widths, from the spread of
+the 8 r04 points that convert at tt with the driver or at ss with the ideal source: MN1 W 1.4
+to 5.64 um (L 0.24 to 0.755 um), MN2 W 2.085 to 10.115 um (L 0.265 to 0.935 um), MP1/MP2 W 0.495
+to 1.45 um, MP3/MP4 W 1.175 to 3.58 um, MP5/MP6 W 0.5 to 0.925 um, MP7/MP8 W 0.48 to 1.73 um, MNO
+W 0.735 to 1.83 um and MPO W 0.54 to 1.54 um.
+
+Long channels did not help. At ss with the driver, the largest swing of R among the points
+with MP5/MP6 8 um or longer was 0.17 V, against 1.08 V among those under 1 um, and MP1/MP2 and
+the diodes show the same trend. No point with MP5/MP6 longer than 3.89 um converted at tt with
+the driver, nor longer than 2.855 um at ss with the ideal source. A weaker pull-up cuts the R
+branch's current while R is pulled low, but the likely reason it does not convert is that it
+also charges L and R too little to turn MP6 off and to raise R in time; this was not measured
+apart. Headers as long as 18.645 um did convert at tt with the driver.
+
+What limits the choice: lsup_scc_1 as chosen does not meet scc1_out_low and scc1_out_high at ss
+with the stated driver, and needs a driver NMOS of about 15.3 um there, almost four times the
+stated 4 um. Its Y rise at tt (376.5 ns) takes most of the 500 ns half-period.
+
+14.8 Plot
+~~~~~~~~~
+
+.. figure:: figures/scc_study.png
+   :width: 90%
+
+   Worst delay at ss over both edges against gate area, one marker per reading, converting
+   points only. No point converts at ss through the stated driver, so the figure shows the
+   points that convert at ss from the ideal 0.4 V source (25 points of 6 readings), from
+   build/study/scc/runs.csv, drawn by ``make scc-plot``.

@@ -813,9 +813,10 @@ SUMMARY_COLUMNS = (
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m safesize.study",
                                      description="SCC topology study of lsup_scc_1")
-    parser.add_argument("step", choices=("all", "narrow", "drivers", "statements", "plot"),
+    parser.add_argument("step", choices=("all", "narrow", "summary", "drivers", "statements",
+                                         "plot"),
                         help="all: both searches, summary, drivers and statements; narrow: from "
-                             "the narrow search on, with the wide runs of runs.csv; drivers, "
+                             "the narrow search on, with the wide runs of runs.csv; summary, drivers, "
                              "statements: that step alone, with runs.csv; plot: the figure")
     args = parser.parse_args(argv)
     start = time.monotonic()
@@ -829,15 +830,18 @@ def main(argv=None):
             rows = phase_narrow(readings, phase_wide(readings, limits), limits)
         elif args.step == "narrow":
             rows = phase_narrow(readings, read_table(OUT / "runs.csv"), limits)
-        else:
-            rows = read_table(OUT / "runs.csv")
+        # every later step reads the table, so that each gives the same from runs.csv alone
+        rows = read_table(OUT / "runs.csv")
         summary = summarise(rows, readings)
         write_table(OUT / "summary.csv", summary, SUMMARY_COLUMNS)
         write_table(SUMMARY, summary, SUMMARY_COLUMNS)
         errors = sum(1 for row in rows if row["status"] != "ok")
         print(f"study: {len(rows)} search runs, {errors} errors; summary in {SUMMARY}")
+        total = {"all": len(rows), "narrow": sum(1 for row in rows if row["phase"] == "narrow")
+                 }.get(args.step, 0)
         if args.step in ("all", "narrow", "drivers"):
             found = timed("driver bisection", lambda: phase_drivers(readings, rows, limits))
+            total += sum(item["runs"] for item in found)
             write_table(OUT / "drivers.csv", found)
             for item in found:
                 print(f"study: driver {item['reading']} {item['point']}: {item['status']} "
@@ -845,9 +849,11 @@ def main(argv=None):
         if args.step in ("all", "narrow", "statements"):
             checked = timed("statement check",
                             lambda: (statement_check(readings, rows, limits), len(readings)))
+            total += len(checked)
             write_table(OUT / "statements.csv", checked,
                         ["reading", "point", "status", "converts", "s1", "s1_why", "s2", "s2_why",
                          "s3", "s3_why", "s4", "s4_why", "error"])
+        print(f"study: {total} ngspice runs in this command")
     except StudyError as error:
         print(f"study: {error}", file=sys.stderr)
         return 2
@@ -888,7 +894,6 @@ def plot(table, out):
                       for row in mine],
                      marker=markers[index % len(markers)], s=22, label=name)
     axes.set_xscale("log")
-    axes.set_yscale("log")
     axes.set_xlabel("gate area, sum of W x L (um2)")
     axes.set_ylabel("worst delay at ss, both edges (ns)")
     axes.set_title(title, fontsize=9)

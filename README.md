@@ -21,8 +21,9 @@ relaxed-rule and two-cut checker on the library, report in `build/check/report.t
 `make check-time` (the same on one core, for its time), `make fault-proof` (the planted DFM
 faults against the kit's checks), `make views` (copies `build/lef` into the committed `lef/`),
 `make pytest`, `make signoff`, `make dcvs-sweep` (the schematic VDDL sweep of the DCVS, outside
-CI) and `make device-choice` (the device comparison of the support cells at tt and ss, outside
-CI).
+CI) `make device-choice` (the device comparison of the support cells at tt and ss, outside
+CI), `make scc-study` (the SCC topology study of `lsup_scc_1` on 7 cores, about 28 minutes,
+outside CI) and `make scc-plot` (its figure, `doc/figures/scc_study.png`).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
