@@ -696,8 +696,12 @@ Wide search        Latin hypercube (scipy.stats.qmc, seed 1), 40 points, the sam
 Narrow search      Latin hypercube (seed 2), 96 points within a factor of 3 of the best wide
                    point of each of 8 readings (the 4 best, and the 4 best that gate MP1/MP2 by
                    their own node and couple below the diodes), both corners and sources: 3072
-Driver bisection   the best point of the same 8 readings at ss, driven: 36 runs
-Statement check    the best point of every reading at tt with the ideal source, probed: 48
+Driver bisection   at ss, driven: the best point of each of the same 8 readings, and every
+                   other point of those readings that converts at tt with the driver: 108
+                   runs
+Statement check    at tt with the ideal source, probed: the best point of every reading, and
+                   the point of each reading that needs the smallest driver where that is
+                   another point: 51 runs
 =================  ==========================================================================
 
 The widths and lengths are sampled on a log scale within these ranges (um): MN1 and MN2 W 0.42
@@ -717,9 +721,14 @@ to both limits at ss with the driver (the least of the lowest high level minus 1
 the swing of node R there (the lowest R peak of the A-high halves minus the highest R minimum
 of the A-low halves). A point with a run in error ranks last.
 
-One ``make scc-study`` ran these 10836 ngspice runs in 1658 s on 7 workers, and wrote
-build/study/scc/runs.csv (every run), summary.csv, drivers.csv and statements.csv, with the
-summary also in doc/scc_study.csv. No run ended in a simulator error or an unread output.
+``make scc-study`` ran the two searches (10752 runs) with an earlier driver bisection and
+statement check (the best points only, 36 and 48 runs) in 1658 s on 7 workers. The bisection and
+the check were then widened as above and run again on the same build/study/scc/runs.csv, by
+``PYTHONPATH=src .venv/bin/python -m safesize.study drivers`` (108 runs, 17 s) and ``... study
+statements`` (51 runs, 7 s); the tables below are from those runs, and the earlier ones gave the
+same results for the points that both cover. The study writes build/study/scc/runs.csv (every
+run), summary.csv, drivers.csv and statements.csv, with the summary also in doc/scc_study.csv.
+No run ended in a simulator error or an unread output.
 
 14.3 Results
 ~~~~~~~~~~~~
@@ -820,11 +829,12 @@ r43      wide/p039    10.1117   -          104.7  -            98.92  -1.62     
 The paper's text states (s1) that with A steady high L is low, R is high, MP5, MP2 and MP7 are
 off and MP6 and MP1 are on; (s2) that MP4 and MP2 reduce the R branch's current while R
 discharges; (s3) that with MP1 off (A low, L high) L stays below VDDH; and (s4) that MP3 and MP4
-drop about Vdsat below VDDH. Each reading is judged at its best point, at tt with the ideal
-source, in one run that also saves the inner nodes, the Vdsat and drain current of MP3 and MP4
-during the transient, and Vgs, Vth, Vds, Vdsat and Id of every latch device at the two held
-operating points. A device is on when \|Vgs\|, from the node voltages at the stated time, exceeds
-the model's \|Vth\| at the operating point with A held in the same state. The rules are:
+drop about Vdsat below VDDH. Each reading is judged at its best point (and r01, r04 and r31 also
+at the point that needs the smallest driver), at tt with the ideal source, in one run that also
+saves the inner nodes, the Vdsat and drain current of MP3 and MP4 during the transient, and Vgs,
+Vth, Vds, Vdsat and Id of every latch device at the two held operating points. A device is on
+when \|Vgs\|, from the node voltages at the stated time, exceeds the model's \|Vth\| at the
+operating point with A held in the same state. The rules are:
 
 ====  ==========================================================================================
 Item  Kept when
@@ -847,9 +857,11 @@ fails there may hold at another point.
 Reading  Point        Converts  s1    s2    s3    s4
 =======  ===========  ========  ====  ====  ====  ====
 r01      narrow/p034  yes       kept  not   kept  not
+r01      narrow/p071  yes       kept  not   kept  not
 r02      wide/p039    no        kept  kept  kept  not
 r03      wide/p039    no        kept  not   kept  not
 r04      narrow/p034  yes       kept  kept  kept  kept
+r04      narrow/p067  yes       kept  kept  kept  not
 r05      wide/p017    no        not   not   kept  not
 r06      wide/p039    no        not   kept  kept  not
 r07      wide/p039    no        not   not   kept  not
@@ -877,6 +889,7 @@ r28      wide/p033    no        not   not   kept  not
 r29      wide/p033    no        not   not   kept  not
 r30      wide/p013    no        not   kept  kept  kept
 r31      narrow/p074  yes       not   not   kept  not
+r31      narrow/p026  yes       not   not   kept  not
 r32      wide/p039    no        not   not   not   not
 r33      wide/p033    no        not   not   kept  not
 r34      wide/p039    no        not   kept  kept  not
@@ -896,9 +909,12 @@ r47      wide/p013    no        not   not   not   not
 r48      wide/p033    no        not   not   not   not
 =======  ===========  ========  ====  ====  ====  ====
 
-r04 keeps all four: with A high, L is 0.00 V and R 0.99 V, MP5, MP2 and MP7 are off and MP6 and
-MP1 on; while R falls, MP2 is off and MP4, a diode, has \|Vgs\| 0.06 V; with A low, MP1 is off and
-L is 1.00 V; and the header drops are 0.60 and 0.56 times Vdsat. r01 (headers at VGND) keeps s1
+r04 keeps all four at narrow/p034: with A high, L is 0.00 V and R 0.99 V, MP5, MP2 and MP7 are
+off and MP6 and MP1 on; while R falls, MP2 is off and MP4, a diode, has \|Vgs\| 0.06 V; with A
+low, MP1 is off and L is 1.00 V; and the header drops are 0.60 and 0.56 times Vdsat. At
+narrow/p067 it keeps s1 to s3 (R 1.00 V with A high, MP4 \|Vgs\| 0.16 V, L 1.06 V with A low),
+but its short headers (0.185 um) drop 6.5 and 5.5 times their Vdsat at the peak current, so s4
+is not kept there; s4 depends on the header size, not on the reading. r01 (headers at VGND) keeps s1
 and s3 but not s2 (MP4's \|Vgs\| is 1.80 V) and not s4 (the drops are near 0). r41 keeps none:
 with A high MP1 is off and MP2 and MP6 on, MP2 is on while R falls, and MP1 is on with A low.
 Every reading that gates MP1/MP2 by the other node fails s1, since MP1 then sits at R, which is
@@ -907,22 +923,42 @@ high with A high.
 14.6 Smallest drivers
 ~~~~~~~~~~~~~~~~~~~~~
 
-For the best point of each of the 8 readings of the narrow search, the driver bisection of
-``make scc-study`` runs the driven bench at ss with the driver NMOS width driver_um (PMOS twice
+For each point named in section 14.2, the driver bisection runs the driven bench at ss with the driver NMOS width driver_um (PMOS twice
 as wide), first at 1 um, which must fail, and at 64 um, which must pass, then 6 geometric
 halvings. The answer is the smallest passing width found. A simulator error would stop it as an
 error; none occurred.
 
-=======  ===========  =========  =======  ====  ================================================================
-Reading  Point        Result     NMOS um  Runs  Widths simulated in order, um (p pass, f fail)
-=======  ===========  =========  =======  ====  ================================================================
-r41      narrow/p044  found      6.168    8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 p, 5.416 f, 5.78 f
-r31      narrow/p074  found      10.375   8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 p, 9.11 f, 9.722 f
-r04      narrow/p034  found      15.321   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 f
-r01      narrow/p034  found      14.357   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 p
-r09      wide/p019    not found  -        2     1 f, 64 f
-r10      wide/p019    not found  -        2     1 f, 64 f
-=======  ===========  =========  =======  ====  ================================================================
+=======  ===========  =========  =======  ========  ====  ================================================================
+Reading  Point        Result     NMOS um  Area um2  Runs  Widths simulated in order, um (p pass, f fail)
+=======  ===========  =========  =======  ========  ====  ================================================================
+r41      narrow/p044  found      6.168    12.4749   8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 p, 5.416 f, 5.78 f
+r31      narrow/p074  found      10.375   16.5128   8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 p, 9.11 f, 9.722 f
+r04      narrow/p034  found      15.321   18.7637   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 f
+r01      narrow/p034  found      14.357   18.7637   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 p
+r09      wide/p019    not found  -        143.199   2     1 f, 64 f
+r10      wide/p019    not found  -        143.199   2     1 f, 64 f
+r01      narrow/p003  not found  -        13.6977   2     1 f, 64 f
+r01      narrow/p033  not found  -        12.0208   2     1 f, 64 f
+r01      narrow/p050  not found  -        8.6626    2     1 f, 64 f
+r01      narrow/p071  found      11.072   12.8313   8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 f, 11.815 p, 11.072 p
+r04      narrow/p003  not found  -        13.6977   2     1 f, 64 f
+r04      narrow/p033  not found  -        12.0208   2     1 f, 64 f
+r04      narrow/p050  not found  -        8.6626    2     1 f, 64 f
+r04      narrow/p067  found      7.025    5.9876    8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 f, 7.025 p, 6.583 f
+r04      narrow/p071  found      11.072   12.8313   8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 f, 11.815 p, 11.072 p
+r04      narrow/p093  not found  -        6.3674    2     1 f, 64 f
+r31      narrow/p026  found      7.497    9.8864    8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 f, 7.025 f, 7.497 p
+r31      narrow/p093  not found  -        6.3674    2     1 f, 64 f
+r41      narrow/p007  not found  -        13.4755   2     1 f, 64 f
+r41      narrow/p018  not found  -        12.0411   2     1 f, 64 f
+r41      narrow/p027  not found  -        8.3298    2     1 f, 64 f
+r41      narrow/p029  not found  -        11.4346   2     1 f, 64 f
+r41      narrow/p034  found      21.203   18.7637   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 f, 19.869 f, 21.203 p
+r41      narrow/p052  not found  -        11.1857   2     1 f, 64 f
+r41      narrow/p066  not found  -        12.9508   2     1 f, 64 f
+r41      narrow/p089  not found  -        12.9422   2     1 f, 64 f
+r41      wide/p039    not found  -        10.1117   2     1 f, 64 f
+=======  ===========  =========  =======  ========  ====  ================================================================
 
 
 14.7 Choice
@@ -934,38 +970,54 @@ source, the smallest driver at ss, and the text's statements.
 
 The sizing loop starts from reading r04: diode-connected headers, MP1/MP2 beside the headers and
 gated by their own branch node, MP5/MP6 cross-coupled below the diodes. It is the only reading
-that keeps all four statements s1 to s4, and it converts at tt with the driver (7 of 136
-points), at ss with the ideal source (4) and at tt with the ideal source (24). Its best point
-needs a 15.3 um driver NMOS at ss (14.4 um fails). r41 and r31 convert more often and need less
-driver at ss (6.2 um and 10.4 um), but they break the text: in r41, MP1 is off and MP2 and MP6
-are on with A high, MP2 is on while R discharges and MP1 is on with A low, which is not the
-paper's circuit; in r31, MP6 and MP1 are off with A high and MP4 is fully on while R discharges.
-r41 is recorded as the measured fallback, should the plan allow a departure from the text.
+that keeps all four statements s1 to s4 at a measured point, and it converts at tt with the
+driver (7 of 136 points), at ss with the ideal source (4) and at tt with the ideal source (24).
+r41 and r31 convert as often or more, and their best points need 6.2 um and 7.5 um at ss, but
+they break the text: in r41, MP1 is off and MP2 and MP6 are on with A high, MP2 is on while R
+discharges and MP1 is on with A low; in r31, MP6 and MP1 are off with A high and MP4 is fully on
+while R discharges. r41 narrow/p044 (6.168 um, 12.47 um2) is recorded as the measured fallback,
+should the plan allow a departure from the text.
 
-cells/lsup_scc_1.cdl is r04 at the point narrow/p034, written by hand with these sizes:
+Of the r04 points, narrow/p067 needs the smallest driver at ss, 7.025 um (6.583 um fails),
+against 11.072 um for narrow/p071 and 15.321 um for narrow/p034, the point that ranks first by
+how close Y came at ss; four other r04 points that convert at tt with the driver do not convert
+at ss even with 64 um. narrow/p067 is also the smallest, 5.99 um2 of gate area. It keeps s1 to
+s3 but not s4 (section 14.5). cells/lsup_scc_1.cdl is r04 at narrow/p067, written by hand with
+these sizes:
 
 ======  ===============  ========  ========  ===========================
 Device  Model            W um      L um      Nets (drain, gate, source)
 ======  ===============  ========  ========  ===========================
-MP1     pfet_01v8_hvt    0.67      0.335     HL, L, VPWR
-MP2     pfet_01v8_hvt    0.67      0.335     HR, R, VPWR
-MP3     pfet_01v8_hvt    2.65      0.855     HL, HL, VPWR
-MP4     pfet_01v8_hvt    2.65      0.855     HR, HR, VPWR
-MP5     pfet_01v8_hvt    0.715     1.085     LT, R, HL
-MP6     pfet_01v8_hvt    0.715     1.085     RT, L, HR
-MP7     pfet_01v8_hvt    1.28      1.2       L, L, LT
-MP8     pfet_01v8_hvt    1.28      1.2       R, R, RT
-MN1     nfet_01v8_lvt    5.64      0.755     L, A, VGND
-MN2     nfet_01v8_lvt    7.0       0.64      R, VDDL, A
-MPO     pfet_01v8_hvt    1.54      0.17      Y, RT, VPWR
-MNO     nfet_01v8        1.065     0.15      Y, R, VGND
+MP1     pfet_01v8_hvt    0.495     0.675     HL, L, VPWR
+MP2     pfet_01v8_hvt    0.495     0.675     HR, R, VPWR
+MP3     pfet_01v8_hvt    2.435     0.185     HL, HL, VPWR
+MP4     pfet_01v8_hvt    2.435     0.185     HR, HR, VPWR
+MP5     pfet_01v8_hvt    0.67      0.575     LT, R, HL
+MP6     pfet_01v8_hvt    0.67      0.575     RT, L, HR
+MP7     pfet_01v8_hvt    0.81      0.24      L, L, LT
+MP8     pfet_01v8_hvt    0.81      0.24      R, R, RT
+MN1     nfet_01v8_lvt    1.92      0.365     L, A, VGND
+MN2     nfet_01v8_lvt    3.555     0.55      R, VDDL, A
+MPO     pfet_01v8_hvt    1.24      0.265     Y, RT, VPWR
+MNO     nfet_01v8        1.83      0.15      Y, R, VGND
 ======  ===============  ========  ========  ===========================
 
-The gate area is 18.76 um2. At tt through the driver it converts with a worst delay of 376.5 ns
-(Y rising; Y falls in 48.7 ns), levels of 0.0003 V and 1.715 V, 119.5 nW at 1 MHz and 975 pW
-held. At ss with the ideal source it converts in 244.8 ns and 83.8 ns at 118.4 nW. At ss through
-the driver it does not convert: R stays above 0.72 V in the A-low halves, because the R branch's
-pull-up current flows through MN2 into the driver and lifts A, and Y stays low.
+The figures below are those of the study's runs of this point. The hand-written netlist, run on
+both decks at both corners in the same way, gave the same figures.
+
+=======  ======  ========  ===========  ===========  =========  =========  ========  =========
+Corner   Source  Converts  Y rise ns    Y fall ns    Low V      High V     Power nW  Static pW
+=======  ======  ========  ===========  ===========  =========  =========  ========  =========
+tt       driver  yes       271.9        89.8         0.0001     1.800      82.37     965.5
+tt       ideal   yes       132.6        97.6         0.0001     1.800      83.40     21.25
+ss       driver  no        -            -            -          -          59.72     68.88
+ss       ideal   yes       247.7        189.3        0.0000     1.800      69.76     16.54
+=======  ======  ========  ===========  ===========  =========  =========  ========  =========
+
+Power and static power through the driver include the driver's own supply. At ss through the
+4 um driver, R does fall, but slowly: it is 0.85 V at 2.1 us, 0.67 V at 2.3 us and 0.17 V only at
+2.45 us, near the end of the A-low half, so RT (1.06 V) has not turned MPO on and Y stays low.
+From the ideal source R is at 0.01 V by 2.3 us and Y is high.
 
 The sizing loop starts from the lengths of this point and, for the widths, from the spread of
 the 8 r04 points that convert at tt with the driver or at ss with the ideal source: MN1 W 1.4
@@ -982,8 +1034,9 @@ also charges L and R too little to turn MP6 off and to raise R in time; this was
 apart. Headers as long as 18.645 um did convert at tt with the driver.
 
 What limits the choice: lsup_scc_1 as chosen does not meet scc1_out_low and scc1_out_high at ss
-with the stated driver, and needs a driver NMOS of about 15.3 um there, almost four times the
-stated 4 um. Its Y rise at tt (376.5 ns) takes most of the 500 ns half-period.
+with the stated driver. It needs a driver NMOS of about 7 um there (between 6.583 and 7.025 um),
+1.75 times the stated 4 um, and its Y rise at tt through the driver (271.9 ns) takes more than
+half of the 500 ns half-period. It does not keep s4 at these sizes.
 
 14.8 Plot
 ~~~~~~~~~

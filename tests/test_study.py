@@ -205,6 +205,16 @@ def test_summary_counts_errors_apart_from_conversions():
     assert summary["scc_r01"]["ss_driver_delay_ns"] == "20"
 
 
+def test_a_garbled_driver_table_fails():
+    with pytest.raises(study.StudyError, match="not a number"):
+        study.read_drivers(CASE / "drivers_garbled.csv")
+
+
+def test_a_missing_driver_table_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no driver table"):
+        study.read_drivers(tmp_path / "drivers.csv")
+
+
 def test_garbled_operating_points_fail():
     with pytest.raises(study.StudyError, match="unparsed line"):
         study.read_ops(CASE / "ops_garbled.txt")

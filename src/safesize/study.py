@@ -650,9 +650,11 @@ def statements(reading, folder, period=fig.PERIOD):
     return out
 
 
-def statement_check(readings, rows, limits):
-    """s1 to s4 of every reading at its best point, tt, ideal source, probed."""
+def statement_check(readings, rows, limits, drivers=()):
+    """s1 to s4 of every reading at its best point, and at the point of each reading that
+    needs the smallest driver at ss where that is another point; tt, ideal source, probed."""
     ranked = rank_points(rows)
+    points = by_point(rows)
     jobs = []
     for name, reading in readings.items():
         best = next((item for item in ranked if item[2] == name), None)
@@ -660,10 +662,18 @@ def statement_check(readings, rows, limits):
             raise StudyError(f"{name} has no point in the results")
         _, phase, _, point, runs = best
         jobs.append((name, reading, phase, point, sizes_of(runs[("tt", "ideal")])))
+        found = [item for item in drivers if item["reading"] == name and item["status"] == "found"]
+        if found:
+            least = min(found, key=lambda item: as_float(item["driver_um"]))
+            phase_d, point_d = least["point"].split("/p")
+            if (phase_d, int(point_d)) != (phase, point):
+                runs = points[(phase_d, name, int(point_d))]
+                jobs.append((name, reading, phase_d, int(point_d),
+                             sizes_of(runs[("tt", "ideal")])))
 
     def check(job):
         name, reading, phase, point, sizes = job
-        folder = OUT / "statements" / name
+        folder = OUT / "statements" / f"{name}_{phase}_p{point:03d}"
         out = {"reading": name, "point": f"{phase}/p{point:03d}"}
         try:
             figures = simulate(folder, reading, sizes, "tt", "ideal", probe=True)
@@ -783,22 +793,53 @@ def phase_narrow(readings, rows, limits, count=NARROW_POINTS):
 
 
 def phase_drivers(readings, rows, limits, count=DRIVER_COUNT):
-    """Smallest driver at ss for the best point of each of the best readings."""
+    """Smallest driver at ss for the best point of each of the best readings, then for every
+    other point of those readings that converts at tt with the driver."""
     chosen = [(phase, reading, point, sizes)
               for reading, phase, point, sizes in best_readings(rows, readings, count)]
+    names = {item[1] for item in chosen}
+    taken = {item[:3] for item in chosen}
+    for (phase, reading, point), runs in sorted(by_point(rows).items()):
+        tt = runs.get(("tt", "driver"))
+        if (reading in names and (phase, reading, point) not in taken and tt is not None
+                and tt["status"] == "ok" and as_bool(tt["converts"])):
+            chosen.append((phase, reading, point, sizes_of(runs[("ss", "driver")])))
 
     def search(item):
         phase, reading, point, sizes = item
         folder = OUT / "drivers" / f"{reading}_{phase}_p{point:03d}"
         found = driver_search(readings[reading], sizes, folder, limits)
         return {"reading": reading, "point": f"{phase}/p{point:03d}", "status": found["status"],
-                "driver_um": found["um"], "runs": len(found["trace"]),
+                "driver_um": found["um"], "area_um2": round(gate_area(sizes), 4),
+                "runs": len(found["trace"]),
                 "trace": " ".join(f"{um:g}:{'pass' if ok else 'fail'}" for um, ok in found["trace"]),
                 "error": found.get("error", "")}
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         found = list(pool.map(search, chosen))
     return found, sum(item["runs"] for item in found)
+
+
+DRIVER_COLUMNS = ("reading", "point", "status", "driver_um", "area_um2", "runs", "trace", "error")
+
+
+def read_drivers(path):
+    """Rows of the driver table; a missing file or column or a garbled row fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no driver table")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in DRIVER_COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise StudyError(f"{path}: no column {missing[0]}")
+        rows = list(reader)
+    for number, row in enumerate(rows, start=2):
+        if None in row.values() or row["status"] not in ("found", "not found", "error"):
+            raise StudyError(f"{path}:{number}: garbled row")
+        if row["status"] == "found":
+            as_float(row["driver_um"])
+    return rows
 
 
 SUMMARY_COLUMNS = (
@@ -842,13 +883,19 @@ def main(argv=None):
         if args.step in ("all", "narrow", "drivers"):
             found = timed("driver bisection", lambda: phase_drivers(readings, rows, limits))
             total += sum(item["runs"] for item in found)
-            write_table(OUT / "drivers.csv", found)
+            write_table(OUT / "drivers.csv", found, DRIVER_COLUMNS)
             for item in found:
                 print(f"study: driver {item['reading']} {item['point']}: {item['status']} "
                       f"{item['driver_um'] or ''} ({item['trace']}) {item['error']}")
         if args.step in ("all", "narrow", "statements"):
-            checked = timed("statement check",
-                            lambda: (statement_check(readings, rows, limits), len(readings)))
+            if args.step not in ("all", "narrow"):
+                found = read_drivers(OUT / "drivers.csv")
+
+            def check_all():
+                checked = statement_check(readings, rows, limits, found)
+                return checked, len(checked)
+
+            checked = timed("statement check", check_all)
             total += len(checked)
             write_table(OUT / "statements.csv", checked,
                         ["reading", "point", "status", "converts", "s1", "s1_why", "s2", "s2_why",
