@@ -726,7 +726,8 @@ statement check (the best points only, 36 and 48 runs) in 1658 s on 7 workers. T
 the check were then widened as above and run again on the same build/study/scc/runs.csv, by
 ``PYTHONPATH=src .venv/bin/python -m safesize.study drivers`` (108 runs, 17 s) and ``... study
 statements`` (51 runs, 7 s); the tables below are from those runs, and the earlier ones gave the
-same results for the points that both cover. The study writes build/study/scc/runs.csv (every
+same results for the points that both cover. ``make scc-study`` now runs all four steps as
+described. The study writes build/study/scc/runs.csv (every
 run), summary.csv, drivers.csv and statements.csv, with the summary also in doc/scc_study.csv.
 No run ended in a simulator error or an unread output.
 
@@ -792,10 +793,12 @@ r47      other   node      other       above     40      0       0       0      
 r48      diode   node      other       above     40      0       0       0         0         0
 =======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
 
-At ss through the driver, Y stays low in every run: node R is not pulled low enough in the A-low
-halves, since the R branch's pull-up current flows through MN2 into the driver and lifts A. The
-readings that place MP1/MP2 from VDDH straight to L/R (r09 to r11, r21 to r24 and their
-counterparts above the diodes) never convert: MP1/MP2 then pull the node being discharged.
+At ss through the driver no run converts, and the closest came within 0.45 V of the limits
+(margin -0.45 V). Of the 2688 runs there, 1342 pull R below 0.18 V in every A-low half, but all
+except 15 of them then fail to raise R above 0.9 V in some A-high half; the other 1346 leave R
+above 0.18 V in some A-low half. The readings that place MP1/MP2 from VDDH straight to L/R (r09
+to r12, r21 to r24, r33 to r36 and r45 to r48) never convert; there MP1/MP2 join VDDH straight to
+the node that MN1 or MN2 must discharge.
 
 14.4 Best points
 ~~~~~~~~~~~~~~~~
@@ -916,17 +919,18 @@ narrow/p067 it keeps s1 to s3 (R 1.00 V with A high, MP4 \|Vgs\| 0.16 V, L 1.06 
 but its short headers (0.185 um) drop 6.5 and 5.5 times their Vdsat at the peak current, so s4
 is not kept there; s4 depends on the header size, not on the reading. r01 (headers at VGND) keeps s1
 and s3 but not s2 (MP4's \|Vgs\| is 1.80 V) and not s4 (the drops are near 0). r41 keeps none:
-with A high MP1 is off and MP2 and MP6 on, MP2 is on while R falls, and MP1 is on with A low.
+with A high MP2 is on and MP6 and MP1 are off, MP2 is on while R falls, and MP1 is on with A
+low.
 Every reading that gates MP1/MP2 by the other node fails s1, since MP1 then sits at R, which is
 high with A high.
 
 14.6 Smallest drivers
 ~~~~~~~~~~~~~~~~~~~~~
 
-For each point named in section 14.2, the driver bisection runs the driven bench at ss with the driver NMOS width driver_um (PMOS twice
-as wide), first at 1 um, which must fail, and at 64 um, which must pass, then 6 geometric
-halvings. The answer is the smallest passing width found. A simulator error would stop it as an
-error; none occurred.
+For each point named in section 14.2, the driver bisection runs the driven bench at ss with the
+driver NMOS width driver_um (PMOS twice as wide), first at 1 um, which must fail, and at 64 um,
+which must pass, then 6 geometric halvings. The answer is the smallest passing width found. A
+simulator error would stop it as an error; none occurred.
 
 =======  ===========  =========  =======  ========  ====  ================================================================
 Reading  Point        Result     NMOS um  Area um2  Runs  Widths simulated in order, um (p pass, f fail)
@@ -972,11 +976,13 @@ The sizing loop starts from reading r04: diode-connected headers, MP1/MP2 beside
 gated by their own branch node, MP5/MP6 cross-coupled below the diodes. It is the only reading
 that keeps all four statements s1 to s4 at a measured point, and it converts at tt with the
 driver (7 of 136 points), at ss with the ideal source (4) and at tt with the ideal source (24).
-r41 and r31 convert as often or more, and their best points need 6.2 um and 7.5 um at ss, but
-they break the text: in r41, MP1 is off and MP2 and MP6 are on with A high, MP2 is on while R
-discharges and MP1 is on with A low; in r31, MP6 and MP1 are off with A high and MP4 is fully on
-while R discharges. r41 narrow/p044 (6.168 um, 12.47 um2) is recorded as the measured fallback,
-should the plan allow a departure from the text.
+r41 converts more often (10 points at tt with the driver, 8 at ss with the ideal source) and r31
+about as often from the ideal source, and their points need as little as 6.168 um (r41
+narrow/p044) and 7.497 um (r31 narrow/p026) at ss, but they break the text: in r41, with A high
+MP2 is on and MP6 and MP1 are off, MP2 is on while R discharges and MP1 is on with A low; in
+r31, MP6 and MP1 are off with A high and MP4 is fully on while R discharges. r41 narrow/p044
+(6.168 um, 12.47 um2) is recorded as the measured fallback, should the plan allow a departure
+from the text.
 
 Of the r04 points, narrow/p067 needs the smallest driver at ss, 7.025 um (6.583 um fails),
 against 11.072 um for narrow/p071 and 15.321 um for narrow/p034, the point that ranks first by
