@@ -302,3 +302,58 @@ def test_a_simulator_error_is_an_error(tmp_path):
                          "source": "ideal", "sizes": bad, "reading_data": reading,
                          "folder": tmp_path / "bad"}, LIMITS)
     assert row["status"] == "error" and row["converts"] is False
+
+
+# ----------------------------------------------------------------------------
+# Pattern search
+# ----------------------------------------------------------------------------
+
+def driven(low, high, margin, swing, rise=300.0, fall=250.0):
+    return {"out_low_v": low, "out_high_v": high, "y_margin_v": margin, "r_swing_v": swing,
+            "delay_rise_ns": rise, "delay_fall_ns": fall}
+
+
+def test_a_converting_corner_grades_above_any_other():
+    converting = study.corner_grade(driven(0.18, 1.62, 0.0, 0.1), LIMITS)
+    short = study.corner_grade(driven(0.18, 1.615, 0.17, 1.8), LIMITS)
+    assert converting == pytest.approx(1 + 100 / 300)
+    assert short == pytest.approx(0.17 + 0.05 * 1.8)
+    assert converting > 1 > short
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_point_grade_takes_the_worse_corner_in_either_order(order):
+    slow, fast = driven(0.0, 1.8, 0.18, 1.0, rise=400.0), driven(0.0, 1.8, 0.18, 1.0, rise=200.0)
+    grade = study.point_grade(dict(zip(order, (slow, fast))), LIMITS)
+    assert grade == pytest.approx(1 + 100 / 400)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_point_grade_of_unequal_shortfalls_in_either_order(order):
+    runs = [driven(None, None, -1.62, 0.2), driven(None, None, -0.5, 0.6)]
+    grade = study.point_grade({"tt": runs[order[0]], "ss": runs[order[1]]}, LIMITS)
+    assert grade == pytest.approx(-1.62 + 0.05 * 0.2)
+
+
+def test_point_grade_without_a_corner_fails():
+    with pytest.raises(study.StudyError):
+        study.point_grade({"ss": driven(0.0, 1.8, 0.18, 1.0)}, LIMITS)
+
+
+@pytest.mark.parametrize("figures", [driven(0.0, 1.8, None, 1.0), driven(0.0, 1.8, 0.18, float("nan")),
+                                     driven(0.0, 1.8, 0.18, 1.0, rise=None)])
+def test_corner_grade_of_garbled_figures_fails(figures):
+    with pytest.raises(study.StudyError):
+        study.corner_grade(figures, LIMITS)
+
+
+def test_neighbours_stay_inside_the_bounds_and_on_the_grid():
+    sizes = study.snap({name: high for name, _, high in study.DIMS})
+    trials = study.neighbours(sizes, 1.6)
+    assert len(trials) == len(study.DIMS)
+    for trial in trials:
+        changed = [name for name in sizes if trial[name] != sizes[name]]
+        assert len(changed) == 1
+        low = dict((name, low) for name, low, _ in study.DIMS)[changed[0]]
+        assert low <= trial[changed[0]] < sizes[changed[0]]
+        assert trial[changed[0]] == study.on_grid(trial[changed[0]])

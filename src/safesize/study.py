@@ -42,6 +42,10 @@ VDDL     = 0.4
 TEMP     = 27
 JOBS     = max(1, (os.cpu_count() or 2) - 1)
 
+# The benches step at 0.25 ns at most, for edges of a few ns. The study's delays are
+# 100 ns and more, so its runs step at 2 ns at most, three times faster.
+STUDY_MAX_STEP = "2n"
+
 # Fixed seeds and counts of the two searches
 WIDE_SEED     = 1
 WIDE_POINTS   = 40
@@ -56,6 +60,15 @@ NARROW_SPAN   = 3.0
 FAMILY = {"gate": "own", "couple": "below"}
 
 # The stated driver and the ends of the driver bisection, NMOS width in um
+# Pattern search from the best points of the best readings, on the driven deck at tt and ss.
+# A sweep multiplies and divides each size by the step in turn and moves to the best trial
+# that grades higher; a sweep with none shortens the step to its square root.
+REFINE_COUNT    = 4
+REFINE_SWEEPS   = 10
+REFINE_STEP     = 1.6
+REFINE_DELAY_NS = 100.0
+SWING_WEIGHT    = 0.05
+
 DRIVER_UM    = 4.0
 DRIVER_ENDS  = (1.0, 64.0)
 DRIVER_STEPS = 6
@@ -175,7 +188,14 @@ def run_deck(deck_path, corner, driver_um=None, probe=False):
     head += [".option seed=1", f".temp {TEMP}", f".param vdd={VDD}", f".param vddl={VDDL}",
              ".include cells.spice"]
     body = []
+    steps = 0
     for line in lines:
+        if line.startswith("tran "):
+            words = line.split()
+            if len(words) != 5:
+                raise StudyError(f"{deck_path}: tran line without a maximum step")
+            line = " ".join(words[:4] + [STUDY_MAX_STEP])
+            steps += 1
         if driver_um is not None and line.startswith(".param driver_um"):
             line = f".param driver_um = {driver_um:g}"
         if line.startswith("tran ") and probe:
@@ -194,6 +214,8 @@ def run_deck(deck_path, corner, driver_um=None, probe=False):
                 for param in OP_PARAMS:
                     body.append(f"let op_value = {device_vector(device, param)}")
                     body.append(f"echo \"{state} {device} {param} $&op_value\" >> ops.txt")
+    if steps != 1:
+        raise StudyError(f"{deck_path}: {steps} tran lines, not one")
     if driver_um is not None and not any(line.startswith(".param driver_um") for line in body):
         raise StudyError(f"{deck_path}: no .param driver_um line")
     return "\n".join(head + body) + "\n"
@@ -689,6 +711,121 @@ def statement_check(readings, rows, limits, drivers=()):
 
 
 # ----------------------------------------------------------------------------
+# Pattern search
+# ----------------------------------------------------------------------------
+
+def corner_grade(figures, limits):
+    """Grade of one driven run, larger is better. A run that converts grades above 1, higher
+    the shorter its worst delay. Any other grades below 1 by how close Y came to both limits,
+    plus a small weight on the swing of R, so that points whose Y never moves still differ."""
+    for name in ("y_margin_v", "r_swing_v"):
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{name} is {value!r}, not a number")
+    if converts(figures, limits):
+        delay = worst_delay(figures)
+        if delay is None or not math.isfinite(delay) or delay <= 0:
+            raise StudyError(f"a converting run with worst delay {delay!r}")
+        return 1.0 + REFINE_DELAY_NS / delay
+    return figures["y_margin_v"] + SWING_WEIGHT * figures["r_swing_v"]
+
+
+def point_grade(by_corner, limits):
+    """The lower of the tt and ss grades of one point on the driven deck."""
+    missing = [corner for corner in CORNERS if corner not in by_corner]
+    if missing:
+        raise StudyError(f"point without its {missing[0]} run")
+    return min(corner_grade(by_corner[corner], limits) for corner in CORNERS)
+
+
+def neighbours(sizes, step):
+    """Each searched size multiplied and divided by step, inside DIMS and on the grid."""
+    trials = []
+    for name, low, high in DIMS:
+        for factor in (step, 1 / step):
+            trial = dict(sizes)
+            trial[name] = min(high, max(low, sizes[name] * factor))
+            trial = snap(trial)
+            if trial != sizes and trial not in trials:
+                trials.append(trial)
+    return trials
+
+
+def refine_jobs(readings, points, sweep):
+    """Driven runs at tt and ss of each reading's points, as {(reading, index): sizes}."""
+    jobs = []
+    for (name, index), sizes in points.items():
+        for corner in CORNERS:
+            jobs.append({"phase": "refine", "reading": name, "point": index, "corner": corner,
+                         "source": "driver", "sizes": sizes, "reading_data": readings[name],
+                         "folder": OUT / "refine" / name / f"s{sweep:02d}_t{index:02d}_{corner}"})
+    return jobs
+
+
+def graded(rows, limits):
+    """{(reading, index): grade} of the points whose runs at both corners finished."""
+    runs = {}
+    for row in rows:
+        runs.setdefault((row["reading"], row["point"]), {})[row["corner"]] = row
+    grades = {}
+    for key, by_corner in runs.items():
+        if all(row["status"] == "ok" for row in by_corner.values()):
+            grades[key] = point_grade(by_corner, limits)
+    return grades
+
+
+def phase_refine(readings, rows, limits):
+    """The pattern search, then every run of its end points; the rows gain those runs."""
+    starts = best_readings([row for row in rows if row["phase"] != "refine"], readings,
+                           REFINE_COUNT)
+    state = {name: {"sizes": sizes, "step": REFINE_STEP, "grade": None}
+             for name, _, _, sizes in starts}
+    trace, count = [], 0
+
+    first = run_all(refine_jobs(readings, {(name, 0): item["sizes"]
+                                           for name, item in state.items()}, 0), limits)
+    count += len(first)
+    for (name, _), grade in graded(first, limits).items():
+        state[name]["grade"] = grade
+    for name, item in state.items():
+        if item["grade"] is None:
+            raise StudyError(f"refine: the start point of {name} did not run at both corners")
+        trace.append({"reading": name, "sweep": 0, "trial": 0, "grade": item["grade"],
+                      "step": item["step"], **item["sizes"]})
+
+    for sweep in range(1, REFINE_SWEEPS + 1):
+        trials = {}
+        for name, item in state.items():
+            for index, sizes in enumerate(neighbours(item["sizes"], item["step"])):
+                trials[(name, index)] = sizes
+        done = run_all(refine_jobs(readings, trials, sweep), limits)
+        count += len(done)
+        grades = graded(done, limits)
+        for name, item in state.items():
+            mine = {key: grade for key, grade in grades.items() if key[0] == name}
+            best = max(mine, key=lambda key: (mine[key], -key[1]), default=None)
+            if best is not None and mine[best] > item["grade"]:
+                item["sizes"], item["grade"] = trials[best], mine[best]
+            else:
+                item["step"] = math.sqrt(item["step"])
+            trace.append({"reading": name, "sweep": sweep, "trial": best[1] if best else "",
+                          "grade": item["grade"], "step": item["step"], **item["sizes"]})
+            print(f"study: refine {name} sweep {sweep}: grade {item['grade']:.4f}, "
+                  f"{len(mine)} of {sum(1 for key in trials if key[0] == name)} trials ran",
+                  flush=True)
+    write_table(OUT / "refine.csv", trace,
+                ["reading", "sweep", "trial", "grade", "step"] + list(SIZE_NAMES))
+
+    ends = make_jobs("refine", {name: readings[name] for name in state},
+                     {name: [item["sizes"]] for name, item in state.items()})
+    ended = run_all(ends, limits)
+    count += len(ended)
+    rows = [row for row in rows if row["phase"] != "refine"] + ended
+    write_table(OUT / "runs.csv", rows, RUN_COLUMNS)
+    return rows, count
+
+
+# ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
 
@@ -854,11 +991,12 @@ SUMMARY_COLUMNS = (
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m safesize.study",
                                      description="SCC topology study of lsup_scc_1")
-    parser.add_argument("step", choices=("all", "narrow", "summary", "drivers", "statements",
-                                         "plot"),
-                        help="all: both searches, summary, drivers and statements; narrow: from "
-                             "the narrow search on, with the wide runs of runs.csv; summary, drivers, "
-                             "statements: that step alone, with runs.csv; plot: the figure")
+    parser.add_argument("step", choices=("all", "narrow", "refine", "summary", "drivers",
+                                         "statements", "plot"),
+                        help="all: the three searches, summary, drivers and statements; narrow, "
+                             "refine: from that search on, with the earlier runs of runs.csv; "
+                             "summary, drivers, statements: that step alone, with runs.csv; "
+                             "plot: the figure")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
@@ -867,10 +1005,19 @@ def main(argv=None):
             return 0
         limits = load_limits()
         readings = load_readings()
+        refined = 0
         if args.step == "all":
             rows = phase_narrow(readings, phase_wide(readings, limits), limits)
         elif args.step == "narrow":
             rows = phase_narrow(readings, read_table(OUT / "runs.csv"), limits)
+        if args.step in ("all", "narrow", "refine"):
+            searched = read_table(OUT / "runs.csv")
+
+            def refine():
+                result = phase_refine(readings, searched, limits)
+                return result, result[1]
+
+            rows, refined = timed("pattern search", refine)
         # every later step reads the table, so that each gives the same from runs.csv alone
         rows = read_table(OUT / "runs.csv")
         summary = summarise(rows, readings)
@@ -878,17 +1025,18 @@ def main(argv=None):
         write_table(SUMMARY, summary, SUMMARY_COLUMNS)
         errors = sum(1 for row in rows if row["status"] != "ok")
         print(f"study: {len(rows)} search runs, {errors} errors; summary in {SUMMARY}")
-        total = {"all": len(rows), "narrow": sum(1 for row in rows if row["phase"] == "narrow")
-                 }.get(args.step, 0)
-        if args.step in ("all", "narrow", "drivers"):
+        total = {"all": sum(1 for row in rows if row["phase"] != "refine"),
+                 "narrow": sum(1 for row in rows if row["phase"] == "narrow")}.get(args.step, 0)
+        total += refined
+        if args.step in ("all", "narrow", "refine", "drivers"):
             found = timed("driver bisection", lambda: phase_drivers(readings, rows, limits))
             total += sum(item["runs"] for item in found)
             write_table(OUT / "drivers.csv", found, DRIVER_COLUMNS)
             for item in found:
                 print(f"study: driver {item['reading']} {item['point']}: {item['status']} "
                       f"{item['driver_um'] or ''} ({item['trace']}) {item['error']}")
-        if args.step in ("all", "narrow", "statements"):
-            if args.step not in ("all", "narrow"):
+        if args.step in ("all", "narrow", "refine", "statements"):
+            if args.step not in ("all", "narrow", "refine"):
                 found = read_drivers(OUT / "drivers.csv")
 
             def check_all():
