@@ -643,10 +643,81 @@ abutment, and the clean copy passed the checker. The checker reported li.3 at 0.
 mcon.cuts in lsup_dcvs_1, and difftap.3 in three pairs and in no cell alone: tap_1 beside a
 mirrored tap_1 (0.27 um) and tap_1 beside lsup_dcvs_1 in both orders (0.285 um).
 
-14 SCC Topology Study
+14 Shifter Benches
+------------------
+
+14.1 Decks
+~~~~~~~~~~
+
+Each shifter has its own ngspice decks in benches/, with its own sources, load and figure names,
+so that a cell that does not switch leaves the other cells' runs whole. Each deck is a [[bench]]
+entry of signoff/safesize.toml, and signoff runs it at tt and at ss with VDDL = 0.4 V on the
+extracted netlist of a drawn cell, or on the schematic of a cell that has no layout yet. The
+decks are listed below.
+
+============  ===========================  ============  ==========================================
+Bench         Deck                         Cell          Input and use
+============  ===========================  ============  ==========================================
+scc1          benches/scc1_driven.sp       lsup_scc_1    stated driver; rows scc1_out_low and
+                                                         scc1_out_high
+dcvs1         benches/dcvs1_driven.sp      lsup_dcvs_1   stated driver; rows dcvs1_out_low and
+                                                         dcvs1_out_high
+scc1_paper    benches/scc1_paper.sp        lsup_scc_1    ideal source; comparison with the paper
+dcvs1_paper   benches/dcvs1_paper.sp       lsup_dcvs_1   ideal source; comparison with the paper
+kit_lsbuf     benches/kit_lsbuf_driven.sp  kit shifter   stated driver; comparison with the kit
+============  ===========================  ============  ==========================================
+
+Every deck runs three periods of 1 MHz at 27 C with VDDH = 1.8 V on VPWR. A is low in the first
+half of each period and high in the second, and the first period is start-up. The output drives
+one inverter on VDDH (nfet_01v8 0.65 um and pfet_01v8_hvt 1.00 um, L = 0.15 um) with a supply of
+its own, whose power is not counted. The kit's shifter is
+sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 with VPWRIN on VDDL and VPB on VPWR. It does
+not invert, so its output is compared edge by edge.
+
+In a driven deck, A comes from the stated driver, an lvt inverter (nfet_01v8_lvt 4 um and
+pfet_01v8_lvt 8 um, L = 0.35 um) on a VDDL source of its own, whose input is an ideal square wave
+on VDDL. A second, identical driver with nothing on its output runs on a third VDDL source, and
+its mean power is printed as driver_power_nw. In a paper deck, A comes from an ideal square wave
+with edges of 1 ns, which sinks any current that flows out of A.
+
+14.2 Figures
+~~~~~~~~~~~~
+
+Each deck saves A, the output and every counted source's voltage and current with wrdata, and
+takes the supply power at two operating points, A held low and held high. signoff then runs
+``python -m safesize.figures`` (src/safesize/figures.py) in the run's folder as the bench's post
+script, which prints the figures below. The second and third periods are measured.
+
+===============  ================================================================================
+Figure           Definition in the decks
+===============  ================================================================================
+delay_rise_ns    A crossing VDDL/2 to the output rising through VDDH/2, the larger of the two
+                 periods; left out if either edge lacks a crossing
+delay_fall_ns    the same to the output falling through VDDH/2
+out_low_v        highest output level over the last 10% of each half-period in which the output
+                 is low
+out_high_v       lowest output level over the last 10% of each half-period in which the output
+                 is high
+power_total_nw   mean power over the two periods from VPWR, the cell's VDDL and, in a driven
+                 deck, the driver's VDDL; in a paper deck, the energy that the source delivers
+                 into A (charge flowing back out of A is not credited)
+power_static_pw  the larger of the two held-input supply powers, the driver's included
+pdp_fj           power_total_nw times the larger delay in ns, divided by 1000; left out unless
+                 both delays are printed
+driver_power_nw  mean power of the unloaded driver (driven decks only)
+===============  ================================================================================
+
+The two level figures are printed only when the output crossed VDDH/2 in the expected direction
+in each of the four measured half-periods. An output stuck at either rail therefore prints no
+level, and both level rows of its bench fail as not measured. The kit's bench lists its delays,
+PDP and levels in may_fail. The project adds stretch rows with no limit for the delays, power,
+static power and PDP of every bench, so that signoff runs each deck at both corners and lists
+its figures in build/signoff/safesize/spec/table.md.
+
+15 SCC Topology Study
 ---------------------
 
-14.1 Readings
+15.1 Readings
 ~~~~~~~~~~~~~
 
 The SCC shifter of the reference paper (Y = !A) is reconstructed from the paper's text. A
@@ -674,7 +745,7 @@ then the gate, then the coupling: r01 to r24 couple below the diodes, r25 to r48
 r01 to r12 and r25 to r36 gate MP1/MP2 by their own node. The devices are pfet_01v8_hvt for MP1
 to MP8 and MPO, nfet_01v8_lvt for MN1 and MN2, and nfet_01v8 for MNO.
 
-14.2 What was run
+15.2 What was run
 ~~~~~~~~~~~~~~~~~
 
 ``make scc-study`` (src/safesize/study.py) assembles each run as signoff does: the corner's model
@@ -696,8 +767,12 @@ Wide search        Latin hypercube (scipy.stats.qmc, seed 1), 40 points, the sam
 Narrow search      Latin hypercube (seed 2), 96 points within a factor of 3 of the best wide
                    point of each of 8 readings (the 4 best, and the 4 best that gate MP1/MP2 by
                    their own node and couple below the diodes), both corners and sources: 3072
-Driver bisection   at ss, driven: the best point of each of the same 8 readings, and every
-                   other point of those readings that converts at tt with the driver: 108
+Pattern search     from the best point of each of 6 readings (the 4 best after the narrow
+                   search, and the best that gate MP1/MP2 by their own node and couple below
+                   the diodes), at tt and ss through the driver, 10 sweeps; then all four runs
+                   of each end point: 3484 runs
+Driver bisection   at ss, driven: the best point of each of the same 6 readings, and every
+                   other point of those readings that converts at tt with the driver: 120
                    runs
 Statement check    at tt with the ideal source, probed: the best point of every reading, and
                    the point of each reading that needs the smallest driver where that is
@@ -721,38 +796,48 @@ to both limits at ss with the driver (the least of the lowest high level minus 1
 the swing of node R there (the lowest R peak of the A-high halves minus the highest R minimum
 of the A-low halves). A point with a run in error ranks last.
 
-``make scc-study`` ran the two searches (10752 runs) with an earlier driver bisection and
-statement check (the best points only, 36 and 48 runs) in 1658 s on 7 workers. The bisection and
-the check were then widened as above and run again on the same build/study/scc/runs.csv, by
-``PYTHONPATH=src .venv/bin/python -m safesize.study drivers`` (108 runs, 17 s) and ``... study
-statements`` (51 runs, 7 s); the tables below are from those runs, and the earlier ones gave the
-same results for the points that both cover. ``make scc-study`` now runs all four steps as
-described. The study writes build/study/scc/runs.csv (every
-run), summary.csv, drivers.csv and statements.csv, with the summary also in doc/scc_study.csv.
-No run ended in a simulator error or an unread output.
+A sweep of the pattern search multiplies and then divides each of the 15 sizes by its step (1.6
+at first) and moves to the trial with the highest grade, if that is higher than the point's. A
+sweep with no better trial shortens the step to its square root. A point's grade is the lower
+of its tt and ss grades through the driver. A corner where the point converts grades 1 plus
+100 ns over the worst delay, and any other grades the margin above plus 0.05 times the swing of
+R. A converting point therefore always grades above one that does not, and among those that do
+not, the swing separates points whose Y never moves.
 
-14.3 Results
+The benches step at 0.25 ns at most (section 14.3). The study's runs step at 2 ns at most, which
+makes them three times faster. For the chosen point the two steps gave delays within 0.2% of
+each other (section 15.7).
+
+One ``make scc-study`` ran all five steps, 14407 ngspice runs, in 2364 s on 7 workers (wide
+search 1546 s, narrow search 321 s, pattern search 472 s, bisection 17 s, statement check 6 s),
+and the tables of this section are from that run. The study writes build/study/scc/runs.csv
+(every run but the pattern search's trials), refine.csv (the path of each pattern search),
+summary.csv, drivers.csv and statements.csv, with the summary also in doc/scc_study.csv. No
+run ended in a simulator error or an unread output.
+
+15.3 Results
 ~~~~~~~~~~~~
 
 The table gives, for each reading, the points run and the points that convert at each corner
 through the stated driver (drv) and from the ideal source. MP1/2 at names the place of MP1/MP2:
 beside the header (header), beside MP5/MP6 (MP5/6) or from VDDH straight to L/R (node). Each
-point was run once at each corner and source, so the runs equal the points. No point of any
-reading converts at ss through the driver.
+point was run once at each corner and source, so the runs equal the points. The points include
+the end point of each pattern search. Only one point converts at ss through the driver, the
+end point of r41's pattern search.
 
 =======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
 Reading  Header  MP1/2 at  MP1/2 gate  Coupling  Points  tt drv  ss drv  tt ideal  ss ideal  Errors
 =======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
-r01      gnd     header    own         below     136     5       0       18        3         0
+r01      gnd     header    own         below     137     5       0       19        3         0
 r02      own     header    own         below     40      0       0       0         0         0
 r03      other   header    own         below     40      0       0       0         0         0
-r04      diode   header    own         below     136     7       0       24        4         0
+r04      diode   header    own         below     137     5       0       25        4         0
 r05      gnd     MP5/6     own         below     40      0       0       0         0         0
 r06      own     MP5/6     own         below     40      0       0       0         0         0
 r07      other   MP5/6     own         below     40      0       0       0         0         0
 r08      diode   MP5/6     own         below     40      0       0       0         0         0
-r09      gnd     node      own         below     136     0       0       0         0         0
-r10      own     node      own         below     136     0       0       0         0         0
+r09      gnd     node      own         below     137     0       0       0         0         0
+r10      own     node      own         below     137     0       0       0         0         0
 r11      other   node      own         below     40      0       0       0         0         0
 r12      diode   node      own         below     40      0       0       0         0         0
 r13      gnd     header    other       below     40      0       0       2         0         0
@@ -773,7 +858,7 @@ r27      other   header    own         above     40      0       0       0      
 r28      diode   header    own         above     40      0       0       0         0         0
 r29      gnd     MP5/6     own         above     40      0       0       0         0         0
 r30      own     MP5/6     own         above     40      0       0       0         0         0
-r31      other   MP5/6     own         above     136     3       0       23        4         0
+r31      other   MP5/6     own         above     137     4       0       24        5         0
 r32      diode   MP5/6     own         above     40      0       0       0         0         0
 r33      gnd     node      own         above     40      0       0       0         0         0
 r34      own     node      own         above     40      0       0       0         0         0
@@ -783,7 +868,7 @@ r37      gnd     header    other       above     40      0       0       0      
 r38      own     header    other       above     40      0       0       0         0         0
 r39      other   header    other       above     40      0       0       0         0         0
 r40      diode   header    other       above     40      0       0       0         0         0
-r41      gnd     MP5/6     other       above     136     10      0       32        8         0
+r41      gnd     MP5/6     other       above     137     11      1       33        9         0
 r42      own     MP5/6     other       above     40      0       0       1         0         0
 r43      other   MP5/6     other       above     40      0       0       1         0         0
 r44      diode   MP5/6     other       above     40      0       0       0         0         0
@@ -793,40 +878,45 @@ r47      other   node      other       above     40      0       0       0      
 r48      diode   node      other       above     40      0       0       0         0         0
 =======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
 
-At ss through the driver no run converts, and the closest came within 0.45 V of the limits
-(margin -0.45 V). Of the 2688 runs there, 1342 pull R below 0.18 V in every A-low half, but all
-except 15 of them then fail to raise R above 0.9 V in some A-high half; the other 1346 leave R
-above 0.18 V in some A-low half. The readings that place MP1/MP2 from VDDH straight to L/R (r09
+In the two Latin-hypercube searches no run converts at ss through the driver, and the closest
+came within 0.43 V of the limits (margin -0.43 V). Of the 2688 runs there, 1341 pull R below
+0.18 V in every A-low half, but all except 15 of them then fail to raise R above 0.9 V in some
+A-high half, and the other 1347 leave R above 0.18 V in some A-low half. The pattern search
+turned r41's best point, which needed a 6.168 um driver at ss, into one that converts at both
+corners through the stated driver within its first sweep, by shortening the diodes MP7/MP8
+from 0.30 um to 0.19 um. The searches from the best points of r01, r04 and r31, which convert
+at tt with the driver but leave R near 0.52 V at ss, did not leave that plateau in 10 sweeps.
+The readings that place MP1/MP2 from VDDH straight to L/R (r09
 to r12, r21 to r24, r33 to r36 and r45 to r48) never convert; there MP1/MP2 join VDDH straight to
 the node that MN1 or MN2 must discharge.
 
-14.4 Best points
+15.4 Best points
 ~~~~~~~~~~~~~~~~
 
 The best point of each reading that converts anywhere is listed below by the ranking of section
-14.2, with its gate area, its worst delay (the larger of the two edges) and mean power at 1 MHz
-at tt through the driver and at ss from the ideal source (a dash where it does not convert), and
-at ss through the driver how close Y came to the limits (margin, negative when it fails), the
-highest minimum of R in the A-low halves (R low) and the swing of R. Powers include the
-driver's (tt drv) or the energy drawn from the ideal source (ss ideal), as
-src/safesize/figures.py counts them.
+15.2, with its gate area and, through the driver at tt and ss and from the ideal source at ss,
+its worst delay (the larger of the two edges, a dash where it does not convert) and its mean
+power at 1 MHz. The last column gives how close Y came to the limits at ss through the driver
+(margin, negative when it fails). Powers include the driver's own supply (drv) or the energy
+drawn from the ideal source (ideal), as src/safesize/figures.py counts them.
 
-=======  ===========  ========  =========  =====  ===========  =====  ========  =======  =========
-Reading  Point        Area um2  tt drv ns  nW     ss ideal ns  nW     Margin V  R low V  R swing V
-=======  ===========  ========  =========  =====  ===========  =====  ========  =======  =========
-r01      narrow/p034  18.7637   379.1      119.8  236.9        118.8  -1.62     0.7583   0.2207
-r04      narrow/p034  18.7637   376.5      119.5  244.8        118.4  -1.62     0.72     0.2505
-r13      wide/p039    10.1117   -          73.34  -            110.4  -1.62     0.8571   0.1978
-r16      narrow/p071  132.497   344.7      97.73  307.9        93.02  -1.65     0.314    0.6656
-r17      narrow/p066  12.9508   373.7      94.97  -            89.24  -1.623    0.5577   0.6343
-r19      wide/p039    10.1117   -          124.3  -            128.1  -1.62     0.8242   0.205
-r31      narrow/p074  16.5128   396.8      129.8  204.8        118    -1.623    0.6334   0.3936
-r41      narrow/p044  12.4749   248.2      75.92  231.9        60.97  -1.598    0.1041   1.031
-r42      wide/p039    10.1117   -          107.6  -            98.3   -1.621    0.5836   0.4489
-r43      wide/p039    10.1117   -          104.7  -            98.92  -1.62     0.6685   0.3746
-=======  ===========  ========  =========  =====  ===========  =====  ========  =======  =========
+=======  ===========  ========  ======  ======  ======  ======  ========  ========  ========
+Reading  Point        Area um2  tt drv  tt drv  ss drv  ss drv  ss ideal  ss ideal  Margin V
+                                ns      nW      ns      nW      ns        nW
+=======  ===========  ========  ======  ======  ======  ======  ========  ========  ========
+r01      narrow/p034  18.76     379.1   119.5   -       59.99   236.8     118.6     -1.62
+r04      narrow/p034  18.76     376.5   119.3   -       63.07   244.6     117.8     -1.62
+r13      wide/p039    10.11     -       73.1    -       34.42   -         110.1     -1.62
+r16      narrow/p071  132.5     344.5   97.42   -       65.55   307.7     92.68     -1.65
+r17      narrow/p066  12.95     373.6   94.58   -       59.96   -         88.39     -1.623
+r19      wide/p039    10.11     -       124.1   -       72.5    -         127.8     -1.62
+r31      refine/p000  13.26     361.9   112.7   -       73.41   284.7     105.4     -1.623
+r41      refine/p000  9.936     270.9   99.07   297.5   57.21   305.8     52.7      0.18
+r42      wide/p039    10.11     -       107.3   -       69.41   -         98.02     -1.621
+r43      wide/p039    10.11     -       104.4   -       64.59   -         98.82     -1.62
+=======  ===========  ========  ======  ======  ======  ======  ========  ========  ========
 
-14.5 Statement check
+15.5 Statement check
 ~~~~~~~~~~~~~~~~~~~~
 
 The paper's text states (s1) that with A steady high L is low, R is high, MP5, MP2 and MP7 are
@@ -869,8 +959,8 @@ r05      wide/p017    no        not   not   kept  not
 r06      wide/p039    no        not   kept  kept  not
 r07      wide/p039    no        not   not   kept  not
 r08      wide/p039    no        not   not   not   not
-r09      wide/p019    no        not   not   not   not
-r10      wide/p019    no        not   not   not   not
+r09      refine/p000  no        not   not   not   not
+r10      refine/p000  no        not   kept  not   not
 r11      wide/p019    no        not   not   not   not
 r12      wide/p039    no        not   kept  kept  not
 r13      wide/p039    yes       not   not   not   not
@@ -891,7 +981,7 @@ r27      wide/p013    no        not   not   kept  not
 r28      wide/p033    no        not   not   kept  not
 r29      wide/p033    no        not   not   kept  not
 r30      wide/p013    no        not   kept  kept  kept
-r31      narrow/p074  yes       not   not   kept  not
+r31      refine/p000  yes       not   not   kept  not
 r31      narrow/p026  yes       not   not   kept  not
 r32      wide/p039    no        not   not   not   not
 r33      wide/p033    no        not   not   kept  not
@@ -902,7 +992,7 @@ r37      wide/p033    no        not   not   not   not
 r38      wide/p013    no        not   not   not   not
 r39      wide/p013    no        not   not   not   not
 r40      wide/p033    no        not   not   not   not
-r41      narrow/p044  yes       not   not   not   not
+r41      refine/p000  yes       not   not   not   not
 r42      wide/p039    yes       not   not   not   not
 r43      wide/p039    yes       not   not   not   not
 r44      wide/p039    no        not   not   not   not
@@ -914,143 +1004,141 @@ r48      wide/p033    no        not   not   not   not
 
 r04 keeps all four at narrow/p034: with A high, L is 0.00 V and R 0.99 V, MP5, MP2 and MP7 are
 off and MP6 and MP1 on; while R falls, MP2 is off and MP4, a diode, has \|Vgs\| 0.06 V; with A
-low, MP1 is off and L is 1.00 V; and the header drops are 0.60 and 0.56 times Vdsat. At
-narrow/p067 it keeps s1 to s3 (R 1.00 V with A high, MP4 \|Vgs\| 0.16 V, L 1.06 V with A low),
-but its short headers (0.185 um) drop 6.5 and 5.5 times their Vdsat at the peak current, so s4
-is not kept there; s4 depends on the header size, not on the reading. r01 (headers at VGND) keeps s1
-and s3 but not s2 (MP4's \|Vgs\| is 1.80 V) and not s4 (the drops are near 0). r41 keeps none:
-with A high MP2 is on and MP6 and MP1 are off, MP2 is on while R falls, and MP1 is on with A
-low.
-Every reading that gates MP1/MP2 by the other node fails s1, since MP1 then sits at R, which is
-high with A high.
+low, MP1 is off and L is 1.00 V; and the header drops are 0.60 and 0.57 times Vdsat. At
+narrow/p067 it keeps s1 to s3 (R 1.00 V with A high, MP4 \|Vgs\| 0.15 V, L 1.06 V with A low),
+but its short headers (0.185 um) drop 6.6 and 5.5 times their Vdsat at the peak current, so s4
+is not kept there. s4 depends on the header size as much as on the reading. r01 (headers at
+VGND) keeps s1 and s3 but not s2 (MP4's \|Vgs\| is 1.80 V) and not s4 (the drops are near 0).
+r41 keeps none at refine/p000. With A high MP2 is on and MP6 and MP1 are off, MP4 is fully on
+while R falls, and MP1 is on with A low (L 1.34 V). Every reading that gates MP1/MP2 by the
+other node fails s1, since MP1 then sits at R, which is high with A high.
 
-14.6 Smallest drivers
+15.6 Smallest drivers
 ~~~~~~~~~~~~~~~~~~~~~
 
-For each point named in section 14.2, the driver bisection runs the driven bench at ss with the
+For each point named in section 15.2, the driver bisection runs the driven bench at ss with the
 driver NMOS width driver_um (PMOS twice as wide), first at 1 um, which must fail, and at 64 um,
 which must pass, then 6 geometric halvings. The answer is the smallest passing width found. A
-simulator error would stop it as an error; none occurred.
+simulator error would stop it as an error, and none occurred. The table lists the points in the
+order of the search.
 
 =======  ===========  =========  =======  ========  ====  ================================================================
 Reading  Point        Result     NMOS um  Area um2  Runs  Widths simulated in order, um (p pass, f fail)
 =======  ===========  =========  =======  ========  ====  ================================================================
-r41      narrow/p044  found      6.168    12.4749   8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 p, 5.416 f, 5.78 f
-r31      narrow/p074  found      10.375   16.5128   8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 p, 9.11 f, 9.722 f
-r04      narrow/p034  found      15.321   18.7637   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 f
-r01      narrow/p034  found      14.357   18.7637   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 p
-r09      wide/p019    not found  -        143.199   2     1 f, 64 f
-r10      wide/p019    not found  -        143.199   2     1 f, 64 f
-r01      narrow/p003  not found  -        13.6977   2     1 f, 64 f
-r01      narrow/p033  not found  -        12.0208   2     1 f, 64 f
-r01      narrow/p050  not found  -        8.6626    2     1 f, 64 f
-r01      narrow/p071  found      11.072   12.8313   8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 f, 11.815 p, 11.072 p
-r04      narrow/p003  not found  -        13.6977   2     1 f, 64 f
-r04      narrow/p033  not found  -        12.0208   2     1 f, 64 f
-r04      narrow/p050  not found  -        8.6626    2     1 f, 64 f
-r04      narrow/p067  found      7.025    5.9876    8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 f, 7.025 p, 6.583 f
-r04      narrow/p071  found      11.072   12.8313   8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 f, 11.815 p, 11.072 p
-r04      narrow/p093  not found  -        6.3674    2     1 f, 64 f
-r31      narrow/p026  found      7.497    9.8864    8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 f, 7.025 f, 7.497 p
-r31      narrow/p093  not found  -        6.3674    2     1 f, 64 f
-r41      narrow/p007  not found  -        13.4755   2     1 f, 64 f
-r41      narrow/p018  not found  -        12.0411   2     1 f, 64 f
-r41      narrow/p027  not found  -        8.3298    2     1 f, 64 f
-r41      narrow/p029  not found  -        11.4346   2     1 f, 64 f
-r41      narrow/p034  found      21.203   18.7637   8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 f, 19.869 f, 21.203 p
-r41      narrow/p052  not found  -        11.1857   2     1 f, 64 f
-r41      narrow/p066  not found  -        12.9508   2     1 f, 64 f
-r41      narrow/p089  not found  -        12.9422   2     1 f, 64 f
-r41      wide/p039    not found  -        10.1117   2     1 f, 64 f
+r41      refine/p000  found      3.22     9.936     8     1 f, 64 p, 8 p, 2.828 f, 4.756 p, 3.667 p, 3.22 p, 3.018 f
+r31      refine/p000  found      15.321   13.26     8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 f
+r04      narrow/p034  found      15.321   18.76     8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 f
+r01      narrow/p034  found      14.357   18.76     8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 p
+r10      refine/p000  not found  -        121.8     2     1 f, 64 f
+r09      refine/p000  not found  -        134.1     2     1 f, 64 f
+r01      narrow/p003  not found  -        13.7      2     1 f, 64 f
+r01      narrow/p033  not found  -        12.02     2     1 f, 64 f
+r01      narrow/p050  not found  -        8.663     2     1 f, 64 f
+r01      narrow/p071  found      11.072   12.83     8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 f, 11.815 p, 11.072 p
+r04      narrow/p033  not found  -        12.02     2     1 f, 64 f
+r04      narrow/p050  not found  -        8.663     2     1 f, 64 f
+r04      narrow/p067  found      7.025    5.988     8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 f, 7.025 p, 6.583 f
+r04      narrow/p071  found      11.072   12.83     8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 f, 11.815 p, 11.072 p
+r31      narrow/p026  found      7.497    9.886     8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 f, 7.025 f, 7.497 p
+r31      narrow/p074  found      10.375   16.51     8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 p, 9.11 f, 9.722 f
+r31      narrow/p093  not found  -        6.367     2     1 f, 64 f
+r41      narrow/p007  not found  -        13.48     2     1 f, 64 f
+r41      narrow/p018  not found  -        12.04     2     1 f, 64 f
+r41      narrow/p027  not found  -        8.33      2     1 f, 64 f
+r41      narrow/p029  not found  -        11.43     2     1 f, 64 f
+r41      narrow/p034  found      21.203   18.76     8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 f, 19.869 f, 21.203 p
+r41      narrow/p044  found      6.168    12.47     8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 p, 5.416 f, 5.78 f
+r41      narrow/p052  not found  -        11.19     2     1 f, 64 f
+r41      narrow/p066  not found  -        12.95     2     1 f, 64 f
+r41      narrow/p089  not found  -        12.94     2     1 f, 64 f
+r41      wide/p039    not found  -        10.11     2     1 f, 64 f
 =======  ===========  =========  =======  ========  ====  ================================================================
 
 
-14.7 Choice
+15.7 Choice
 ~~~~~~~~~~~
 
-No point of any reading converts 0.4 V at ss through the stated 4 um driver, so the choice is
-made on the measurements that remain: conversion at tt with the driver and at ss with the ideal
-source, the smallest driver at ss, and the text's statements.
+The sizing loop starts from reading r41: headers MP3/MP4 gated at VGND, MP5/MP6 cross-coupled
+from RT and LT above the diodes, and MP1/MP2 beside MP5/MP6, gated by the other branch's node
+below the diodes (MP1 on R, MP2 on L). Its pattern search's end point, refine/p000, is the only
+point of the study that converts 0.4 V at tt and at ss through the stated driver. At ss it still
+converts with a driver NMOS of 3.22 um (3.018 um fails), so the stated 4 um leaves a margin of
+about a quarter. r41 also converts most often in the two searches (11 points at tt through the
+driver, 33 and 9 at tt and ss from the ideal source), and its end point has the least gate area
+of the best points, 9.94 um2.
 
-The sizing loop starts from reading r04: diode-connected headers, MP1/MP2 beside the headers and
-gated by their own branch node, MP5/MP6 cross-coupled below the diodes. It is the only reading
-that keeps all four statements s1 to s4 at a measured point, and it converts at tt with the
-driver (7 of 136 points), at ss with the ideal source (4) and at tt with the ideal source (24).
-r41 converts more often (10 points at tt with the driver, 8 at ss with the ideal source) and r31
-about as often from the ideal source, and their points need as little as 6.168 um (r41
-narrow/p044) and 7.497 um (r31 narrow/p026) at ss, but they break the text: in r41, with A high
-MP2 is on and MP6 and MP1 are off, MP2 is on while R discharges and MP1 is on with A low; in
-r31, MP6 and MP1 are off with A high and MP4 is fully on while R discharges. r41 narrow/p044
-(6.168 um, 12.47 um2) is recorded as the measured fallback, should the plan allow a departure
-from the text.
+r41 departs from the text. It keeps none of s1 to s4: with A high, MP2 is on and MP1 off, the
+reverse of the text, and MP1 and MP2 act as a second cross-coupled pair taken below the diodes,
+beside MP5/MP6 taken above them. The reading that keeps the text best is r04 (diode headers,
+MP1/MP2 beside the headers on their own node, coupling below the diodes), which keeps all four
+statements at narrow/p034 and s1 to s3 at narrow/p067. No r04 point of the study converts at ss
+through the stated driver, and the one that needs the least driver there, narrow/p067, needs
+7.025 um, 1.75 times the stated 4 um. Since the library's rows bind at ss through the stated
+driver, and the driver is never enlarged to pass, the choice goes to r41.
 
-Of the r04 points, narrow/p067 needs the smallest driver at ss, 7.025 um (6.583 um fails),
-against 11.072 um for narrow/p071 and 15.321 um for narrow/p034, the point that ranks first by
-how close Y came at ss; four other r04 points that convert at tt with the driver do not convert
-at ss even with 64 um. narrow/p067 is also the smallest, 5.99 um2 of gate area. It keeps s1 to
-s3 but not s4 (section 14.5). cells/lsup_scc_1.cdl is r04 at narrow/p067, written by hand with
-these sizes:
+cells/lsup_scc_1.cdl is r41 at refine/p000, written by hand with these sizes:
 
 ======  ===============  ========  ========  ===========================
 Device  Model            W um      L um      Nets (drain, gate, source)
 ======  ===============  ========  ========  ===========================
-MP1     pfet_01v8_hvt    0.495     0.675     HL, L, VPWR
-MP2     pfet_01v8_hvt    0.495     0.675     HR, R, VPWR
-MP3     pfet_01v8_hvt    2.435     0.185     HL, HL, VPWR
-MP4     pfet_01v8_hvt    2.435     0.185     HR, HR, VPWR
-MP5     pfet_01v8_hvt    0.67      0.575     LT, R, HL
-MP6     pfet_01v8_hvt    0.67      0.575     RT, L, HR
-MP7     pfet_01v8_hvt    0.81      0.24      L, L, LT
-MP8     pfet_01v8_hvt    0.81      0.24      R, R, RT
-MN1     nfet_01v8_lvt    1.92      0.365     L, A, VGND
-MN2     nfet_01v8_lvt    3.555     0.55      R, VDDL, A
-MPO     pfet_01v8_hvt    1.24      0.265     Y, RT, VPWR
-MNO     nfet_01v8        1.83      0.15      Y, R, VGND
+MP1     pfet_01v8_hvt    0.85      0.22      LT, R, HL
+MP2     pfet_01v8_hvt    0.85      0.22      RT, L, HR
+MP3     pfet_01v8_hvt    0.61      1.17      HL, VGND, VPWR
+MP4     pfet_01v8_hvt    0.61      1.17      HR, VGND, VPWR
+MP5     pfet_01v8_hvt    1.555     1.19      LT, RT, HL
+MP6     pfet_01v8_hvt    1.555     1.19      RT, LT, HR
+MP7     pfet_01v8_hvt    0.47      0.19      L, L, LT
+MP8     pfet_01v8_hvt    0.47      0.19      R, R, RT
+MN1     nfet_01v8_lvt    1.56      0.375     L, A, VGND
+MN2     nfet_01v8_lvt    4.72      0.73      R, VDDL, A
+MPO     pfet_01v8_hvt    0.93      0.15      Y, RT, VPWR
+MNO     nfet_01v8        0.565     0.15      Y, R, VGND
 ======  ===============  ========  ========  ===========================
 
-The figures below are those of the study's runs of this point. The hand-written netlist, run on
-both decks at both corners in the same way, gave the same figures.
+The figures below are those of the benches on this schematic, from ``signoff sim
+signoff/safesize.toml BENCH --corner CORNER --schematic`` with scc1 (driver) and scc1_paper
+(ideal). The study's runs of the same point, at their 2 ns step, gave the worst delays 270.9 ns
+at tt and 297.5 ns at ss through the driver.
 
-=======  ======  ========  ===========  ===========  =========  =========  ========  =========
-Corner   Source  Converts  Y rise ns    Y fall ns    Low V      High V     Power nW  Static pW
-=======  ======  ========  ===========  ===========  =========  =========  ========  =========
-tt       driver  yes       271.9        89.8         0.0001     1.800      82.37     965.5
-tt       ideal   yes       132.6        97.6         0.0001     1.800      83.40     21.25
-ss       driver  no        -            -            -          -          59.72     68.88
-ss       ideal   yes       247.7        189.3        0.0000     1.800      69.76     16.54
-=======  ======  ========  ===========  ===========  =========  =========  ========  =========
+=======  ======  ===========  ===========  =========  =========  ========  =========
+Corner   Source  Y rise ns    Y fall ns    Low V      High V     Power nW  Static pW
+=======  ======  ===========  ===========  =========  =========  ========  =========
+tt       driver  271.1        168.8        0.0000     1.800      99.21     964.3
+tt       ideal   90.71        175.8        0.0000     1.800      97.92     20.14
+ss       driver  296.1        297.9        0.0000     1.800      57.21     70.35
+ss       ideal   91.12        305.6        0.0000     1.800      52.73     18.94
+=======  ======  ===========  ===========  =========  =========  ========  =========
 
-Power and static power through the driver include the driver's own supply. At ss through the
-4 um driver, R does fall, but slowly: it is 0.85 V at 2.1 us, 0.67 V at 2.3 us and 0.17 V only at
-2.45 us, near the end of the A-low half, so RT (1.06 V) has not turned MPO on and Y stays low.
-From the ideal source R is at 0.01 V by 2.3 us and Y is high.
+Power and static power through the driver include the driver's own supply, whose leakage gives
+most of the 964 pW at tt. Through the driver, Y rises 180 ns later at tt than from the ideal
+source, while the fall edge barely moves. This is the edge on which MN2 discharges R into A, so
+the driver's 4 um NMOS must carry the R branch's current that the ideal source sinks for
+nothing (R2). Both delays at ss take about 300 ns of the 500 ns half-period.
 
-The sizing loop starts from the lengths of this point and, for the widths, from the spread of
-the 8 r04 points that convert at tt with the driver or at ss with the ideal source: MN1 W 1.4
-to 5.64 um (L 0.24 to 0.755 um), MN2 W 2.085 to 10.115 um (L 0.265 to 0.935 um), MP1/MP2 W 0.495
-to 1.45 um, MP3/MP4 W 1.175 to 3.58 um, MP5/MP6 W 0.5 to 0.925 um, MP7/MP8 W 0.48 to 1.73 um, MNO
-W 0.735 to 1.83 um and MPO W 0.54 to 1.54 um.
+The sizing loop starts from the lengths of this point: MN1 0.375 um, MN2 0.73 um, MP1/MP2
+0.22 um, MP3/MP4 1.17 um, MP5/MP6 1.19 um, MP7/MP8 0.19 um, and MPO and MNO 0.15 um. Its width
+bounds come from the spread of the 16 r41 points that convert at tt through the driver or at ss
+from the ideal source: MN1 W 1.475 to 8.225 um, MN2 W 1.885 to 10.565 um, MP1/MP2 W 0.48 to
+1.36 um, MP3/MP4 W 0.61 to 3.91 um, MP5/MP6 W 0.61 to 1.695 um, MP7/MP8 W 0.47 to 1.555 um, MNO
+W 0.455 to 1.94 um and MPO W 0.525 to 2.77 um. Over the same points the lengths spread from
+0.17 to 0.925 um (MN1), 0.185 to 0.935 um (MN2), 0.17 to 1.41 um (MP1/MP2), 0.18 to 15.295 um
+(MP3/MP4), 0.605 to 3.89 um (MP5/MP6) and 0.19 to 1.64 um (MP7/MP8).
 
 Long channels did not help. At ss with the driver, the largest swing of R among the points
-with MP5/MP6 8 um or longer was 0.17 V, against 1.08 V among those under 1 um, and MP1/MP2 and
-the diodes show the same trend. No point with MP5/MP6 longer than 3.89 um converted at tt with
+with MP5/MP6 8 um or longer was 0.17 V, against 1.08 V among those under 1 um. It was 0.14 V
+with MP1/MP2 8 um or longer and 0.45 V with the diodes 2 um or longer. No point with MP5/MP6 longer than 3.89 um converted at tt with
 the driver, nor longer than 2.855 um at ss with the ideal source. A weaker pull-up cuts the R
 branch's current while R is pulled low, but the likely reason it does not convert is that it
 also charges L and R too little to turn MP6 off and to raise R in time; this was not measured
 apart. Headers as long as 18.645 um did convert at tt with the driver.
 
-What limits the choice: lsup_scc_1 as chosen does not meet scc1_out_low and scc1_out_high at ss
-with the stated driver. It needs a driver NMOS of about 7 um there (between 6.583 and 7.025 um),
-1.75 times the stated 4 um, and its Y rise at tt through the driver (271.9 ns) takes more than
-half of the 500 ns half-period. It does not keep s4 at these sizes.
-
-14.8 Plot
+15.8 Plot
 ~~~~~~~~~
 
 .. figure:: figures/scc_study.png
    :width: 90%
 
    Worst delay at ss over both edges against gate area, one marker per reading, converting
-   points only. No point converts at ss through the stated driver, so the figure shows the
-   points that convert at ss from the ideal 0.4 V source (25 points of 6 readings), from
-   build/study/scc/runs.csv, drawn by ``make scc-plot``.
+   points only: filled through the stated driver (the one point, r41 refine/p000) and hollow
+   from the ideal source (27 points of 6 readings), from build/study/scc/runs.csv, drawn by
+   ``make scc-plot``.

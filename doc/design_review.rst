@@ -34,7 +34,12 @@ R11, listed below.
        delay measures void the whole run, and one input source sums three cells' currents.
      - One deck per shifter with its own sources, load and figure names. The kit deck has
        stretch rows and lists its delays in may_fail.
-     - Release 2: signoff sim of every paper deck at tt and ss with VDDL = 0.4 V.
+     - Five decks in benches/, each a [[bench]] entry with its own sources, load and figure
+       names (datasheet section 14). Stretch rows without limits make ``signoff run`` in
+       ``make test`` run every deck at tt and ss with VDDL = 0.4 V. The kit's bench prints its
+       power but no delay or level there, since the kit shifter does not switch, and the other
+       benches' runs stay whole. tests/test_bench_proof.py runs the kit's bench at 1.0 V, where
+       it switches, as a non-inverting case.
    * - R2
      - high
      - An ideal source sinks node R's current for free, so the SCC looks fast and converts
@@ -411,8 +416,14 @@ listed below with the release in which it is covered.
        never switches, and the sizing loop sees the same 1.62 V shortfall at every such point.
      - The level figures are printed only after the output crossed VDDH/2 in that period, and
        the loop grades a point that does not convert by how close it came.
-     - Release 2: a bench case with a cell stuck low and one stuck high, each failing both
-       level rows, and objective tests with two unequal excursions in both orders.
+     - src/safesize/figures.py prints out_low_v and out_high_v only when the output crossed
+       VDDH/2 in each measured half-period. tests/test_figures.py gives neither level for a
+       stuck-low and a stuck-high waveform. tests/test_bench_proof.py runs dcvs1 at 0.4 V on
+       the schematic, where Y stays at 1.8 V and signoff reports both dcvs1 level rows as not
+       measured, and a stub cell with Y held low through the same deck, which gives neither
+       level. The SCC study grades a point that does not convert by the lowest level that
+       node R reached (datasheet section 15). Objective tests with two unequal excursions
+       wait for the sizing loop.
    * - R14
      - high
      - OpenROAD's tapcell with a distance alone leaves 28 free sites in the first and last

@@ -393,30 +393,37 @@ def a_after_crossing(run, after_ns):
     return figures.sample(time, a, rising + after_ns * 1e-9)
 
 
-@pytest.mark.parametrize("cell, driven, paper", [
-    ("lsup_dcvs_1", "dcvs1", "dcvs1_paper"),
-    ("lsup_scc_1",  "scc1",  "scc1_paper"),
-])
-def test_driver_slows_the_fall_edge(runs, record, cell, driven, paper):
-    # Y falls after A rises. The driver's lvt PMOS brings A over VDDL/2 about as
-    # fast as the ideal 1 ns ramp, but then settles the last tens of mV slowly,
-    # while the pull-down on A must overpower its cross-coupled PMOS at
-    # near-threshold gate drive. The driven fall delay, timed from VDDL/2, is
-    # longer than the paper deck's, and by more than the rise delay grows.
+# Edge that the driver slows most, for each shifter. lsup_dcvs_1 buffers A inside
+# the cell, so the driver shows only in A's slow settling near VDDL: Y falls after
+# A rises, the pull-down on L must overpower its cross-coupled PMOS at
+# near-threshold gate drive, and the missing tens of mV lengthen the fall. In
+# lsup_scc_1, MN2 discharges R into A when A falls, ahead of Y rising. The ideal
+# source sinks that current at no cost, while the driver's 4 um NMOS must carry
+# it, so the rise grows far more than the fall.
+R2_CASES = [
+    ("lsup_dcvs_1", "dcvs1", "dcvs1_paper", 0.6,  "fall"),
+    ("lsup_scc_1",  "scc1",  "scc1_paper",  None, "rise"),
+]
+
+
+@pytest.mark.parametrize("cell, driven, paper, vddl, slowed", R2_CASES)
+def test_driver_slows_the_expected_edge(runs, record, cell, driven, paper, vddl, slowed):
     if not (ROOT / "cells" / f"{cell}.cdl").is_file():
-        pytest.skip(f"cells/{cell}.cdl does not exist yet, so {driven} and {paper} can not run")
-    with_driver, ideal = runs(driven, TT, 0.6), runs(paper, TT, 0.6)
-    fall = with_driver.figures["delay_fall_ns"] - ideal.figures["delay_fall_ns"]
-    rise = with_driver.figures["delay_rise_ns"] - ideal.figures["delay_rise_ns"]
-    note(record, "R2", f"{cell} tt vddl=0.6", "delay_fall_ns driven/paper",
-         with_driver.figures["delay_fall_ns"], ideal.figures["delay_fall_ns"], "> +0.1 ns")
-    note(record, "R2", f"{cell} tt vddl=0.6", "delay_rise_ns driven/paper",
-         with_driver.figures["delay_rise_ns"], ideal.figures["delay_rise_ns"], "fall grows more")
+        pytest.fail(f"cells/{cell}.cdl is missing, so {driven} and {paper} can not run")
+    with_driver, ideal = runs(driven, TT, vddl), runs(paper, TT, vddl)
+    where = f"{cell} tt vddl={vddl or CORNER_VL}"
+    growth = {}
+    for edge in ("rise", "fall"):
+        name = f"delay_{edge}_ns"
+        growth[edge] = need(with_driver.figures, name, driven) - need(ideal.figures, name, paper)
+        note(record, "R2", where, f"{name} driven/paper", with_driver.figures[name],
+             ideal.figures[name], f"{slowed} grows most" if edge == slowed else "")
     for after in (1, 2, 5):
-        note(record, "R2", f"{cell} tt vddl=0.6", f"v(a) {after} ns after A/2",
+        note(record, "R2", where, f"v(a) {after} ns after A/2",
              a_after_crossing(with_driver, after), a_after_crossing(ideal, after), "")
-    assert fall > 0.1
-    assert fall > rise
+    other = "fall" if slowed == "rise" else "rise"
+    assert growth[slowed] > 0.1
+    assert growth[slowed] > growth[other]
 
 
 # ----------------------------------------------------------------------------

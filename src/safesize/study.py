@@ -1,12 +1,6 @@
 # ----------------------------------------------------------------------------
-# study.py   SCC topology study: readings of the reference paper's shifter
+# study.py   SCC topology study of lsup_scc_1
 # ----------------------------------------------------------------------------
-#
-# Each reading of benches/scc_readings.cdl is sized at fixed-seed Latin
-# hypercube points and run on the driven and the ideal-source bench at tt and
-# ss. A run is assembled as signoff assembles its own: the corner's model
-# includes, seed, temperature, vdd and vddl, the cell netlist, then the deck
-# without its title line. Every run has its own folder and one ngspice thread.
 
 import argparse
 import csv
@@ -179,7 +173,9 @@ def reading_name(reading):
 
 
 def run_deck(deck_path, corner, driver_um=None, probe=False):
-    """The run deck as signoff writes it, with the study's own additions when asked."""
+    """The run deck as signoff assembles its own: the corner's model includes, seed,
+    temperature, vdd and vddl, the cell netlist, then the deck without its title line. The
+    study adds its maximum step, the inner nodes and, when probed, the devices' figures."""
     lines = Path(deck_path).read_text().split("\n")[1:]
     head = [f"* study run at {corner}, {VDD} V, {TEMP} C"]
     head += [f".param {param}" for param in MC_PARAMS]
@@ -1061,43 +1057,46 @@ def main(argv=None):
 # ----------------------------------------------------------------------------
 
 def plot(table, out):
-    """Worst ss delay against gate area of converting points, one marker per reading."""
+    """Worst ss delay against gate area of converting points, one marker per reading: filled
+    through the stated driver, hollow from the ideal source."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     rows = read_table(table)
-    source = "driver"
-    picked = [row for row in rows if row["corner"] == "ss" and row["source"] == source
-              and row["status"] == "ok" and as_bool(row["converts"])]
-    title = "lsup_scc_1 readings, ss, 0.4 V through the stated driver"
-    if not picked:
-        source = "ideal"
-        picked = [row for row in rows if row["corner"] == "ss" and row["source"] == source
-                  and row["status"] == "ok" and as_bool(row["converts"])]
-        title = ("no point converts at ss with the driver:\n"
-                 "ideal 0.4 V source points at ss shown")
-    if not picked:
+    picked = {source: [row for row in rows if row["corner"] == "ss" and row["source"] == source
+                       and row["status"] == "ok" and as_bool(row["converts"])]
+              for source in SOURCES}
+    if not picked["driver"] and not picked["ideal"]:
         raise StudyError(f"{table}: no point converts at ss with either source")
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     markers = "os^vD<>phX*P"
-    names = sorted({row["reading"] for row in picked})
+    names = sorted({row["reading"] for source in SOURCES for row in picked[source]})
     for index, name in enumerate(names):
-        mine = [row for row in picked if row["reading"] == name]
-        axes.scatter([as_float(row["area_um2"]) for row in mine],
-                     [max(as_float(row["delay_rise_ns"]), as_float(row["delay_fall_ns"]))
-                      for row in mine],
-                     marker=markers[index % len(markers)], s=22, label=name)
+        marker = markers[index % len(markers)]
+        for source in SOURCES:
+            mine = [row for row in picked[source] if row["reading"] == name]
+            if not mine:
+                continue
+            colour = f"C{index % 10}"
+            axes.scatter([as_float(row["area_um2"]) for row in mine],
+                         [max(as_float(row["delay_rise_ns"]), as_float(row["delay_fall_ns"]))
+                          for row in mine],
+                         marker=marker, s=30 if source == "driver" else 18,
+                         facecolors=colour if source == "driver" else "none", edgecolors=colour,
+                         label=f"{name} {'driver' if source == 'driver' else 'ideal'}")
     axes.set_xscale("log")
     axes.set_xlabel("gate area, sum of W x L (um2)")
     axes.set_ylabel("worst delay at ss, both edges (ns)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title("lsup_scc_1 readings converting 0.4 V at ss: filled through the stated "
+                   "driver,\nhollow from the ideal source", fontsize=9)
     axes.legend(fontsize=6, ncol=2, loc="best")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)
-    print(f"study: {len(picked)} points of {len(names)} readings ({source}) in {out}")
+    print(f"study: {len(picked['driver'])} points through the driver and {len(picked['ideal'])} "
+          f"from the ideal source, of {len(names)} readings, in {out}")
 
 
 if __name__ == "__main__":

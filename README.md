@@ -3,9 +3,10 @@
 safesize sizes, draws and characterises low-to-high level shifters (0.4 V to 1.8 V) for SKY130
 and delivers them as standard cells on relaxed rules with two cuts on every connection. This
 release holds the row template, the rule table, the support cells `tap_1`, `fill_1`, `tie_1`,
-`inv_1` and `buf_2`, the DCVS level shifter `lsup_dcvs_1`, and the project's checker of the
-relaxed rules and the two cuts, `safesize check`. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+`inv_1` and `buf_2`, the DCVS level shifter `lsup_dcvs_1`, the project's checker of the
+relaxed rules and the two cuts, `safesize check`, the shifter benches, the SCC topology study
+and the schematic of the SCC level shifter `lsup_scc_1`, whose layout comes next. The
+datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Commands
 
@@ -20,10 +21,12 @@ Other targets: `make setup` (the virtual environment only), `make cells`, `make 
 relaxed-rule and two-cut checker on the library, report in `build/check/report.txt`),
 `make check-time` (the same on one core, for its time), `make fault-proof` (the planted DFM
 faults against the kit's checks), `make views` (copies `build/lef` into the committed `lef/`),
-`make pytest`, `make signoff`, `make dcvs-sweep` (the schematic VDDL sweep of the DCVS, outside
-CI) `make device-choice` (the device comparison of the support cells at tt and ss, outside
-CI), `make scc-study` (the SCC topology study of `lsup_scc_1` on 7 cores, about 28 minutes,
-outside CI) and `make scc-plot` (its figure, `doc/figures/scc_study.png`).
+`make pytest`, `make signoff`, `make bench-proof` (the shifter benches' figures against a
+second reading of the same runs, also part of `make pytest`), `make dcvs-sweep` (the schematic
+VDDL sweep of the DCVS, outside CI), `make device-choice` (the device comparison of the support
+cells at tt and ss, outside CI), `make scc-study` (the SCC topology study of `lsup_scc_1` on all
+cores but one, outside CI; it prints its run count and wall time) and `make scc-plot` (its
+figure, `doc/figures/scc_study.png`).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
@@ -59,8 +62,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 everything that failed is listed in `signoff/pending`, and no release is cut while that list
 holds a row.
 
-The Python packages are gdsfactory 9.45.0, numpy 2.4.6, scipy 1.17.1 and pytest 9.2.0. All four
-are served by PyPI under the names that the plan gives, and their dependencies are pinned in
+The Python packages are gdsfactory 9.45.0, numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2 (the
+SCC study's plot) and pytest 9.2.0, all from PyPI. Their dependencies are pinned in
 `requirements.lock`, which `make setup` installs into `.venv`.
 
 ## Layout of the repository
@@ -72,7 +75,7 @@ are served by PyPI under the names that the plan gives, and their dependencies a
 | `cells/`          | hand-written CDL schematics                                 |
 | `lef/`            | committed LEF views, written by `make views`                |
 | `verilog/`        | functional Verilog models, without delays, written by hand  |
-| `benches/`        | SPICE benches                                               |
+| `benches/`        | SPICE benches and the SCC readings of the topology study    |
 | `signoff/`        | sign-off configuration, locked limits and the pending list  |
 | `tests/`          | pytest cases, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | `doc/`            | datasheet, design review (findings and what covers them) and changes to the plan |
