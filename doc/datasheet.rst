@@ -29,7 +29,11 @@ lsup_dcvs_1    Y = !A, A on VDDL           VDDL, VPWR, VGND     52       23.92  
 The widths and areas are those that ``make`` prints, taken from the drawn outline. Area is the
 LEF width times the LEF height. The first-cut lsup_dcvs_1 does not convert VDDL = 0.4 V at tt
 or at ss, so it does not meet the specification (section 11.4). The project's checker judges
-the relaxed rules and the two cuts on every cell and every abutted pair (section 13).
+the relaxed rules and the two cuts on every cell and every abutted pair (section 13). The SCC
+level shifter lsup_scc_1 exists as a schematic only, chosen by the topology study of section 15.
+On its schematic it meets scc1_out_low and scc1_out_high at tt and ss through the stated driver,
+and its layout comes with the next release. Section 14 describes the benches on which the
+shifters are judged.
 
 2 Row Template
 --------------
@@ -634,12 +638,24 @@ It first runs ``make check`` on a clean copy of the project, which must pass. Th
 fault, it applies the patch to a fresh copy under build/fault-proof, rebuilds the copy, runs
 ``signoff run signoff/safesize.toml --only drc,lvs,abutment`` there, and requires drc, lvs and
 abutment to pass in that copy's report.json while the copy's ``make check`` fails naming the
-rule. It reads only the verdicts of the report and judges no layout itself. A patch that does not
+rule. A check that is open only through items on a pending row (lsup_scc_1, which has no
+layout yet) counts as a pass and is printed as pend. The proof reads only the verdicts and
+items of the report and judges no layout itself.
+
+``make fault-proof`` also stands in for signoff's faults check where a row of signoff/pending
+whose reason starts with 'tool:' takes a fault from it. signoff names a passing drc item by its
+cell and a failing one by cell and rule, so while drc is open for lsup_scc_1, the fault
+dcvs_island_cut (the VDDL island of lsup_dcvs_1 cut through the row's n-well) shows no item
+that went from pass to fail. For such a fault the proof patches a copy, rebuilds it, runs the
+fault's check there and requires it to fail on an item that no pending row holds (here
+lsup_dcvs_1/LU.3). A patch that does not
 apply, a copy that can not be built, a missing or unreadable report, or a check missing from it
 fails the proof. ``make test`` runs it after signoff.
 
-A run of ``make fault-proof`` on two cores took 151 s. The three copies passed drc, lvs and
-abutment, and the clean copy passed the checker. The checker reported li.3 at 0.185 um in buf_2,
+A run of ``make fault-proof`` on two cores took 151 s before lsup_scc_1 joined the library. The
+three copies passed drc, lvs and abutment, and the clean copy passed the checker. A run with
+lsup_scc_1 on eight cores took 111 s, with drc, lvs and abutment pend in the three copies and
+dcvs_island_cut failing drc on lsup_dcvs_1/LU.3. The checker reported li.3 at 0.185 um in buf_2,
 mcon.cuts in lsup_dcvs_1, and difftap.3 in three pairs and in no cell alone: tap_1 beside a
 mirrored tap_1 (0.27 um) and tap_1 beside lsup_dcvs_1 in both orders (0.285 um).
 
@@ -713,6 +729,91 @@ level, and both level rows of its bench fail as not measured. The kit's bench li
 PDP and levels in may_fail. The project adds stretch rows with no limit for the delays, power,
 static power and PDP of every bench, so that signoff runs each deck at both corners and lists
 its figures in build/signoff/safesize/spec/table.md.
+
+14.3 Proofs of the figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each kind of figure is compared once with a second reading of the same run, or with a hand
+calculation, by tests/test_bench_proof.py (``make bench-proof``, also part of ``make test``).
+The test runs each bench with ``signoff sim`` and then runs a copy of signoff's deck with one
+added line that writes a raw file, which must print the same figures. A second deck,
+tests/cases/figures/crossings.sp, loads that raw file and measures every edge with
+``meas ... trig ... targ``, the levels with ``meas min`` and ``meas max``, and each source's
+charge with ``integ()``. The comparisons are listed below.
+
+===============  =========================================================  ==================
+Figure           Second reading                                             Tolerance
+===============  =========================================================  ==================
+delays           trig/targ of every edge of both measured periods            1 ps
+levels           min and max of Y over the last 10% of each half-period      0.1 mV
+power            charge of each source times its voltage over two periods    1e-4 relative
+paper input      between the net energy over the A-rising halves and VDDL     bracket
+                 times the source's charge
+static power     hand sum of the operating-point branch currents, with A      1e-4 relative
+                 checked low or high in each operating point
+pdp_fj           printed power times the larger printed delay / 1000          2e-5 relative
+time step        the same deck at a 0.1 ns maximum step                       2 %
+===============  =========================================================  ==================
+
+tests/test_figures.py holds the hand calculation of pdp_fj (200 nW and 15 ns give 3.0 fJ) and
+hand-written waveforms for each limit: an output crossing just inside and just outside a
+half-period, a crossing exactly at the threshold, level windows at their edges, unequal delays,
+levels and static powers in both orders, the non-inverting sense, stuck outputs, and missing or
+garbled input, which ends the command with exit code 2.
+
+A run of ``make bench-proof`` gave the figures below (build/bench-proof/numbers.txt). lsup_dcvs_1
+runs at VDDL = 0.6 V, where it converts, and the kit's shifter at 1.0 V.
+
+==========================  ==========  ==========  ==========  ==========  ===========
+Run                         Rise ns     Fall ns     Power nW    Static pW   PDP fJ
+==========================  ==========  ==========  ==========  ==========  ===========
+dcvs1, tt, 0.6 V            6.694       22.93       398.0       1986        9.125
+dcvs1, ss, 0.6 V            13.33       28.29       400.0       160.3       11.32
+dcvs1_paper, tt, 0.6 V      6.451       22.30       387.1       803.9       8.631
+kit_lsbuf, tt, 1.0 V        0.3029      0.9566      140.1       4883        0.1340
+==========================  ==========  ==========  ==========  ==========  ===========
+
+Every second reading agreed within its tolerance. The finer step moved the dcvs1 delays by at
+most 1.3% (dcvs1_paper rise at tt, 6.451 ns against 6.533 ns). An earlier version of the decks
+stepped at 2 ns, which put delay_rise_ns 13% short at tt, so the decks now step at 0.25 ns with
+Gear integration. The kit shifter's sub-ns edges are not resolved at that step (its figures at
+1.0 V are context only, and it does not switch at 0.4 V). On the driven decks the static power
+is mostly the driver's own leakage: at tt and 0.6 V the driver's source gives 1917 pW of the
+1986 pW with A low.
+
+14.4 Results at VDDL = 0.4 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the printed figures of each bench at both corners, from the stretch rows
+of ``signoff run signoff/safesize.toml --only spec`` (build/signoff/safesize/spec/values.csv).
+lsup_scc_1 runs on its schematic, since it has no layout yet, and lsup_dcvs_1 and the kit's
+shifter on their extracted netlists. A dash marks a figure that the run does not print.
+
+===========  ======  ========  ========  ========  ==========  ======  =========
+Bench        Corner  Rise ns   Fall ns   Power nW  Static pW   PDP fJ  Levels
+===========  ======  ========  ========  ========  ==========  ======  =========
+scc1         tt      271.1     168.8     99.21     964.3       26.90   met
+scc1         ss      296.1     297.9     57.21     70.35       17.04   met
+scc1_paper   tt      90.71     175.8     97.92     20.14       17.22   met
+scc1_paper   ss      91.12     305.6     52.73     18.94       16.11   met
+dcvs1        tt      -         -         639.7     1313000     -       none
+dcvs1        ss      -         -         273.4     599800      -       none
+dcvs1_paper  tt      -         -         756.9     1312000     -       none
+dcvs1_paper  ss      -         -         378.0     599800      -       none
+kit_lsbuf    tt      -         -         16.74     973.5       -       none
+kit_lsbuf    ss      -         -         7.863     31530       -       none
+===========  ======  ========  ========  ========  ==========  ======  =========
+
+lsup_scc_1 meets both level rows on its schematic at tt and ss through the stated driver (out_low_v
+below 0.00002 V and out_high_v at least 1.79997 V). lsup_dcvs_1 and the kit's shifter do not
+switch at 0.4 V, so their runs print no delay and no level. lsup_dcvs_1 holds Y at 0 V, and one
+of its two held-input operating points draws more than 0.5 uW. The kit's
+shifter switches at 1.0 V, where its delays are 0.30 ns and 0.96 ns at tt (section 14.3).
+
+The reference paper reports, for its 180 nm SCC at 0.4 V, a delay of 23.68 ns, a total power
+of 89.23 nW, a static power of 244 pW and 59.1 um2 (its Table 1). Those figures are context
+only. Through the stated driver lsup_scc_1 takes about 300 ns at ss and 271 ns at tt for the
+edge that MN2 must pull down, and about 100 nW at tt.
 
 15 SCC Topology Study
 ---------------------

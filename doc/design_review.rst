@@ -47,8 +47,16 @@ R11, listed below.
      - A driven deck with the stated lvt driver for every shifter, driver_min_um, and the
        sizing loop on the driven deck. The specification's figures come from the driven
        deck (plan change 3.1).
-     - Release 2: a hand comparison of delay_fall_ns with the ideal source and the driver at
-       tt, and driver_min_um for every shifter at tt and ss.
+     - The scc1 and dcvs1 benches drive A through the stated driver, and the rows are taken
+       from them. tests/test_bench_proof.py compares each driven deck with its paper deck at
+       tt and requires the edge that the driver slows to grow most: on lsup_scc_1 at 0.4 V,
+       delay_rise_ns grows from 90.7 ns to 271.1 ns, because MN2 discharges R into the
+       driver, while delay_fall_ns moves from 175.8 ns to 168.8 ns; on lsup_dcvs_1 at 0.6 V
+       the fall grows from 22.30 ns to 22.93 ns and the rise from 6.45 ns to 6.69 ns
+       (datasheet section 14.3). The SCC study runs every point through the driver and bisects
+       the smallest driver at ss for its best points (section 15.6). driver_min_um as a
+       figure of every shifter at tt and ss waits for its bench (bench:driver_min in
+       signoff/pending).
    * - R3
      - high
      - A nine-step bisection that never simulates its ends reports a cell that fails
@@ -421,9 +429,10 @@ listed below with the release in which it is covered.
        stuck-low and a stuck-high waveform. tests/test_bench_proof.py runs dcvs1 at 0.4 V on
        the schematic, where Y stays at 1.8 V and signoff reports both dcvs1 level rows as not
        measured, and a stub cell with Y held low through the same deck, which gives neither
-       level. The SCC study grades a point that does not convert by the lowest level that
-       node R reached (datasheet section 15). Objective tests with two unequal excursions
-       wait for the sizing loop.
+       level. The SCC study grades a point that does not convert by how close Y came to both
+       limits and by the swing of node R (datasheet section 15.2), and tests/test_study.py
+       holds two unequal shortfalls in both orders. The sizing loop's objective tests come
+       with the loop.
    * - R14
      - high
      - OpenROAD's tapcell with a distance alone leaves 28 free sites in the first and last

@@ -16,6 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 CONFIG     = "signoff/safesize.toml"
+PENDING    = "signoff/pending"
 OUT        = Path("build/fault-proof")
 CHECKER    = "make check"
 KIT_CHECKS = ("drc", "lvs", "abutment")
@@ -118,8 +119,8 @@ def make_words(text, make, venv):
 # Reports
 # ----------------------------------------------------------------------------
 
-def kit_verdicts(path):
-    """Status of each kit check in a signoff report.json."""
+def read_checks(path):
+    """The checks of a signoff report.json, by name."""
     try:
         text = path.read_text()
     except OSError:
@@ -130,8 +131,33 @@ def kit_verdicts(path):
         raise ProofError(f"{path.name} can not be read") from None
     if not isinstance(checks, dict):
         raise ProofError(f"{path.name} has no checks")
-    return {name: checks[name].get("status", "none") if isinstance(checks.get(name), dict) else "missing"
-            for name in KIT_CHECKS}
+    return checks
+
+
+def new_failures(check):
+    """Items of one check that do not pass and stand on no pending row."""
+    items = check.get("items")
+    if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
+        raise ProofError("a check without a list of items")
+    return [item.get("name", "?") for item in items
+            if item.get("status") != "pass" and not item.get("pending")]
+
+
+def kit_verdicts(path, checks=KIT_CHECKS):
+    """Status of each named check in a signoff report.json. An open check whose every item
+    that does not pass stands on a pending row is 'pend', which the proof accepts as a pass."""
+    found = read_checks(path)
+    verdicts = {}
+    for name in checks:
+        check = found.get(name)
+        if not isinstance(check, dict):
+            verdicts[name] = "missing"
+            continue
+        status = check.get("status", "none")
+        if status == "open" and not new_failures(check):
+            status = "pend"
+        verdicts[name] = status
+    return verdicts
 
 
 def count(number, noun):
@@ -201,11 +227,71 @@ def prove(root, out, fault, config, tools):
         except ProofError as error:
             outcome.problems.append(f"signoff ({ending(code)}): {error}")
         for name, status in outcome.verdicts.items():
-            if status != "pass":
+            if status not in ("pass", "pend"):
                 outcome.problems.append(f"{name} is {status}")
 
         # checker
         judge_checker(outcome, copy, run(make_words(CHECKER, tools.make, tools.venv), copy, log), fails=True)
+    return outcome
+
+
+def load_stand_ins(config, pending):
+    """The [[fault]] entries of kit checks that a 'tool:' row of the pending list takes from
+    signoff, which the proof judges in its place."""
+    try:
+        with open(config, "rb") as handle:
+            entries = tomllib.load(handle).get("fault", [])
+        rows = Path(pending).read_text().splitlines()
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ProofError(f"{error}") from None
+    prefix = f"{Path(config).stem}:faults:"
+    tool_rows = {}
+    for row in rows:
+        words = row.split(None, 1)
+        if len(words) == 2 and words[0].startswith(prefix) and words[1].startswith("tool:"):
+            tool_rows[words[0][len(prefix):]] = words[1]
+    faults = [entry for entry in entries if entry.get("name") in tool_rows]
+    for entry in faults:
+        check = str(entry.get("fails", "")).split(":")[0]
+        if check not in KIT_CHECKS or not entry.get("patch"):
+            raise ProofError(f"{config}: fault {entry['name']} has a tool row but no patch failing "
+                             f"one of {', '.join(KIT_CHECKS)}")
+    unknown = sorted(set(tool_rows) - {entry["name"] for entry in faults})
+    if unknown:
+        raise ProofError(f"{pending}: tool rows for no fault of {config}: {', '.join(unknown)}")
+    return faults
+
+
+def prove_stand_in(root, out, fault, config, tools):
+    """Plant a fault in a copy, and require its kit check to fail on an item that no pending
+    row holds."""
+    check = fault["fails"].split(":")[0]
+    outcome = Outcome(fault["name"])
+    copy = out / fault["name"]
+    copy_project(root, copy)
+    with open(out / f"{fault['name']}.log", "w") as log:
+        if run(["patch", "-p1", "--batch", "--fuzz=0", "-i", fault["patch"]], copy, log) != 0:
+            outcome.problems.append(f"patch {fault['patch']} does not apply")
+            return outcome
+        code = run(make_words(fault.get("build", "make cells"), tools.make, tools.venv), copy, log)
+        if code != 0:
+            outcome.problems.append(f"the copy can not be built ({ending(code)})")
+            return outcome
+        report = Path("build/signoff") / Path(config).stem
+        code = run(tools.signoff + ["run", config, "--only", check, "-j", str(tools.jobs),
+                                    "--out", str(report)], copy, log)
+        try:
+            checks = read_checks(copy / report / "report.json")
+            if not isinstance(checks.get(check), dict):
+                raise ProofError(f"report.json has no {check}")
+            failing = new_failures(checks[check])
+        except ProofError as error:
+            outcome.problems.append(f"signoff ({ending(code)}): {error}")
+            return outcome
+        outcome.verdicts = {check: checks[check].get("status", "none")}
+        outcome.found = f"{check} fails {', '.join(failing)}" if failing else f"no new {check} failure"
+        if not failing:
+            outcome.problems.append(f"{check} fails on no item outside the pending list")
     return outcome
 
 
@@ -235,6 +321,12 @@ def line(outcome):
     return f"{outcome.name:<12} {verdicts}  {finding:<46} {verdict}"
 
 
+def stand_in_line(outcome):
+    """Verdict of a fault whose kit check the proof judges in signoff's place."""
+    verdict = "proven" if outcome.proven else "FAILED: " + "; ".join(outcome.problems)
+    return f"{outcome.name:<16} stand-in for signoff's faults check, {outcome.found:<40} {verdict}"
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -250,6 +342,8 @@ class Tools:
 def add_arguments(parser):
     parser.add_argument("names", nargs="*", help="faults to prove (default: every one run by make check)")
     parser.add_argument("--config", default=CONFIG, help="signoff configuration holding the faults")
+    parser.add_argument("--pending", default=PENDING,
+                        help="pending list whose 'tool:' fault rows name the faults proven here")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--signoff", default=os.environ.get("SAFESIZE_SIGNOFF", "signoff"),
                         help="signoff command (default: $SAFESIZE_SIGNOFF or signoff)")
@@ -271,6 +365,12 @@ def run_proof(args):
     tools = Tools(shlex.split(args.signoff), shlex.split(args.make),
                   str(Path(args.venv).absolute() if args.venv else root / ".venv"), args.jobs)
 
+    try:
+        stand_ins = [] if args.names else load_stand_ins(root / args.config, root / args.pending)
+    except ProofError as error:
+        print(f"fault-proof: {error}", file=sys.stderr)
+        return 2
+
     folder = root / OUT
     folder.mkdir(parents=True, exist_ok=True)
     lines = []
@@ -281,10 +381,14 @@ def run_proof(args):
         outcomes.append(prove(root, folder, fault, args.config, tools))
         lines.append(line(outcomes[-1]))
         print(lines[-1], flush=True)
+    for fault in stand_ins:
+        outcomes.append(prove_stand_in(root, folder, fault, args.config, tools))
+        lines.append(stand_in_line(outcomes[-1]))
+        print(lines[-1], flush=True)
 
     failed = sum(not outcome.proven for outcome in outcomes)
-    lines.append(f"fault-proof: {count(len(faults), 'fault')} and the clean copy, {failed} failed "
-                 f"in {time.monotonic() - start:.0f} s")
+    lines.append(f"fault-proof: {count(len(faults), 'fault')}, {count(len(stand_ins), 'stand-in')} "
+                 f"and the clean copy, {failed} failed in {time.monotonic() - start:.0f} s")
     print(lines[-1])
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return 1 if failed else 0

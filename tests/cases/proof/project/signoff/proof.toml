@@ -14,3 +14,9 @@ patch   = "tests/faults/planted.patch"
 build   = "make cells"
 command = "make check"
 says    = "li.3"
+
+[[fault]]
+name  = "island"
+patch = "tests/faults/planted.patch"
+build = "make cells"
+fails = "drc"
