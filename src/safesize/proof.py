@@ -204,18 +204,26 @@ def judge_checker(outcome, copy, code, fails):
 # Proof of one fault
 # ----------------------------------------------------------------------------
 
+def plant(root, copy, fault, tools, log, outcome):
+    """Copy the project, apply the fault's patch and build the copy; False, with the problem
+    recorded, when either step fails."""
+    copy_project(root, copy)
+    if run(["patch", "-p1", "--batch", "--fuzz=0", "-i", fault["patch"]], copy, log) != 0:
+        outcome.problems.append(f"patch {fault['patch']} does not apply")
+        return False
+    code = run(make_words(fault.get("build", "make cells"), tools.make, tools.venv), copy, log)
+    if code != 0:
+        outcome.problems.append(f"the copy can not be built ({ending(code)})")
+        return False
+    return True
+
+
 def prove(root, out, fault, config, tools):
     """Plant a fault in a copy, and judge the kit's checks and the checker there."""
     outcome = Outcome(fault["name"], fault["says"])
     copy = out / fault["name"]
-    copy_project(root, copy)
     with open(out / f"{fault['name']}.log", "w") as log:
-        if run(["patch", "-p1", "--batch", "--fuzz=0", "-i", fault["patch"]], copy, log) != 0:
-            outcome.problems.append(f"patch {fault['patch']} does not apply")
-            return outcome
-        code = run(make_words(fault.get("build", "make cells"), tools.make, tools.venv), copy, log)
-        if code != 0:
-            outcome.problems.append(f"the copy can not be built ({ending(code)})")
+        if not plant(root, copy, fault, tools, log, outcome):
             return outcome
 
         # kit checks
@@ -268,14 +276,8 @@ def prove_stand_in(root, out, fault, config, tools):
     check = fault["fails"].split(":")[0]
     outcome = Outcome(fault["name"])
     copy = out / fault["name"]
-    copy_project(root, copy)
     with open(out / f"{fault['name']}.log", "w") as log:
-        if run(["patch", "-p1", "--batch", "--fuzz=0", "-i", fault["patch"]], copy, log) != 0:
-            outcome.problems.append(f"patch {fault['patch']} does not apply")
-            return outcome
-        code = run(make_words(fault.get("build", "make cells"), tools.make, tools.venv), copy, log)
-        if code != 0:
-            outcome.problems.append(f"the copy can not be built ({ending(code)})")
+        if not plant(root, copy, fault, tools, log, outcome):
             return outcome
         report = Path("build/signoff") / Path(config).stem
         code = run(tools.signoff + ["run", config, "--only", check, "-j", str(tools.jobs),

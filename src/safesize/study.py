@@ -853,17 +853,22 @@ def format_cell(value):
     return value
 
 
-def read_table(path, columns=RUN_COLUMNS):
-    """Rows of a results table; a missing file or column fails."""
+def read_rows(path, columns, kind):
+    """Rows of a CSV table with every named column; a missing file or column fails."""
     path = Path(path)
     if not path.is_file():
-        raise StudyError(f"{path}: no results table")
+        raise StudyError(f"{path}: no {kind}")
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         missing = [column for column in columns if column not in (reader.fieldnames or [])]
         if missing:
             raise StudyError(f"{path}: no column {missing[0]}")
-        rows = list(reader)
+        return list(reader)
+
+
+def read_table(path, columns=RUN_COLUMNS):
+    """Rows of a results table; a missing file or column fails."""
+    rows = read_rows(path, columns, "results table")
     for number, row in enumerate(rows, start=2):
         if None in row.values() or row["status"] not in ("ok", "error"):
             raise StudyError(f"{path}:{number}: garbled row")
@@ -958,15 +963,7 @@ DRIVER_COLUMNS = ("reading", "point", "status", "driver_um", "area_um2", "runs",
 
 def read_drivers(path):
     """Rows of the driver table; a missing file or column or a garbled row fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no driver table")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [column for column in DRIVER_COLUMNS if column not in (reader.fieldnames or [])]
-        if missing:
-            raise StudyError(f"{path}: no column {missing[0]}")
-        rows = list(reader)
+    rows = read_rows(path, DRIVER_COLUMNS, "driver table")
     for number, row in enumerate(rows, start=2):
         if None in row.values() or row["status"] not in ("found", "not found", "error"):
             raise StudyError(f"{path}:{number}: garbled row")
