@@ -834,11 +834,13 @@ def sizes_of(row):
     return {name: as_float(row[name]) for name in SIZE_NAMES}
 
 
-def write_table(path, rows, columns=None):
+def write_table(path, rows, columns=None, banner=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     columns = columns or list(rows[0])
     with open(path, "w", newline="") as handle:
+        if banner:
+            handle.write(f"# {banner}\n")
         writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
@@ -1015,7 +1017,8 @@ def main(argv=None):
         rows = read_table(OUT / "runs.csv")
         summary = summarise(rows, readings)
         write_table(OUT / "summary.csv", summary, SUMMARY_COLUMNS)
-        write_table(SUMMARY, summary, SUMMARY_COLUMNS)
+        write_table(SUMMARY, summary, SUMMARY_COLUMNS,
+                    banner=f"{SUMMARY.name}   written by make scc-study (src/safesize/study.py)")
         errors = sum(1 for row in rows if row["status"] != "ok")
         print(f"study: {len(rows)} search runs, {errors} errors; summary in {SUMMARY}")
         total = {"all": sum(1 for row in rows if row["phase"] != "refine"),
@@ -1091,7 +1094,7 @@ def plot(table, out):
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out)
+    figure.savefig(out, metadata={"Software": "make scc-plot (src/safesize/study.py)"})
     print(f"study: {len(picked['driver'])} points through the driver and {len(picked['ideal'])} "
           f"from the ideal source, of {len(names)} readings, in {out}")
 
