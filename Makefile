@@ -104,6 +104,12 @@ device-choice:
 	done; wait
 	$(PYTHON) benches/device_figures.py build/study/devices $(DEVICE_CORNERS)
 
+# Readings of the SCC topology study, written from their generator
+.PHONY: scc-readings
+
+scc-readings:
+	PYTHONPATH=src $(BIN)/python -m safesize.readings
+
 # SCC topology study of lsup_scc_1 on 7 cores, one ngspice thread a run, and its plot
 .PHONY: scc-study scc-plot
 
