@@ -2,6 +2,7 @@
 # test_study.py   reductions of the SCC topology study
 # ----------------------------------------------------------------------------
 
+import math
 import shutil
 
 import numpy as np
@@ -12,7 +13,7 @@ from safesize import study
 
 CASE = CASES / "study"
 LIMITS = {"out_low_v": 0.18, "out_high_v": 1.62}
-RANK_COLUMNS = ("phase", "reading", "point", "corner", "source", "status", "converts")
+RANK_COLUMNS = ("phase", "reading", "point", "corner", "source", "status", "converts", "qualified")
 
 
 # ----------------------------------------------------------------------------
@@ -35,17 +36,27 @@ def test_a_reading_outside_the_table_fails():
 
 def test_every_reading_keeps_the_paper_names_and_grid():
     readings = study.load_readings()
-    assert len(readings) == 48
+    assert len(readings) == 192
     for name, reading in readings.items():
         devices = sorted(line.split()[0] for line in reading["text"].split("\n")
                          if line.startswith("XM"))
         assert devices == sorted(["XMP1", "XMP2", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7",
                                   "XMP8", "XMN1", "XMN2", "XMPO", "XMNO"]), name
-    for sizes in study.wide_points(8):
+    points, tried = study.wide_points(8)
+    assert len(points) == 8 and tried >= 8
+    for sizes in points:
+        assert study.drawable.admits(sizes)
         for key, value in sizes.items():
             assert abs(value / study.GRID - round(value / study.GRID)) < 1e-6
             if key.startswith("w"):
                 assert value >= 0.42
+
+
+def test_the_wide_points_are_the_first_drawable_ones_of_the_seed():
+    first, tried = study.wide_points(3)
+    again, _ = study.wide_points(3)
+    assert first == again
+    assert tried > 3
 
 
 @pytest.mark.parametrize("low, high, expected", [
@@ -152,16 +163,30 @@ def test_ranking_in_either_order_of_rows(reverse):
     assert [item[0][4] for item in ranked[3:5]] == [0.3, 0.5]
 
 
-def test_best_readings_take_the_family_after_the_best(monkeypatch):
-    rows = study.read_table(CASE / "rank_runs.csv", RANK_COLUMNS)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_points_that_keep_the_items_rank_alone_in_either_order(reverse, monkeypatch):
     monkeypatch.setattr(study, "sizes_of", lambda row: {})
-    readings = {name: {"gate": "other", "couple": "below"} for name in EXPECTED_ORDER}
-    readings["scc_r06"]["gate"] = readings["scc_r05"]["gate"] = "own"
-    chosen = [item[0] for item in study.best_readings(rows, readings, 2)]
-    assert chosen == ["scc_r03", "scc_r02", "scc_r05", "scc_r06"]
-    readings["scc_r03"]["gate"] = "own"
-    chosen = [item[0] for item in study.best_readings(rows, readings, 2)]
-    assert chosen == ["scc_r03", "scc_r02", "scc_r05"]
+    rows = study.read_table(CASE / "rank_runs.csv", RANK_COLUMNS)
+    if reverse:
+        rows = rows[::-1]
+    assert [item[2] for item in study.rank_points(rows, keeping=True)] == [
+        "scc_r04", "scc_r06", "scc_r07"]
+    assert [item[0] for item in study.best_readings(rows, 2, keeping=True)] == [
+        "scc_r04", "scc_r06"]
+
+
+def test_a_chosen_point_keeps_the_items_where_one_does():
+    rows = study.read_table(CASE / "rank_runs.csv", RANK_COLUMNS)
+    extra = [dict(row, point="9", qualified="False" if row["qualified"] else "",
+                  area_um2="1") for row in rows if row["reading"] == "scc_r04"]
+    for row in extra:
+        if row["corner"] == "ss" and row["source"] == "driver":
+            row.update(converts="True", delay_rise_ns="5", delay_fall_ns="5")
+    readings = {name: {} for name in EXPECTED_ORDER}
+    chosen = study.chosen_points(rows + extra, readings)
+    assert chosen["scc_r04"][:2] == ("wide", 3)
+    assert chosen["scc_r01"][:2] == ("wide", 0)
+    assert list(chosen) == list(readings)
 
 
 def test_ranking_of_a_point_without_a_run_fails():
@@ -213,11 +238,6 @@ def test_a_garbled_driver_table_fails():
 def test_a_missing_driver_table_fails(tmp_path):
     with pytest.raises(study.StudyError, match="no driver table"):
         study.read_drivers(tmp_path / "drivers.csv")
-
-
-def test_garbled_operating_points_fail():
-    with pytest.raises(study.StudyError, match="unparsed line"):
-        study.read_ops(CASE / "ops_garbled.txt")
 
 
 # ----------------------------------------------------------------------------
@@ -283,16 +303,17 @@ POINT = {"wn1": 4.0, "ln1": 0.35, "wn2": 4.0, "ln2": 0.35, "wp12": 0.42, "lp12":
          "wno": 1.0, "lno": 0.15, "wpo": 0.42, "lpo": 0.5}
 
 
-def test_one_probed_run_gives_figures_and_statements(tmp_path):
+def test_one_probed_run_gives_figures_and_items(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     reading = study.load_readings()["scc_r01"]
     figures = study.simulate(tmp_path / "run", reading, POINT, "tt", "ideal", probe=True)
     for name in ("power_total_nw", "power_static_pw", "r_low_v", "r_high_v"):
         assert name in figures
-    checked = study.statements(reading, tmp_path / "run")
-    for name in ("s1", "s2", "s3", "s4"):
-        assert checked[name] in (True, False)
+    columns = study.item_columns(figures["items"])
+    for name in ("q1", "q2", "q3", "q4", "q5", "qualified"):
+        assert columns[name] in (True, False)
+    assert columns["q4"] is True
 
 
 def test_a_simulator_error_is_an_error(tmp_path):
@@ -305,7 +326,7 @@ def test_a_simulator_error_is_an_error(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Pattern search
+# Grades and the search's objective
 # ----------------------------------------------------------------------------
 
 def driven(low, high, margin, swing, rise=300.0, fall=250.0):
@@ -347,13 +368,132 @@ def test_corner_grade_of_garbled_figures_fails(figures):
         study.corner_grade(figures, LIMITS)
 
 
-def test_neighbours_stay_inside_the_bounds_and_on_the_grid():
-    sizes = study.snap({name: high for name, _, high in study.DIMS})
-    trials = study.neighbours(sizes, 1.6)
-    assert len(trials) == len(study.DIMS)
-    for trial in trials:
-        changed = [name for name in sizes if trial[name] != sizes[name]]
-        assert len(changed) == 1
-        low = dict((name, low) for name, low, _ in study.DIMS)[changed[0]]
-        assert low <= trial[changed[0]] < sizes[changed[0]]
-        assert trial[changed[0]] == study.on_grid(trial[changed[0]])
+def test_size_trials_change_one_size_each_by_a_tenth():
+    sizes = study.snap({name: math.sqrt(low * high) for name, low, high in study.DIMS})
+    trials = study.size_trials(sizes)
+    assert len(trials) == 2 * len(study.DIMS)
+    for name, sense, trial in trials:
+        changed = [key for key in sizes if trial[key] != sizes[key]]
+        assert changed in ([name], [])
+        expected = sizes[name] * (1.1 if sense == "up" else 1 / 1.1)
+        assert trial[name] == pytest.approx(expected, abs=0.02 * expected + 0.005)
+
+
+def record(tt=None, ss=None, qualified=True, margin=0.05, status="ok"):
+    return {"status": status, "tt": tt, "ss": ss, "qualified": qualified, "q_margin": margin}
+
+
+CONVERTING = driven(0.0, 1.8, 0.18, 1.7, rise=300.0, fall=250.0)
+STUCK = driven(None, None, -1.62, 0.3)
+
+
+def test_objective_orders_its_tiers():
+    both = study.objective(record(CONVERTING, CONVERTING), LIMITS)
+    tt_only = study.objective(record(CONVERTING, STUCK), LIMITS)
+    neither = study.objective(record(STUCK), LIMITS)
+    breaking = study.objective(record(qualified=False, margin=-0.3), LIMITS)
+    error = study.objective(record(status="error"), LIMITS)
+    assert both == pytest.approx(0.3)
+    assert tt_only == pytest.approx(3 + 1.62 - 0.05 * 0.3)
+    assert neither == pytest.approx(10 + 1.62 - 0.05 * 0.3)
+    assert breaking == pytest.approx(100.3)
+    assert both < tt_only < neither < breaking < error
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_objective_takes_the_ss_delay_whichever_corner_is_slower(order):
+    slow = driven(0.0, 1.8, 0.18, 1.7, rise=400.0, fall=100.0)
+    fast = driven(0.0, 1.8, 0.18, 1.7, rise=200.0, fall=100.0)
+    corners = (slow, fast)
+    value = study.objective(record(corners[order[0]], corners[order[1]]), LIMITS)
+    assert value == pytest.approx(corners[order[1]]["delay_rise_ns"] / 1000)
+
+
+@pytest.mark.parametrize("margins", [(-0.3, -0.1), (-0.1, -0.3)])
+def test_objective_of_unequal_item_margins_in_either_order(margins):
+    values = [study.objective(record(qualified=False, margin=m), LIMITS) for m in margins]
+    assert (values[0] < values[1]) is (margins[0] > margins[1])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_objective_of_unequal_ss_shortfalls_in_either_order(order):
+    near, far = driven(None, None, -0.1, 1.0), driven(None, None, -1.5, 0.2)
+    pair = (near, far)
+    values = [study.objective(record(CONVERTING, pair[index]), LIMITS) for index in order]
+    assert (values[0] < values[1]) is (order[0] == 0)
+
+
+def test_drawable_margin_is_negative_past_the_row_and_under_the_least_length():
+    sizes = study.snap({name: low for name, low, _ in study.DIMS})
+    assert study.drawable_margin(dict(sizes, lp12=0.18, lp34=0.18, lp56=0.18, lp78=0.18,
+                                      lpo=0.18, ln1=0.18, ln2=0.18)) > 0
+    assert study.drawable_margin(dict(sizes, lp56=0.15)) < 0
+    assert study.drawable_margin(dict(sizes, lp34=20.0)) < 0
+
+
+def test_search_runs_only_drawable_points_and_keeps_the_count(monkeypatch, tmp_path):
+    """The search with a stub in place of ngspice: every point it evaluates can be drawn, and
+    the count is the population times the generations plus one, less repeats."""
+    seen = []
+
+    def fake(reading, sizes, folder, limits):
+        seen.append(sizes)
+        delay = 200.0 + 100.0 * sizes["lp56"]
+        figures = driven(0.0, 1.8, 0.18, 1.7, rise=delay, fall=delay)
+        return {"status": "ok", "error": "", "runs": 3, "tt": figures, "ss": figures,
+                "qualified": True, "q_margin": 0.1}
+
+    monkeypatch.setattr(study, "evaluate", fake)
+    monkeypatch.setattr(study, "OUT", tmp_path)
+    records = study.de_search("scc_r04", {}, LIMITS, generations=2, popsize=1, workers=2)
+    assert 0 < len(records) <= 15 * 3
+    assert len(records) == len(seen)
+    assert all(study.drawable.admits(record["sizes"]) for record in records)
+    assert len({tuple(sorted(record["sizes"].items())) for record in records}) == len(records)
+
+
+def searched_row(index, delay, area, qualified="True", ss="True", ss_ideal=""):
+    return {"reading": "scc_r04", "index": str(index), "status": "ok", "qualified": qualified,
+            "tt_converts": "True", "ss_converts": ss, "ss_ideal_converts": ss_ideal,
+            "ss_delay_ns": str(delay) if ss == "True" else "", "area_um2": str(area),
+            "objective": str(delay / 1000 if ss == "True" else 3.5)}
+
+
+def test_best_searched_point_by_ss_delay_band_then_area_in_either_order():
+    rows = [searched_row(1, 300, 5), searched_row(2, 301, 4), searched_row(3, 100, 1, "False"),
+            searched_row(4, 0, 1, ss="False"), searched_row(5, 306, 0.5)]
+    for order in (rows, rows[::-1]):
+        assert study.best_searched(order)["scc_r04"]["index"] == "2"
+
+
+def test_fallback_takes_points_that_convert_at_ss_from_the_ideal_source():
+    rows = [searched_row(1, 0, 5, ss="False", ss_ideal="True"),
+            searched_row(2, 0, 4, ss="False", ss_ideal="False"),
+            searched_row(3, 0, 1, "False", ss="False", ss_ideal="True")]
+    assert study.best_searched(rows) == {}
+    for order in (rows, rows[::-1]):
+        assert study.best_fallback(order)["scc_r04"]["index"] == "1"
+
+
+def test_a_missing_search_table_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no search table"):
+        study.read_searched(tmp_path / "de.csv")
+
+
+def test_a_garbled_item_of_a_probed_run_fails(tmp_path):
+    rows = (CASE / "rank_runs.csv").read_text().replace("ideal,ok,True,5,5,0.01,1.79,0.01,10,0.1,1.7,False",
+                                                       "ideal,ok,True,5,5,0.01,1.79,0.01,10,0.1,1.7,kept", 1)
+    (tmp_path / "runs.csv").write_text(rows)
+    with pytest.raises(study.StudyError, match="'kept' is not True or False"):
+        study.read_table(tmp_path / "runs.csv", RANK_COLUMNS)
+
+
+def test_the_box_top_is_the_last_drawable_size_of_each_range():
+    least = {name: max(low, 0.18) if name.startswith("l") else low for name, low, _ in study.DIMS}
+    least.update(study.FIXED)
+    for name, _, top in study.DIMS:
+        assert study.drawable.admits(study.drawable.snap_widths(dict(least, **{name: top}))), name
+        ranged = dict((key, high) for key, _, high in study.RANGES)[name]
+        if top < ranged:
+            over = study.drawable.snap_widths(dict(least, **{name: round(top + 0.005, 3)}))
+            assert not study.drawable.admits(over), name

@@ -10,21 +10,27 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import NonlinearConstraint, differential_evolution
 from scipy.stats import qmc
 
+from safesize import drawable
 from safesize import figures as fig
+from safesize import statements
 
 READINGS = Path("benches/scc_readings.cdl")
 DECKS    = {"driver": Path("benches/scc1_driven.sp"), "ideal": Path("benches/scc1_paper.sp")}
 LIMITS   = Path("signoff/safesize.limits.toml")
 OUT      = Path("build/study/scc")
 SUMMARY  = Path("doc/scc_study.csv")
+SEARCHED = Path("doc/scc_search.csv")
+ITEMS_TABLE = Path("doc/scc_items.csv")
 PLOT     = Path("doc/figures/scc_study.png")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL     = "lsup_scc_1"
@@ -40,53 +46,109 @@ JOBS     = max(1, (os.cpu_count() or 2) - 1)
 # 100 ns and more, so its runs step at 2 ns at most, three times faster.
 STUDY_MAX_STEP = "2n"
 
-# Fixed seeds and counts of the two searches
+# Fixed seeds and counts of the two Latin-hypercube searches
 WIDE_SEED     = 1
 WIDE_POINTS   = 40
 NARROW_SEED   = 2
 NARROW_POINTS = 96
 NARROW_COUNT  = 4
 NARROW_SPAN   = 3.0
+DRAW_BATCHES  = 200
 
-# The text's s1 has MP1 on with L low and MP6 on with A high, which asks for MP1 / MP2 gated
-# by their own branch node and MP5 / MP6 cross-coupled below the diodes. The narrow search
-# and the driver bisection take the best readings overall and the best of this family.
-FAMILY = {"gate": "own", "couple": "below"}
+# Differential evolution on every reading that keeps q1 to q5 at some point: a first
+# population of the first DE_POPSIZE x 15 drawable Latin-hypercube points of DE_SEED, then
+# DE_GENERATIONS generations with no tolerance, so that every search runs the same count of
+# points.
+DE_SEED          = 1
+DE_POPSIZE       = 4
+DE_GENERATIONS   = 20
+DE_MUTATION      = (0.5, 1.0)
+DE_RECOMBINATION = 0.7
+
+# Objective of one point, smaller is better, in tiers: a run in error; a point that breaks
+# q1 to q5 (by their least margin); one that keeps them but does not convert at tt through
+# the driver, or converts there but not at ss (each by how close it came); and one that
+# converts at both, by its worst delay at ss in us
+DE_ERROR   = 1000.0
+DE_BROKEN  = 100.0
+DE_NOT_TT  = 10.0
+DE_NOT_SS  = 3.0
+
+# Worst delays at ss within this many ns are ranked as equal and then go by gate area,
+# since the study's runs step at 2 ns
+DELAY_BAND_NS = 5.0
+
+# Grade of a driven run that does not convert: the output margin plus this weight on the swing
+# of R, so that points whose Y never moves still differ
+SWING_WEIGHT = 0.05
+GRADE_DELAY_NS = 100.0
 
 # The stated driver and the ends of the driver bisection, NMOS width in um
-# Pattern search from the best points of the best readings, on the driven deck at tt and ss.
-# A sweep multiplies and divides each size by the step in turn and moves to the best trial
-# that grades higher; a sweep with none shortens the step to its square root.
-REFINE_COUNT    = 4
-REFINE_SWEEPS   = 10
-REFINE_STEP     = 1.6
-REFINE_DELAY_NS = 100.0
-SWING_WEIGHT    = 0.05
-
 DRIVER_UM    = 4.0
 DRIVER_ENDS  = (1.0, 64.0)
 DRIVER_STEPS = 6
-DRIVER_COUNT = 4
 
-# Search ranges in um, sampled on a log scale; paired devices share one size.
-# pfet_01v8_hvt starts at 0.47 um: at ss the kit's model stops with a negative
-# Dsub below about 0.46 um for L near 0.5 um and from L = 7 um up.
+# Best qualifying points that get the driver bisection and the trials of each size times and
+# over ROBUST_FACTOR
+ROBUST_COUNT  = 4
+ROBUST_FACTOR = 1.1
+
+# Ranges in um; paired devices share one size. Lengths start at the kit's 0.15 um, and the
+# drawable check refuses those under the relaxed 0.18 um. pfet_01v8_hvt starts at 0.47 um: at
+# ss the kit's model stops with a negative Dsub below about 0.46 um for L near 0.5 um and
+# from L = 7 um up.
 GRID = 0.005
 WMIN = 0.42
-DIMS = (
+RANGES = (
     ("wn1",  0.42, 12.0), ("ln1",  0.15, 1.0),
     ("wn2",  0.42, 12.0), ("ln2",  0.15, 1.0),
     ("wp12", 0.47, 4.0),  ("lp12", 0.15, 20.0),
     ("wp34", 0.47, 4.0),  ("lp34", 0.15, 20.0),
-    ("wp56", 0.47, 4.0),  ("lp56", 0.5, 20.0),
+    ("wp56", 0.47, 4.0),  ("lp56", 0.15, 20.0),
     ("wp78", 0.47, 4.0),  ("lp78", 0.15, 4.0),
     ("wno",  0.42, 2.0),
     ("wpo",  0.47, 4.0),  ("lpo",  0.15, 1.0),
 )
-FIXED = {"lno": 0.15}
+FIXED = {"lno": 0.18}
+LEAST_DRAWN = 0.18
+
+
+def drawable_box(ranges=RANGES):
+    """Each range with its top lowered to the largest size that can be drawn while every
+    other size is at its least, so that the box holds every drawable point."""
+    least = {name: max(low, LEAST_DRAWN) if name.startswith("l") else low
+             for name, low, _ in ranges}
+    least.update(FIXED)
+    box = []
+    for name, low, high in ranges:
+        steps = [round(low + index * GRID, 3) for index in range(int(round((high - low) / GRID)) + 1)]
+        start = max(0, next(index for index, value in enumerate(steps) if value >= least[name]))
+        if not drawable.admits(dict(least, **{name: steps[start]})):
+            raise ValueError(f"{name}: no drawable point with the other sizes at their least")
+
+        # the row's need grows with a size above its least, so the largest fit is bisected
+        fits, over = start, len(steps)
+        while over - fits > 1:
+            middle = (fits + over) // 2
+            if drawable.admits(drawable.snap_widths(dict(least, **{name: steps[middle]}))):
+                fits = middle
+            else:
+                over = middle
+        box.append((name, low, steps[fits]))
+    return tuple(box)
+
+
+# The searched box: the ranges within the drawable tops, sampled on a log scale
+DIMS = drawable_box()
 PAIRS = (("wn1", "ln1"), ("wn2", "ln2"), ("wp12", "lp12"), ("wp12", "lp12"), ("wp34", "lp34"),
          ("wp34", "lp34"), ("wp56", "lp56"), ("wp56", "lp56"), ("wp78", "lp78"), ("wp78", "lp78"),
          ("wno", "lno"), ("wpo", "lpo"))
+
+# Reading r41 at the sizes of the release-2 schematic, judged beside the search as a variant
+VARIANT = ("scc_r41", {"wn1": 1.56, "ln1": 0.375, "wn2": 4.72, "ln2": 0.73, "wp12": 0.85,
+                       "lp12": 0.22, "wp34": 0.61, "lp34": 1.17, "wp56": 1.555, "lp56": 1.19,
+                       "wp78": 0.47, "lp78": 0.19, "wno": 0.565, "lno": 0.15, "wpo": 0.93,
+                       "lpo": 0.15})
 
 # The corner's model files, in the order that signoff writes them
 MODEL_FILES = (
@@ -101,11 +163,8 @@ MODEL_FILES = (
 MC_PARAMS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
              "mismatch_factor=1")
 
-# Inner nodes written beside the deck's own wave.txt, for the study's grading
+# Inner nodes written beside the deck's own wave.txt, for the study's grades
 INNER = ("r", "l", "rt", "lt", "hr", "hl")
-DEVICES = ("xmp1", "xmp2", "xmp3", "xmp4", "xmp5", "xmp6", "xmp7", "xmp8", "xmn1", "xmn2")
-OP_PARAMS = ("vgs", "vth", "vds", "vdsat", "id")
-MODEL_OF = {"xmn1": "nfet_01v8_lvt", "xmn2": "nfet_01v8_lvt"}
 
 # ngspice output that stops a run as an error
 SIM_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
@@ -114,6 +173,8 @@ SIM_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) ab
 FIGURES = ("delay_rise_ns", "delay_fall_ns", "out_low_v", "out_high_v", "power_total_nw",
            "power_static_pw", "pdp_fj", "driver_power_nw", "y_margin_v", "r_low_v", "r_high_v",
            "r_swing_v")
+ITEMS = ("q1", "q2", "q3", "q4", "q5")
+CHECKED = ITEMS + ("qualified", "q_margin", "q_why")
 
 
 class StudyError(Exception):
@@ -172,10 +233,11 @@ def reading_name(reading):
     return re.match(r"\.SUBCKT (\S+)", reading["text"]).group(1)
 
 
-def run_deck(deck_path, corner, driver_um=None, probe=False):
+def run_deck(deck_path, corner, driver_um=None, probe=None):
     """The run deck as signoff assembles its own: the corner's model includes, seed,
     temperature, vdd and vddl, the cell netlist, then the deck without its title line. The
-    study adds its maximum step, the inner nodes and, when probed, the devices' figures."""
+    study adds its maximum step, the inner nodes and, for a probed run, the vectors of the
+    statement check (probe, a list) in probe.txt."""
     lines = Path(deck_path).read_text().split("\n")[1:]
     head = [f"* study run at {corner}, {VDD} V, {TEMP} C"]
     head += [f".param {param}" for param in MC_PARAMS]
@@ -192,34 +254,21 @@ def run_deck(deck_path, corner, driver_um=None, probe=False):
                 raise StudyError(f"{deck_path}: tran line without a maximum step")
             line = " ".join(words[:4] + [STUDY_MAX_STEP])
             steps += 1
+            if probe:
+                body.append("save all " + " ".join(vector for vector in probe
+                                                   if vector.startswith("@")))
         if driver_um is not None and line.startswith(".param driver_um"):
             line = f".param driver_um = {driver_um:g}"
-        if line.startswith("tran ") and probe:
-            body.append("save all " + " ".join(f"{device_vector(d, p)}" for d in ("xmp3", "xmp4")
-                                                for p in ("vdsat", "id")))
         body.append(line)
         if line.startswith("wrdata wave.txt"):
-            columns = " ".join(f"v(xdut.{node})" for node in INNER)
+            body.append("wrdata inner.txt " + " ".join(f"v(xdut.{node})" for node in INNER))
             if probe:
-                columns += " " + " ".join(device_vector(d, p) for d in ("xmp3", "xmp4")
-                                          for p in ("vdsat", "id"))
-            body.append(f"wrdata inner.txt {columns}")
-        if probe and line.startswith("echo \"a_") and "static.txt" in line:
-            state = line.split()[1].strip('"')
-            for device in DEVICES:
-                for param in OP_PARAMS:
-                    body.append(f"let op_value = {device_vector(device, param)}")
-                    body.append(f"echo \"{state} {device} {param} $&op_value\" >> ops.txt")
+                body.append("wrdata probe.txt " + " ".join(probe))
     if steps != 1:
         raise StudyError(f"{deck_path}: {steps} tran lines, not one")
     if driver_um is not None and not any(line.startswith(".param driver_um") for line in body):
         raise StudyError(f"{deck_path}: no .param driver_um line")
     return "\n".join(head + body) + "\n"
-
-
-def device_vector(device, param):
-    model = MODEL_OF.get(device, "pfet_01v8_hvt")
-    return f"@m.xdut.{device}.msky130_fd_pr__{model}[{param}]"
 
 
 # ----------------------------------------------------------------------------
@@ -231,32 +280,51 @@ def on_grid(value):
 
 
 def snap(sizes):
-    """Sizes on the 0.005 um grid, no width under 0.42 um, with the fixed lengths."""
+    """Sizes on the 0.005 um grid with the fixed lengths, each width a whole count of
+    fingers that fit the template's band (drawable.snap_widths)."""
     out = dict(FIXED)
     for name, value in sizes.items():
         value = on_grid(value)
         out[name] = max(value, WMIN) if name.startswith("w") else max(value, 0.15)
-    return out
+    return drawable.snap_widths(out)
+
+
+def scaled(row):
+    """Sizes of one unit-cube row over DIMS on a log scale."""
+    return {name: math.exp(math.log(low) + u * (math.log(high) - math.log(low)))
+            for (name, low, high), u in zip(DIMS, row)}
+
+
+def drawn_sample(seed, count, sizes_of_row):
+    """The first count points that can be drawn, from 'count'-point Latin-hypercube batches
+    of one generator, and the number of points drawn to get them."""
+    sampler = qmc.LatinHypercube(d=len(DIMS), seed=seed)
+    points, tried = [], 0
+    for _ in range(DRAW_BATCHES):
+        for row in sampler.random(count):
+            tried += 1
+            sizes = snap(sizes_of_row(row))
+            if drawable.admits(sizes):
+                points.append(sizes)
+                if len(points) == count:
+                    return points, tried
+    raise StudyError(f"only {len(points)} of {tried} points can be drawn")
 
 
 def wide_points(count=WIDE_POINTS, seed=WIDE_SEED):
-    """Latin hypercube points over DIMS on a log scale."""
-    unit = qmc.LatinHypercube(d=len(DIMS), seed=seed).random(count)
-    return [snap({name: math.exp(math.log(low) + u * (math.log(high) - math.log(low)))
-                  for (name, low, high), u in zip(DIMS, row)}) for row in unit]
+    """Drawable Latin-hypercube points over DIMS on a log scale."""
+    return drawn_sample(seed, count, scaled)
 
 
 def narrow_points(centre, count=NARROW_POINTS, seed=NARROW_SEED, span=NARROW_SPAN):
-    """Latin hypercube points within a factor span of centre, inside DIMS."""
-    unit = qmc.LatinHypercube(d=len(DIMS), seed=seed).random(count)
-    points = []
-    for row in unit:
+    """Drawable Latin-hypercube points within a factor span of centre, inside DIMS."""
+    def sizes_of_row(row):
         sizes = {}
         for (name, low, high), u in zip(DIMS, row):
             lo, hi = max(low, centre[name] / span), min(high, centre[name] * span)
             sizes[name] = math.exp(math.log(lo) + u * (math.log(hi) - math.log(lo)))
-        points.append(snap(sizes))
-    return points
+        return sizes
+    return drawn_sample(seed, count, sizes_of_row)
 
 
 def gate_area(sizes):
@@ -269,13 +337,16 @@ def gate_area(sizes):
 # ----------------------------------------------------------------------------
 
 def simulate(folder, reading, sizes, corner, source, driver_um=None, probe=False, limits=None):
-    """Figures of one run in its own folder; any failure raises StudyError."""
+    """Figures of one run in its own folder, with the items q1 to q5 when probed; any
+    failure raises StudyError."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(cell_netlist(reading, sizes))
-    (folder / "run.sp").write_text(run_deck(DECKS[source], corner, driver_um, probe))
+    netlist = cell_netlist(reading, sizes)
+    (folder / "cells.spice").write_text(netlist)
+    vectors = statements.probe_vectors(netlist) if probe else None
+    (folder / "run.sp").write_text(run_deck(DECKS[source], corner, driver_um, vectors))
     if shutil.which("ngspice") is None:
         raise StudyError("ngspice is not on PATH")
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -286,7 +357,18 @@ def simulate(folder, reading, sizes, corner, source, driver_um=None, probe=False
     found = SIM_ERROR.search(log)
     if found:
         raise StudyError(f"{folder}: ngspice said '{found.group(0).strip()}'")
-    return read_run(folder, limits)
+    figures = read_run(folder, limits)
+    if probe:
+        figures["items"] = check_run(netlist, folder)
+    return figures
+
+
+def check_run(netlist, folder):
+    """q1 to q5 of a probed run folder."""
+    try:
+        return statements.check(netlist, fig.read_wave(Path(folder) / "probe.txt"))
+    except (statements.StatementError, fig.FigureError) as error:
+        raise StudyError(f"{folder}: {error}") from None
 
 
 def read_run(folder, limits=None):
@@ -362,6 +444,16 @@ def worst_delay(figures):
     return max(rise, fall)
 
 
+def item_columns(items):
+    """The items of one probed run as table columns."""
+    out = {name: items[name].kept for name in ITEMS}
+    out["qualified"] = statements.qualifies(items)
+    out["q_margin"] = round(statements.margin(items), 4)
+    out["q_why"] = "; ".join(f"{name} {items[name].why}" for name in ITEMS
+                             if not items[name].kept)
+    return out
+
+
 def run_job(job, limits):
     """One row of the results table; a failure is a row with status error."""
     row = {key: job[key] for key in ("phase", "reading", "point", "corner", "source")}
@@ -369,8 +461,10 @@ def run_job(job, limits):
     row["area_um2"] = round(gate_area(job["sizes"]), 4)
     try:
         figures = simulate(job["folder"], job["reading_data"], job["sizes"], job["corner"],
-                           job["source"], job.get("driver_um"), limits=limits)
+                           job["source"], job.get("driver_um"), job.get("probe", False), limits)
         row.update({name: figures.get(name) for name in FIGURES})
+        if "items" in figures:
+            row.update(item_columns(figures["items"]))
         row["converts"] = converts(figures, limits)
         row["status"] = "ok"
         row["error"] = ""
@@ -388,6 +482,7 @@ def run_all(jobs, limits, workers=JOBS):
 
 
 def make_jobs(phase, readings, points_of):
+    """The four runs of each point; the run at tt from the ideal source is probed."""
     jobs = []
     for name, reading in readings.items():
         for index, sizes in enumerate(points_of[name]):
@@ -396,6 +491,7 @@ def make_jobs(phase, readings, points_of):
                     jobs.append({"phase": phase, "reading": name, "point": index,
                                  "corner": corner, "source": source, "sizes": sizes,
                                  "reading_data": reading,
+                                 "probe": (corner, source) == ("tt", "ideal"),
                                  "folder": OUT / phase / name / f"p{index:03d}_{corner}_{source}"})
     return jobs
 
@@ -436,12 +532,20 @@ def point_key(runs):
             -round(as_float(ss["y_margin_v"]), 2), -as_float(ss["r_swing_v"]), area)
 
 
+def qualified(runs):
+    """True when the point's probed run keeps q1 to q5."""
+    probed = runs.get(("tt", "ideal"))
+    if probed is None or probed["status"] != "ok":
+        return False
+    return as_bool(probed["qualified"])
+
+
 def as_bool(value):
     if isinstance(value, (bool, np.bool_)):
         return bool(value)
     if value in ("True", "False"):
         return value == "True"
-    raise StudyError(f"converts is {value!r}, not True or False")
+    raise StudyError(f"{value!r} is not True or False")
 
 
 def as_float(value):
@@ -454,16 +558,41 @@ def as_float(value):
     return number
 
 
-def rank_points(rows):
-    """(key, phase, reading, point, runs) of every point, best first."""
+def rank_points(rows, keeping=False):
+    """(key, phase, reading, point, runs) of every point, best first; with keeping, only the
+    points that keep q1 to q5."""
     ranked = [(point_key(runs), phase, reading, point, runs)
-              for (phase, reading, point), runs in by_point(rows).items()]
+              for (phase, reading, point), runs in by_point(rows).items()
+              if not keeping or qualified(runs)]
     return sorted(ranked, key=lambda item: (item[0], item[2], item[1], item[3]))
 
 
+def chosen_points(rows, readings):
+    """{reading: (phase, point, runs)}: each reading's best point that keeps q1 to q5, or its
+    best point where none does."""
+    chosen = {}
+    for ranked in (rank_points(rows), rank_points(rows, keeping=True)):
+        for _, phase, name, point, runs in reversed(ranked):
+            chosen[name] = (phase, point, runs)
+    return {name: chosen[name] for name in readings if name in chosen}
+
+
+def best_readings(rows, count, keeping=False):
+    """(reading, phase, point, sizes) of the best point of each of the count best readings,
+    leaving out points with a run in error."""
+    chosen = []
+    for key, phase, reading, point, runs in rank_points(rows, keeping):
+        if key[0] < 2 and reading not in [item[0] for item in chosen]:
+            chosen.append((reading, phase, point, sizes_of(runs[("ss", "driver")])))
+            if len(chosen) == count:
+                break
+    return chosen
+
+
 def summarise(rows, readings):
-    """One summary row per reading: counts at each corner and source, and its best point."""
-    ranked = rank_points(rows)
+    """One summary row per reading: counts at each corner and source, the points that keep
+    q1 to q5, and its chosen point with its items."""
+    chosen = chosen_points(rows, readings)
     summary = []
     for name in readings:
         out = {"reading": name}
@@ -477,18 +606,21 @@ def summarise(rows, readings):
                 out[f"{corner}_{source}_conv"] = sum(1 for row in these if row["status"] == "ok"
                                                      and as_bool(row["converts"]))
                 out[f"{corner}_{source}_err"] = sum(1 for row in these if row["status"] != "ok")
-        best = next((item for item in ranked if item[2] == name), None)
-        if best is not None:
-            key, phase, _, point, runs = best
-            out["best"] = f"{phase}/p{point:03d}"
-            out["best_area_um2"] = runs[("ss", "driver")]["area_um2"]
+        out["keeping"] = sum(1 for runs in by_point(mine).values() if qualified(runs))
+        if name in chosen:
+            phase, point, runs = chosen[name]
+            out["chosen"] = f"{phase}/p{point:03d}"
+            out["chosen_area_um2"] = runs[("ss", "driver")]["area_um2"]
             for corner, source in (("ss", "driver"), ("tt", "driver"), ("ss", "ideal")):
                 row = runs[(corner, source)]
                 tag = f"{corner}_{source}"
                 out[f"{tag}_delay_ns"] = worst_delay_text(row)
                 out[f"{tag}_power_nw"] = number_text(row.get("power_total_nw"))
-            for name in ("y_margin_v", "r_low_v", "r_swing_v"):
-                out[f"ss_driver_{name}"] = number_text(runs[("ss", "driver")].get(name))
+            for key in ("y_margin_v", "r_low_v", "r_swing_v"):
+                out[f"ss_driver_{key}"] = number_text(runs[("ss", "driver")].get(key))
+            probed = runs[("tt", "ideal")]
+            for key in CHECKED:
+                out[key] = probed.get(key, "") if probed["status"] == "ok" else ""
         summary.append(out)
     return summary
 
@@ -506,7 +638,7 @@ def number_text(value):
 
 
 # ----------------------------------------------------------------------------
-# Driver bisection
+# Driver bisection and size trials
 # ----------------------------------------------------------------------------
 
 def bisect_driver(passes, ends=DRIVER_ENDS, steps=DRIVER_STEPS):
@@ -539,175 +671,32 @@ def bisect_driver(passes, ends=DRIVER_ENDS, steps=DRIVER_STEPS):
 def driver_search(reading, sizes, folder, limits):
     """bisect_driver on the driven bench at ss for one point."""
     def passes(um):
-        figures = simulate(Path(folder) / f"d{um:g}", reading, sizes, "ss", "driver", driver_um=um)
+        figures = simulate(Path(folder) / f"d{um:g}", reading, sizes, "ss", "driver",
+                           driver_um=um, limits=limits)
         return converts(figures, limits)
     return bisect_driver(passes)
 
 
-# ----------------------------------------------------------------------------
-# Statement check
-# ----------------------------------------------------------------------------
-
-def read_ops(path):
-    """{state: {device: {param: value}}} from lines 'STATE DEVICE PARAM VALUE'."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no operating points")
-    ops = {}
-    for number, line in enumerate(path.read_text().split("\n"), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            state, device, param, value = fields
-            value = float(value)
-        except ValueError:
-            raise StudyError(f"{path}:{number}: unparsed line") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{path}:{number}: not a finite value")
-        ops.setdefault(state, {}).setdefault(device, {})[param] = value
-    for state in fig.STATIC_STATES:
-        for device in DEVICES:
-            for param in OP_PARAMS:
-                if param not in ops.get(state, {}).get(device, {}):
-                    raise StudyError(f"{path}: no {state} {device} {param}")
-    return ops
+def size_trials(sizes, factor=ROBUST_FACTOR):
+    """(name, sense, sizes) with each searched size multiplied, then divided, by factor."""
+    trials = []
+    for name, _, _ in DIMS:
+        for sense, scale in (("up", factor), ("down", 1 / factor)):
+            trials.append((name, sense, snap(dict(sizes, **{name: sizes[name] * scale}))))
+    return trials
 
 
-# Gate and source nodes of MP1 to MP4 in each reading, for Vgs from node voltages
-def gate_source(reading, device):
-    text = reading["text"]
-    found = re.search(rf"^X{device[1:].upper()} +(\S+) +(\S+) +(\S+) ", text, re.M)
-    if not found:
-        raise StudyError(f"{reading_name(reading)}: no {device}")
-    return found.group(2).lower(), found.group(3).lower()
-
-
-def node_volts(inner, node, at):
-    if node == "vpwr":
-        return VDD
-    if node == "vgnd":
-        return 0.0
-    key = f"v(xdut.{node})"
-    if key not in inner:
-        raise StudyError(f"no column {key}")
-    return fig.sample(inner["time"], inner[key], at)
-
-
-def vgs_at(reading, inner, device, at):
-    gate, source = gate_source(reading, device)
-    return node_volts(inner, gate, at) - node_volts(inner, source, at)
-
-
-def on_at(reading, inner, vth, device, at):
-    """On when |Vgs| from the node voltages exceeds the model's |Vth| from the operating point."""
-    return abs(vgs_at(reading, inner, device, at)) > abs(vth[device])
-
-
-S2_MARGIN = 0.2
-S3_MARGIN = 0.1
-S4_BAND   = (0.5, 1.5)
-S1_AT     = 2.95
-S3_AT     = 2.45
-
-
-def statements(reading, folder, period=fig.PERIOD):
-    """s1 to s4 of the reading from a probed run folder: True, False or the reason it can not hold."""
-    folder = Path(folder)
-    ops = read_ops(folder / "ops.txt")
-    inner = fig.read_wave(folder / "inner.txt")
-    time = inner["time"]
-    vth_high = {device: ops["a_high"][device]["vth"] for device in DEVICES}
-    vth_low = {device: ops["a_low"][device]["vth"] for device in DEVICES}
-    out = {}
-
-    # s1: A steady high (end of the third period), L low, R high, MP5, MP2, MP7 off, MP6, MP1 on
-    at = S1_AT * period
-    l_level, r_level = node_volts(inner, "l", at), node_volts(inner, "r", at)
-    off = [d for d in ("xmp5", "xmp2", "xmp7") if on_at(reading, inner, vth_high, d, at)]
-    on = [d for d in ("xmp6", "xmp1") if not on_at(reading, inner, vth_high, d, at)]
-    out["s1"] = l_level < VDD / 2 < r_level and not off and not on
-    out["s1_why"] = (f"L {l_level:.2f} V, R {r_level:.2f} V"
-                     + "".join(f", {d[1:].upper()} on" for d in off)
-                     + "".join(f", {d[1:].upper()} off" for d in on))
-
-    # s2: at R's fall through VDDH/2 after A falls, MP2 off and MP4's |Vgs| below VDDH - margin
-    r_falls = fig.crossings(time, inner["v(xdut.r)"], VDD / 2, rising=False)
-    r_falls = r_falls[(r_falls > 2 * period) & (r_falls < 2.5 * period)]
-    if not r_falls.size:
-        out["s2"] = False
-        out["s2_why"] = "R does not fall through VDDH/2"
-    else:
-        at = r_falls[0]
-        mp2_on = on_at(reading, inner, vth_high, "xmp2", at)
-        vgs4 = abs(vgs_at(reading, inner, "xmp4", at))
-        out["s2"] = not mp2_on and vgs4 < VDD - S2_MARGIN
-        out["s2_why"] = f"MP2 {'on' if mp2_on else 'off'}, MP4 |Vgs| {vgs4:.2f} V"
-
-    # s3: A steady low (end of the A-low half), MP1 off and L high but below VDDH - margin
-    at = S3_AT * period
-    l_level = node_volts(inner, "l", at)
-    mp1_on = on_at(reading, inner, vth_low, "xmp1", at)
-    out["s3"] = not mp1_on and VDD / 2 < l_level <= VDD - S3_MARGIN
-    out["s3_why"] = f"MP1 {'on' if mp1_on else 'off'}, L {l_level:.2f} V"
-
-    # s4: at the peak header current of each charging half, the header drop against its Vdsat
-    ratios = []
-    for device, node, start in (("xmp3", "hl", 2.0), ("xmp4", "hr", 2.5)):
-        inside = (time > start * period) & (time < (start + 0.5) * period)
-        for key in (device_vector(device, "id"), device_vector(device, "vdsat")):
-            if key.lower() not in inner:
-                raise StudyError(f"no column {key}")
-        current = np.abs(inner[device_vector(device, "id").lower()][inside])
-        index = int(np.argmax(current))
-        drop = VDD - inner[f"v(xdut.{node})"][inside][index]
-        vdsat = abs(inner[device_vector(device, "vdsat").lower()][inside][index])
-        ratios.append(drop / vdsat if vdsat > 0 else math.inf)
-    out["s4"] = all(S4_BAND[0] <= ratio <= S4_BAND[1] for ratio in ratios)
-    out["s4_why"] = f"drop/Vdsat MP3 {ratios[0]:.2f}, MP4 {ratios[1]:.2f}"
-    return out
-
-
-def statement_check(readings, rows, limits, drivers=()):
-    """s1 to s4 of every reading at its best point, and at the point of each reading that
-    needs the smallest driver at ss where that is another point; tt, ideal source, probed."""
-    ranked = rank_points(rows)
-    points = by_point(rows)
-    jobs = []
-    for name, reading in readings.items():
-        best = next((item for item in ranked if item[2] == name), None)
-        if best is None:
-            raise StudyError(f"{name} has no point in the results")
-        _, phase, _, point, runs = best
-        jobs.append((name, reading, phase, point, sizes_of(runs[("tt", "ideal")])))
-        found = [item for item in drivers if item["reading"] == name and item["status"] == "found"]
-        if found:
-            least = min(found, key=lambda item: as_float(item["driver_um"]))
-            phase_d, point_d = least["point"].split("/p")
-            if (phase_d, int(point_d)) != (phase, point):
-                runs = points[(phase_d, name, int(point_d))]
-                jobs.append((name, reading, phase_d, int(point_d),
-                             sizes_of(runs[("tt", "ideal")])))
-
-    def check(job):
-        name, reading, phase, point, sizes = job
-        folder = OUT / "statements" / f"{name}_{phase}_p{point:03d}"
-        out = {"reading": name, "point": f"{phase}/p{point:03d}"}
-        try:
-            figures = simulate(folder, reading, sizes, "tt", "ideal", probe=True)
-            out["converts"] = converts(figures, limits)
-            out.update(statements(reading, folder))
-            out["status"] = "ok"
-        except (StudyError, fig.FigureError) as error:
-            out.update({"status": "error", "error": str(error)})
-        return out
-
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        return list(pool.map(check, jobs))
+def trial_count(results):
+    """Trials that convert, that can be drawn, and that ended in error, of (drawable, row)."""
+    return {"trials": len(results),
+            "convert": sum(1 for _, row in results if row["status"] == "ok"
+                           and as_bool(row["converts"])),
+            "drawable": sum(1 for draw, _ in results if draw),
+            "errors": sum(1 for _, row in results if row["status"] != "ok")}
 
 
 # ----------------------------------------------------------------------------
-# Pattern search
+# Differential evolution
 # ----------------------------------------------------------------------------
 
 def corner_grade(figures, limits):
@@ -722,7 +711,7 @@ def corner_grade(figures, limits):
         delay = worst_delay(figures)
         if delay is None or not math.isfinite(delay) or delay <= 0:
             raise StudyError(f"a converting run with worst delay {delay!r}")
-        return 1.0 + REFINE_DELAY_NS / delay
+        return 1.0 + GRADE_DELAY_NS / delay
     return figures["y_margin_v"] + SWING_WEIGHT * figures["r_swing_v"]
 
 
@@ -734,91 +723,160 @@ def point_grade(by_corner, limits):
     return min(corner_grade(by_corner[corner], limits) for corner in CORNERS)
 
 
-def neighbours(sizes, step):
-    """Each searched size multiplied and divided by step, inside DIMS and on the grid."""
-    trials = []
-    for name, low, high in DIMS:
-        for factor in (step, 1 / step):
-            trial = dict(sizes)
-            trial[name] = min(high, max(low, sizes[name] * factor))
-            trial = snap(trial)
-            if trial != sizes and trial not in trials:
-                trials.append(trial)
-    return trials
+def objective(record, limits):
+    """The search's objective of one evaluated point, smaller is better."""
+    if record["status"] != "ok":
+        return DE_ERROR
+    if not record["qualified"]:
+        return DE_BROKEN - min(record["q_margin"], 0.0)
+    if not converts(record["tt"], limits):
+        return DE_NOT_TT - corner_grade(record["tt"], limits)
+    if not converts(record["ss"], limits):
+        return DE_NOT_SS - corner_grade(record["ss"], limits)
+    return worst_delay(record["ss"]) / 1000
 
 
-def refine_jobs(readings, points, sweep):
-    """Driven runs at tt and ss of each reading's points, as {(reading, index): sizes}."""
-    jobs = []
-    for (name, index), sizes in points.items():
-        for corner in CORNERS:
-            jobs.append({"phase": "refine", "reading": name, "point": index, "corner": corner,
-                         "source": "driver", "sizes": sizes, "reading_data": readings[name],
-                         "folder": OUT / "refine" / name / f"s{sweep:02d}_t{index:02d}_{corner}"})
-    return jobs
+def drawable_margin(sizes):
+    """Spare width of the row in um, or how far a length or finger falls short, as the
+    search's constraint: at least 0 exactly when the point can be drawn."""
+    fit = drawable.row(sizes)
+    if fit.admitted:
+        return fit.slack_um
+    return min(fit.slack_um, drawable.shortfall(sizes), -GRID)
 
 
-def graded(rows, limits):
-    """{(reading, index): grade} of the points whose runs at both corners finished."""
-    runs = {}
+def evaluate(reading, sizes, folder, limits):
+    """One record of the search's table. The probed run at tt from the ideal source judges
+    q1 to q5; a point that keeps them runs through the driver at tt, then at ss where tt
+    converts, and at ss from the ideal source where ss through the driver does not."""
+    record = {"status": "ok", "error": "", "runs": 0, "qualified": False, "q_margin": None}
+    try:
+        probed = simulate(folder / "tt_ideal", reading, sizes, "tt", "ideal", probe=True,
+                          limits=limits)
+        record["runs"] += 1
+        record.update(item_columns(probed.pop("items")))
+        record["tt_ideal"] = probed
+        if record["qualified"]:
+            for corner in CORNERS:
+                record[corner] = simulate(folder / f"{corner}_driver", reading, sizes, corner,
+                                          "driver", limits=limits)
+                record["runs"] += 1
+                if not converts(record[corner], limits):
+                    break
+            if "ss" in record and not converts(record["ss"], limits):
+                record["ss_ideal"] = simulate(folder / "ss_ideal", reading, sizes, "ss", "ideal",
+                                              limits=limits)
+                record["runs"] += 1
+    except StudyError as error:
+        record.update(status="error", error=str(error))
+    return record
+
+
+def de_search(name, reading, limits, seed=DE_SEED, generations=DE_GENERATIONS,
+              popsize=DE_POPSIZE, workers=JOBS):
+    """Differential evolution over DIMS on a log scale, constrained to drawable points."""
+    names = [dim[0] for dim in DIMS]
+    bounds = [(math.log(low), math.log(high)) for _, low, high in DIMS]
+    seen, records, lock = {}, [], threading.Lock()
+
+    def sizes_at(x):
+        return snap(dict(zip(names, np.exp(x))))
+
+    def cost(x):
+        sizes = sizes_at(x)
+        key = tuple(sorted(sizes.items()))
+        with lock:
+            if key in seen:
+                return seen[key]
+            index = len(records)
+            records.append(None)
+        record = evaluate(reading, sizes, OUT / "de" / name / f"e{index:05d}", limits)
+        record.update(reading=name, seed=seed, index=index, sizes=sizes,
+                      area_um2=round(gate_area(sizes), 4))
+        try:
+            record["objective"] = objective(record, limits)
+        except StudyError as error:
+            record.update(status="error", error=str(error), objective=DE_ERROR)
+        with lock:
+            records[index] = record
+            seen[key] = record["objective"]
+        return record["objective"]
+
+    # the first population is drawable, since few points of the box are
+    start, _ = drawn_sample(seed, popsize * len(DIMS), scaled)
+    init = np.clip(np.log([[sizes[name] for name in names] for sizes in start]),
+                   [low for low, _ in bounds], [high for _, high in bounds])
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        differential_evolution(cost, bounds, rng=seed, maxiter=generations,
+                               tol=0, atol=0, polish=False, init=init,
+                               mutation=DE_MUTATION, recombination=DE_RECOMBINATION,
+                               updating="deferred", workers=pool.map,
+                               constraints=NonlinearConstraint(
+                                   lambda x: drawable_margin(sizes_at(x)), 0, np.inf))
+    return [record for record in records if record is not None]
+
+
+DE_COLUMNS = (("reading", "seed", "index", "status", "runs", "objective", "tt_converts",
+               "ss_converts", "ss_ideal_converts", "ss_delay_ns", "tt_delay_ns", "ss_power_nw",
+               "tt_power_nw", "ss_y_margin_v") + CHECKED + ("area_um2", "slack_um") + tuple(
+               name for name, _, _ in DIMS) + tuple(FIXED) + ("error",))
+
+
+def de_row(record, limits):
+    """A record of the search as a row of de.csv."""
+    row = {key: record.get(key) for key in ("reading", "seed", "index", "status", "runs",
+                                            "objective", "area_um2", "error")}
+    row.update(record["sizes"])
+    row["slack_um"] = round(drawable.row(record["sizes"]).slack_um, 3)
+    for corner in CORNERS:
+        figures = record.get(corner)
+        if figures is None:
+            continue
+        row[f"{corner}_converts"] = converts(figures, limits)
+        row[f"{corner}_delay_ns"] = worst_delay(figures)
+        row[f"{corner}_power_nw"] = figures.get("power_total_nw")
+    if record.get("ss"):
+        row["ss_y_margin_v"] = record["ss"].get("y_margin_v")
+    if record.get("ss_ideal"):
+        row["ss_ideal_converts"] = converts(record["ss_ideal"], limits)
+    if "q1" in record:
+        row.update({key: record[key] for key in CHECKED})
+    return row
+
+
+def best_searched(rows):
+    """{reading: row} of the best point of each search that keeps q1 to q5 and converts at
+    tt and ss through the driver, by worst delay at ss to DELAY_BAND_NS, then gate area;
+    readings in that order."""
+    best = {}
     for row in rows:
-        runs.setdefault((row["reading"], row["point"]), {})[row["corner"]] = row
-    grades = {}
-    for key, by_corner in runs.items():
-        if all(row["status"] == "ok" for row in by_corner.values()):
-            grades[key] = point_grade(by_corner, limits)
-    return grades
+        if row["status"] != "ok" or row.get("qualified") != "True":
+            continue
+        if not (row.get("tt_converts") == "True" and row.get("ss_converts") == "True"):
+            continue
+        key = (round(as_float(row["ss_delay_ns"]) / DELAY_BAND_NS), as_float(row["area_um2"]),
+               int(row["index"]))
+        if row["reading"] not in best or key < best[row["reading"]][0]:
+            best[row["reading"]] = (key, row)
+    return {name: item[1] for name, item in sorted(best.items(), key=lambda item: item[1][0])}
 
 
-def phase_refine(readings, rows, limits):
-    """The pattern search, then every run of its end points; the rows gain those runs."""
-    starts = best_readings([row for row in rows if row["phase"] != "refine"], readings,
-                           REFINE_COUNT)
-    state = {name: {"sizes": sizes, "step": REFINE_STEP, "grade": None}
-             for name, _, _, sizes in starts}
-    trace, count = [], 0
-
-    first = run_all(refine_jobs(readings, {(name, 0): item["sizes"]
-                                           for name, item in state.items()}, 0), limits)
-    count += len(first)
-    for (name, _), grade in graded(first, limits).items():
-        state[name]["grade"] = grade
-    for name, item in state.items():
-        if item["grade"] is None:
-            raise StudyError(f"refine: the start point of {name} did not run at both corners")
-        trace.append({"reading": name, "sweep": 0, "trial": 0, "grade": item["grade"],
-                      "step": item["step"], **item["sizes"]})
-
-    for sweep in range(1, REFINE_SWEEPS + 1):
-        trials = {}
-        for name, item in state.items():
-            for index, sizes in enumerate(neighbours(item["sizes"], item["step"])):
-                trials[(name, index)] = sizes
-        done = run_all(refine_jobs(readings, trials, sweep), limits)
-        count += len(done)
-        grades = graded(done, limits)
-        for name, item in state.items():
-            mine = {key: grade for key, grade in grades.items() if key[0] == name}
-            best = max(mine, key=lambda key: (mine[key], -key[1]), default=None)
-            if best is not None and mine[best] > item["grade"]:
-                item["sizes"], item["grade"] = trials[best], mine[best]
-            else:
-                item["step"] = math.sqrt(item["step"])
-            trace.append({"reading": name, "sweep": sweep, "trial": best[1] if best else "",
-                          "grade": item["grade"], "step": item["step"], **item["sizes"]})
-            print(f"study: refine {name} sweep {sweep}: grade {item['grade']:.4f}, "
-                  f"{len(mine)} of {sum(1 for key in trials if key[0] == name)} trials ran",
-                  flush=True)
-    write_table(OUT / "refine.csv", trace,
-                ["reading", "sweep", "trial", "grade", "step"] + list(SIZE_NAMES))
-
-    ends = make_jobs("refine", {name: readings[name] for name in state},
-                     {name: [item["sizes"]] for name, item in state.items()})
-    ended = run_all(ends, limits)
-    count += len(ended)
-    rows = [row for row in rows if row["phase"] != "refine"] + ended
-    write_table(OUT / "runs.csv", rows, RUN_COLUMNS)
-    return rows, count
+def best_fallback(rows):
+    """{reading: row} of the best point of each search that keeps q1 to q5, converts at tt
+    through the driver and at ss from the ideal source, by the search's objective, then gate
+    area; readings in that order. Only needed where no point converts at ss through the
+    driver."""
+    best = {}
+    for row in rows:
+        if row["status"] != "ok" or row.get("qualified") != "True":
+            continue
+        if not (row.get("tt_converts") == "True" and (row.get("ss_converts") == "True"
+                                                      or row.get("ss_ideal_converts") == "True")):
+            continue
+        key = (as_float(row["objective"]), as_float(row["area_um2"]), int(row["index"]))
+        if row["reading"] not in best or key < best[row["reading"]][0]:
+            best[row["reading"]] = (key, row)
+    return {name: item[1] for name, item in sorted(best.items(), key=lambda item: item[1][0])}
 
 
 # ----------------------------------------------------------------------------
@@ -827,7 +885,7 @@ def phase_refine(readings, rows, limits):
 
 SIZE_NAMES = tuple(name for name, _, _ in DIMS) + tuple(FIXED)
 RUN_COLUMNS = (("phase", "reading", "point", "corner", "source", "status", "converts")
-               + FIGURES + ("area_um2",) + SIZE_NAMES + ("error",))
+               + FIGURES + CHECKED + ("area_um2",) + SIZE_NAMES + ("error",))
 
 
 def sizes_of(row):
@@ -850,8 +908,10 @@ def write_table(path, rows, columns=None, banner=None):
 def format_cell(value):
     if value is None:
         return ""
-    if isinstance(value, float):
-        return f"{value:.6g}"
+    if isinstance(value, (float, np.floating)):
+        return f"{float(value):.6g}"
+    if isinstance(value, np.bool_):
+        return str(bool(value))
     return value
 
 
@@ -861,11 +921,12 @@ def read_rows(path, columns, kind):
     if not path.is_file():
         raise StudyError(f"{path}: no {kind}")
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [column for column in columns if column not in (reader.fieldnames or [])]
-        if missing:
-            raise StudyError(f"{path}: no column {missing[0]}")
-        return list(reader)
+        lines = [line for line in handle if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    missing = [column for column in columns if column not in (reader.fieldnames or [])]
+    if missing:
+        raise StudyError(f"{path}: no column {missing[0]}")
+    return list(reader)
 
 
 def read_table(path, columns=RUN_COLUMNS):
@@ -876,91 +937,25 @@ def read_table(path, columns=RUN_COLUMNS):
             raise StudyError(f"{path}:{number}: garbled row")
         if row["status"] == "ok":
             as_bool(row["converts"])
+            if row["corner"] == "tt" and row["source"] == "ideal":
+                for key in ITEMS + ("qualified",):
+                    if key in columns:
+                        as_bool(row[key])
     return rows
 
 
-# ----------------------------------------------------------------------------
-# Phases
-# ----------------------------------------------------------------------------
-
-def timed(label, work):
-    start = time.monotonic()
-    result, runs = work()
-    print(f"study: {label}: {runs} runs in {time.monotonic() - start:.0f} s on {JOBS} workers",
-          flush=True)
-    return result
-
-
-def phase_wide(readings, limits, count=WIDE_POINTS):
-    """The wide search: the same Latin hypercube points for every reading."""
-    points = wide_points(count)
-    jobs = make_jobs("wide", readings, {name: points for name in readings})
-    rows = timed("wide search", lambda: (run_all(jobs, limits), len(jobs)))
-    write_table(OUT / "runs.csv", rows, RUN_COLUMNS)
+def read_searched(path):
+    """Rows of the search table; a missing file or column or a garbled row fails."""
+    rows = read_rows(path, DE_COLUMNS, "search table")
+    for number, row in enumerate(rows, start=2):
+        if None in row.values() or row["status"] not in ("ok", "error"):
+            raise StudyError(f"{path}:{number}: garbled row")
+        as_float(row["objective"])
     return rows
-
-
-def best_readings(rows, readings, count):
-    """(reading, phase, point, sizes) of the best point of each of the count best readings,
-    then of each of the count best readings of FAMILY not already taken, best first. Points
-    with a run in error are left out."""
-    ranked = [item for item in rank_points(rows) if item[0][0] < 2]
-    chosen = {}
-    for family in (None, FAMILY):
-        seen = []
-        for key, phase, reading, point, runs in ranked:
-            if family and any(readings[reading][k] != v for k, v in family.items()):
-                continue
-            if reading in seen:
-                continue
-            seen.append(reading)
-            chosen.setdefault(reading, (reading, phase, point, sizes_of(runs[("ss", "driver")])))
-            if len(seen) == count:
-                break
-    return list(chosen.values())
-
-
-def phase_narrow(readings, rows, limits, count=NARROW_POINTS):
-    """The narrow search around the best point of each of the best readings of the wide one."""
-    rows = [row for row in rows if row["phase"] == "wide"]
-    centres = {reading: sizes for reading, _, _, sizes in best_readings(rows, readings,
-                                                                          NARROW_COUNT)}
-    near = {name: narrow_points(centre, count) for name, centre in centres.items()}
-    jobs = make_jobs("narrow", {name: readings[name] for name in near}, near)
-    rows = rows + timed("narrow search", lambda: (run_all(jobs, limits), len(jobs)))
-    write_table(OUT / "runs.csv", rows, RUN_COLUMNS)
-    return rows
-
-
-def phase_drivers(readings, rows, limits, count=DRIVER_COUNT):
-    """Smallest driver at ss for the best point of each of the best readings, then for every
-    other point of those readings that converts at tt with the driver."""
-    chosen = [(phase, reading, point, sizes)
-              for reading, phase, point, sizes in best_readings(rows, readings, count)]
-    names = {item[1] for item in chosen}
-    taken = {item[:3] for item in chosen}
-    for (phase, reading, point), runs in sorted(by_point(rows).items()):
-        tt = runs.get(("tt", "driver"))
-        if (reading in names and (phase, reading, point) not in taken and tt is not None
-                and tt["status"] == "ok" and as_bool(tt["converts"])):
-            chosen.append((phase, reading, point, sizes_of(runs[("ss", "driver")])))
-
-    def search(item):
-        phase, reading, point, sizes = item
-        folder = OUT / "drivers" / f"{reading}_{phase}_p{point:03d}"
-        found = driver_search(readings[reading], sizes, folder, limits)
-        return {"reading": reading, "point": f"{phase}/p{point:03d}", "status": found["status"],
-                "driver_um": found["um"], "area_um2": round(gate_area(sizes), 4),
-                "runs": len(found["trace"]),
-                "trace": " ".join(f"{um:g}:{'pass' if ok else 'fail'}" for um, ok in found["trace"]),
-                "error": found.get("error", "")}
-
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        found = list(pool.map(search, chosen))
-    return found, sum(item["runs"] for item in found)
 
 
 DRIVER_COLUMNS = ("reading", "point", "status", "driver_um", "area_um2", "runs", "trace", "error")
+TRIAL_COLUMNS = ("reading", "point", "trials", "convert", "drawable", "errors", "failing")
 
 
 def read_drivers(path):
@@ -974,76 +969,223 @@ def read_drivers(path):
     return rows
 
 
+# The datasheet's table of every reading: its conversions and the items at its chosen point
+ITEMS_COLUMNS = ("reading", "header", "place", "gate", "couple", "points", "tt_driver_conv",
+                 "ss_driver_conv", "tt_ideal_conv", "ss_ideal_conv", "keeping", "chosen") + ITEMS
+
 SUMMARY_COLUMNS = (
     "reading", "header", "place", "gate", "couple", "points",
     "tt_driver_run", "tt_driver_conv", "tt_driver_err", "ss_driver_run", "ss_driver_conv",
     "ss_driver_err", "tt_ideal_run", "tt_ideal_conv", "tt_ideal_err", "ss_ideal_run",
-    "ss_ideal_conv", "ss_ideal_err", "best", "best_area_um2", "ss_driver_delay_ns",
-    "ss_driver_power_nw", "tt_driver_delay_ns", "tt_driver_power_nw", "ss_ideal_delay_ns",
-    "ss_ideal_power_nw", "ss_driver_y_margin_v", "ss_driver_r_low_v", "ss_driver_r_swing_v")
+    "ss_ideal_conv", "ss_ideal_err", "keeping", "chosen", "chosen_area_um2",
+    "ss_driver_delay_ns", "ss_driver_power_nw", "tt_driver_delay_ns", "tt_driver_power_nw",
+    "ss_ideal_delay_ns", "ss_ideal_power_nw", "ss_driver_y_margin_v", "ss_driver_r_low_v",
+    "ss_driver_r_swing_v") + CHECKED
+
+
+# ----------------------------------------------------------------------------
+# Phases
+# ----------------------------------------------------------------------------
+
+def timed(label, work):
+    """work() returns (result, runs); prints the runs and the wall time."""
+    start = time.monotonic()
+    result, runs = work()
+    print(f"study: {label}: {runs} runs in {time.monotonic() - start:.0f} s on {JOBS} workers",
+          flush=True)
+    return result, runs
+
+
+def phase_wide(readings, limits, count=WIDE_POINTS):
+    """The wide search: the same drawable Latin-hypercube points for every reading."""
+    points, tried = wide_points(count)
+    print(f"study: wide search: {count} drawable points of {tried} drawn (seed {WIDE_SEED})")
+    jobs = make_jobs("wide", readings, {name: points for name in readings})
+    rows, _ = timed("wide search", lambda: (run_all(jobs, limits), len(jobs)))
+    write_table(OUT / "runs.csv", rows, RUN_COLUMNS)
+    return rows
+
+
+def closest_points(rows, count):
+    """(reading, sizes) of the point with the largest least margin of q1 to q5 in each of the
+    count readings that came closest to keeping them, best first; ties go by rank. Readings
+    whose netlist breaks q4 can never keep them and are left out."""
+    ranked = rank_points(rows)
+    best = {}
+    for order, (key, _, reading, _, runs) in enumerate(ranked):
+        probed = runs[("tt", "ideal")]
+        if key[0] == 2 or probed["status"] != "ok" or not as_bool(probed["q4"]):
+            continue
+        grade = (as_float(probed["q_margin"]), -order)
+        if reading not in best or grade > best[reading][0]:
+            best[reading] = (grade, sizes_of(runs[("ss", "driver")]))
+    chosen = sorted(best.items(), key=lambda item: item[1][0], reverse=True)[:count]
+    return [(reading, sizes) for reading, (_, sizes) in chosen]
+
+
+def narrow_centres(rows, readings):
+    """{reading: sizes} among the readings whose netlist keeps q4: the best points of the
+    NARROW_COUNT best readings, then the points closest to keeping q1 to q5 of the
+    NARROW_COUNT readings that came closest, which take the place of a reading's best point
+    where both are chosen."""
+    looped = {name for name, reading in readings.items()
+              if statements.q4(cell_netlist(reading, {})).kept}
+    rows = [row for row in rows if row["reading"] in looped]
+    centres = {reading: sizes for reading, _, _, sizes in best_readings(rows, NARROW_COUNT)}
+    centres.update(closest_points(rows, NARROW_COUNT))
+    return centres
+
+
+def phase_narrow(readings, rows, limits, count=NARROW_POINTS):
+    """The narrow search around the centres of the wide one."""
+    rows = [row for row in rows if row["phase"] == "wide"]
+    near = {}
+    for name, centre in narrow_centres(rows, readings).items():
+        near[name], tried = narrow_points(centre, count)
+        print(f"study: narrow search of {name}: {count} drawable points of {tried} drawn "
+              f"(seed {NARROW_SEED})")
+    jobs = make_jobs("narrow", {name: readings[name] for name in near}, near)
+    rows = rows + timed("narrow search", lambda: (run_all(jobs, limits), len(jobs)))[0]
+    write_table(OUT / "runs.csv", rows, RUN_COLUMNS)
+    return rows
+
+
+def searched_readings(rows, readings, least=NARROW_COUNT):
+    """Readings with at least one point that keeps q1 to q5, in the file's order; where
+    fewer than least do, the readings that came closest make up the count."""
+    names = {name for (_, name, _), runs in by_point(rows).items() if qualified(runs)}
+    for name, _ in closest_points(rows, least):
+        if len(names) >= least:
+            break
+        names.add(name)
+    return [name for name in readings if name in names]
+
+
+def phase_search(readings, rows, limits):
+    """Differential evolution on every reading that keeps q1 to q5 at some point."""
+    names = searched_readings(rows, readings)
+    print(f"study: differential evolution on {len(names)} readings: {' '.join(names)}")
+    table, runs = [], 0
+    write_table(OUT / "de.csv", table, DE_COLUMNS)
+    for name in names:
+        start = time.monotonic()
+        records = de_search(name, readings[name], limits)
+        count = sum(record["runs"] for record in records)
+        runs += count
+        table += [de_row(record, limits) for record in records]
+        write_table(OUT / "de.csv", table, DE_COLUMNS)
+        best = [record["objective"] for record in records]
+        print(f"study: search {name}: {len(records)} points, {count} runs in "
+              f"{time.monotonic() - start:.0f} s, best objective {min(best):.4g}", flush=True)
+    return table, runs
+
+
+def phase_drivers(readings, searched, limits, count=ROBUST_COUNT):
+    """Smallest driver at ss and the size trials of the best point of each of the count best
+    searched readings (by the fallback's ranking where no point converts at ss through the
+    driver), and the smallest driver of the variant."""
+    best = list((best_searched(searched) or best_fallback(searched)).items())[:count]
+    jobs = [(name, f"de/e{int(row['index']):05d}", sizes_of(row)) for name, row in best]
+    jobs.append((VARIANT[0], "variant", dict(VARIANT[1])))
+
+    def search(item):
+        name, point, sizes = item
+        folder = OUT / "drivers" / f"{name}_{point.replace('/', '_')}"
+        found = driver_search(readings[name], sizes, folder, limits)
+        return {"reading": name, "point": point, "status": found["status"],
+                "driver_um": found["um"], "area_um2": round(gate_area(sizes), 4),
+                "runs": len(found["trace"]),
+                "trace": " ".join(f"{um:g}:{'pass' if ok else 'fail'}" for um, ok in found["trace"]),
+                "error": found.get("error", "")}
+
+    trial_jobs = []
+    for name, point, sizes in jobs[:-1]:
+        for size, sense, trial in size_trials(sizes):
+            trial_jobs.append({"phase": "trial", "reading": name, "point": point, "corner": "ss",
+                               "source": "driver", "sizes": trial, "size": size, "sense": sense,
+                               "reading_data": readings[name],
+                               "folder": OUT / "trials" / f"{name}_{point.replace('/', '_')}"
+                                         / f"{size}_{sense}"})
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        found = list(pool.map(search, jobs))
+        done = list(pool.map(lambda job: (drawable.admits(job["sizes"]), run_job(job, limits)),
+                             trial_jobs))
+    trials = []
+    for name, point, _ in jobs[:-1]:
+        mine = [(draw, row, job) for (draw, row), job in zip(done, trial_jobs)
+                if job["reading"] == name and job["point"] == point]
+        counted = trial_count([(draw, row) for draw, row, _ in mine])
+        failing = [f"{job['size']} {job['sense']}" for _, row, job in mine
+                   if not (row["status"] == "ok" and as_bool(row["converts"]))]
+        trials.append({"reading": name, "point": point, **counted, "failing": " ".join(failing)})
+    return (found, trials), sum(item["runs"] for item in found) + len(trial_jobs)
+
+
+def phase_variant(readings, limits):
+    """The four runs of the variant point at its own sizes, which are not all drawable."""
+    jobs = make_jobs("variant", {VARIANT[0]: readings[VARIANT[0]]}, {VARIANT[0]: [dict(VARIANT[1])]})
+    return run_all(jobs, limits)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m safesize.study",
                                      description="SCC topology study of lsup_scc_1")
-    parser.add_argument("step", choices=("all", "narrow", "refine", "summary", "drivers",
-                                         "statements", "plot"),
-                        help="all: the three searches, summary, drivers and statements; narrow, "
-                             "refine: from that search on, with the earlier runs of runs.csv; "
-                             "summary, drivers, statements: that step alone, with runs.csv; "
-                             "plot: the figure")
+    parser.add_argument("step", choices=("all", "narrow", "search", "finish", "plot"),
+                        help="all: every step; narrow, search: from that step on, with the "
+                             "tables of the earlier ones; finish: the variant, drivers, size "
+                             "trials and summary from the tables; plot: the figure")
     args = parser.parse_args(argv)
     start = time.monotonic()
+    total = 0
     try:
         if args.step == "plot":
-            plot(OUT / "runs.csv", PLOT)
+            plot(OUT / "runs.csv", OUT / "de.csv", PLOT)
             return 0
         limits = load_limits()
         readings = load_readings()
-        refined = 0
         if args.step == "all":
-            rows = phase_narrow(readings, phase_wide(readings, limits), limits)
-        elif args.step == "narrow":
+            rows = phase_wide(readings, limits)
+            total += len(rows)
+        if args.step in ("all", "narrow"):
             rows = phase_narrow(readings, read_table(OUT / "runs.csv"), limits)
-        if args.step in ("all", "narrow", "refine"):
-            searched = read_table(OUT / "runs.csv")
+            total += sum(1 for row in rows if row["phase"] == "narrow")
+        if args.step in ("all", "narrow", "search"):
+            rows = read_table(OUT / "runs.csv")
+            _, runs = timed("differential evolution", lambda: phase_search(readings, rows, limits))
+            total += runs
 
-            def refine():
-                result = phase_refine(readings, searched, limits)
-                return result, result[1]
-
-            rows, refined = timed("pattern search", refine)
-        # every later step reads the table, so that each gives the same from runs.csv alone
+        # every later step reads the tables, so that each gives the same from them alone
         rows = read_table(OUT / "runs.csv")
+        searched = read_searched(OUT / "de.csv")
+        variant = phase_variant(readings, limits)
+        total += len(variant)
+        write_table(OUT / "variant.csv", variant, RUN_COLUMNS)
         summary = summarise(rows, readings)
         write_table(OUT / "summary.csv", summary, SUMMARY_COLUMNS)
         write_table(SUMMARY, summary, SUMMARY_COLUMNS,
                     banner=f"{SUMMARY.name}   written by make scc-study (src/safesize/study.py)")
+        shown = [dict(row, **{key: {"True": "kept", "False": "not"}.get(str(row.get(key)), "")
+                              for key in ITEMS}) for row in summary]
+        write_table(ITEMS_TABLE, shown, ITEMS_COLUMNS,
+                    banner=f"{ITEMS_TABLE.name}   written by make scc-study (src/safesize/study.py)")
+        searched_summary = search_summary(searched, readings)
+        write_table(SEARCHED, searched_summary, SEARCH_SUMMARY_COLUMNS,
+                    banner=f"{SEARCHED.name}   written by make scc-study (src/safesize/study.py)")
         errors = sum(1 for row in rows if row["status"] != "ok")
-        print(f"study: {len(rows)} search runs, {errors} errors; summary in {SUMMARY}")
-        total = {"all": sum(1 for row in rows if row["phase"] != "refine"),
-                 "narrow": sum(1 for row in rows if row["phase"] == "narrow")}.get(args.step, 0)
-        total += refined
-        if args.step in ("all", "narrow", "refine", "drivers"):
-            found = timed("driver bisection", lambda: phase_drivers(readings, rows, limits))
-            total += sum(item["runs"] for item in found)
-            write_table(OUT / "drivers.csv", found, DRIVER_COLUMNS)
-            for item in found:
-                print(f"study: driver {item['reading']} {item['point']}: {item['status']} "
-                      f"{item['driver_um'] or ''} ({item['trace']}) {item['error']}")
-        if args.step in ("all", "narrow", "refine", "statements"):
-            if args.step not in ("all", "narrow", "refine"):
-                found = read_drivers(OUT / "drivers.csv")
+        print(f"study: {len(rows)} Latin-hypercube runs, {errors} errors; summary in {SUMMARY}")
 
-            def check_all():
-                checked = statement_check(readings, rows, limits, found)
-                return checked, len(checked)
-
-            checked = timed("statement check", check_all)
-            total += len(checked)
-            write_table(OUT / "statements.csv", checked,
-                        ["reading", "point", "status", "converts", "s1", "s1_why", "s2", "s2_why",
-                         "s3", "s3_why", "s4", "s4_why", "error"])
+        (found, trials), runs = timed("driver bisection and size trials",
+                                      lambda: phase_drivers(readings, searched, limits))
+        total += runs
+        write_table(OUT / "drivers.csv", found, DRIVER_COLUMNS)
+        write_table(OUT / "trials.csv", trials, TRIAL_COLUMNS)
+        for item in found:
+            print(f"study: driver {item['reading']} {item['point']}: {item['status']} "
+                  f"{item['driver_um'] or ''} ({item['trace']}) {item['error']}")
+        for item in trials:
+            print(f"study: trials {item['reading']} {item['point']}: {item['convert']} of "
+                  f"{item['trials']} convert at ss, {item['drawable']} drawable, "
+                  f"{item['errors']} errors; failing: {item['failing'] or 'none'}")
         print(f"study: {total} ngspice runs in this command")
     except StudyError as error:
         print(f"study: {error}", file=sys.stderr)
@@ -1052,51 +1194,90 @@ def main(argv=None):
     return 0
 
 
+SEARCH_SUMMARY_COLUMNS = ("reading", "points", "runs", "errors", "keeping", "tt_drv",
+                          "both_drv", "fallback", "best", "best_area_um2", "ss_delay_ns",
+                          "tt_delay_ns", "ss_power_nw", "tt_power_nw", "slack_um",
+                          ) + tuple(SIZE_NAMES)
+
+
+def search_summary(searched, readings):
+    """One row per searched reading: its points and runs, the points that keep q1 to q5, of
+    those the ones that convert at tt and at both corners through the driver, and its best
+    point."""
+    best, fallback = best_searched(searched), best_fallback(searched)
+    out = []
+    for name in readings:
+        mine = [row for row in searched if row["reading"] == name]
+        if not mine:
+            continue
+        kept = [row for row in mine if row["status"] == "ok" and row["qualified"] == "True"]
+        row = {"reading": name, "points": len(mine),
+               "runs": sum(int(item["runs"]) for item in mine),
+               "errors": sum(1 for item in mine if item["status"] != "ok"),
+               "keeping": len(kept),
+               "tt_drv": sum(1 for item in kept if item["tt_converts"] == "True"),
+               "both_drv": sum(1 for item in kept if item["tt_converts"] == "True"
+                               and item["ss_converts"] == "True")}
+        top = best.get(name)
+        if top is None and name in fallback:
+            top, row["fallback"] = fallback[name], "yes"
+        if top is not None:
+            row.update({"best": f"de/e{int(top['index']):05d}", "best_area_um2": top["area_um2"]})
+            row.update({key: top[key] for key in ("ss_delay_ns", "tt_delay_ns", "ss_power_nw",
+                                                  "tt_power_nw", "slack_um") + SIZE_NAMES})
+        out.append(row)
+    return out
+
+
 # ----------------------------------------------------------------------------
 # Plot
 # ----------------------------------------------------------------------------
 
-def plot(table, out):
-    """Worst ss delay against gate area of converting points, one marker per reading: filled
-    through the stated driver, hollow from the ideal source."""
+def plot(table, searched_table, out):
+    """Worst ss delay against gate area of points that convert at ss through the driver:
+    Latin-hypercube points by reading, and the points of the differential evolution, with
+    those that keep q1 to q5 filled."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    rows = read_table(table)
-    picked = {source: [row for row in rows if row["corner"] == "ss" and row["source"] == source
-                       and row["status"] == "ok" and as_bool(row["converts"])]
-              for source in SOURCES}
-    if not picked["driver"] and not picked["ideal"]:
-        raise StudyError(f"{table}: no point converts at ss with either source")
+    points = []
+    for key, phase, reading, point, runs in rank_points(read_table(table)):
+        ss = runs[("ss", "driver")]
+        if key[0] == 0 and as_bool(runs[("tt", "driver")]["converts"]):
+            points.append((reading, as_float(ss["area_um2"]), key[4], qualified(runs)))
+    for row in read_searched(searched_table):
+        if (row["status"] == "ok" and row.get("ss_converts") == "True"
+                and row.get("tt_converts") == "True"):
+            points.append((row["reading"], as_float(row["area_um2"]),
+                           as_float(row["ss_delay_ns"]), row.get("qualified") == "True"))
+    if not points:
+        raise StudyError(f"{table}, {searched_table}: no point converts at ss through the driver")
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     markers = "os^vD<>phX*P"
-    names = sorted({row["reading"] for source in SOURCES for row in picked[source]})
+    names = sorted({item[0] for item in points})
     for index, name in enumerate(names):
-        marker = markers[index % len(markers)]
-        for source in SOURCES:
-            mine = [row for row in picked[source] if row["reading"] == name]
+        colour = f"C{index % 10}"
+        for keeping in (True, False):
+            mine = [item for item in points if item[0] == name and item[3] is keeping]
             if not mine:
                 continue
-            colour = f"C{index % 10}"
-            axes.scatter([as_float(row["area_um2"]) for row in mine],
-                         [max(as_float(row["delay_rise_ns"]), as_float(row["delay_fall_ns"]))
-                          for row in mine],
-                         marker=marker, s=30 if source == "driver" else 18,
-                         facecolors=colour if source == "driver" else "none", edgecolors=colour,
-                         label=f"{name} {'driver' if source == 'driver' else 'ideal'}")
+            axes.scatter([item[1] for item in mine], [item[2] for item in mine],
+                         marker=markers[index % len(markers)], s=24 if keeping else 14,
+                         facecolors=colour if keeping else "none", edgecolors=colour,
+                         label=f"{name.removeprefix('scc_')} {'keeps' if keeping else 'breaks'} q1-q5")
     axes.set_xscale("log")
     axes.set_xlabel("gate area, sum of W x L (um2)")
-    axes.set_ylabel("worst delay at ss, both edges (ns)")
-    axes.set_title("lsup_scc_1 readings converting 0.4 V at ss: filled through the stated "
-                   "driver,\nhollow from the ideal source", fontsize=9)
-    axes.legend(fontsize=6, ncol=2, loc="best")
+    axes.set_ylabel("worst delay at ss through the driver (ns)")
+    axes.set_title("lsup_scc_1 points converting 0.4 V at tt and ss through the stated driver:\n"
+                   "filled where they keep q1 to q5, hollow where they do not", fontsize=9)
+    axes.legend(fontsize=5, ncol=3, loc="best")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, metadata={"Software": "make scc-plot (src/safesize/study.py)"})
-    print(f"study: {len(picked['driver'])} points through the driver and {len(picked['ideal'])} "
-          f"from the ideal source, of {len(names)} readings, in {out}")
+    print(f"study: {sum(1 for item in points if item[3])} points keeping q1 to q5 and "
+          f"{sum(1 for item in points if not item[3])} others, of {len(names)} readings, in {out}")
 
 
 if __name__ == "__main__":

@@ -24,9 +24,12 @@ faults against the kit's checks), `make views` (copies `build/lef` into the comm
 `make pytest`, `make signoff`, `make bench-proof` (the shifter benches' figures against a
 second reading of the same runs, also part of `make pytest`), `make dcvs-sweep` (the schematic
 VDDL sweep of the DCVS, outside CI), `make device-choice` (the device comparison of the support
-cells at tt and ss, outside CI), `make scc-study` (the SCC topology study of `lsup_scc_1` on all
-cores but one, outside CI; it prints its run count and wall time) and `make scc-plot` (its
-figure, `doc/figures/scc_study.png`).
+cells at tt and ss, outside CI), `make scc-readings` (writes the 192 readings of the SCC in
+`benches/scc_readings.cdl` from `src/safesize/readings.py`), `make scc-study` (the SCC topology
+study of `lsup_scc_1` on all cores but one, outside CI: Latin-hypercube searches of every
+reading and differential evolution of the readings that keep the paper's stated states, at
+points that can be drawn in 52 sites; it prints its run count and wall time) and `make
+scc-plot` (its figure, `doc/figures/scc_study.png`).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
@@ -70,7 +73,7 @@ SCC study's plot) and pytest 9.2.0, all from PyPI. Their dependencies are pinned
 
 | Path              | Contents                                                    |
 |-------------------|-------------------------------------------------------------|
-| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, checker, command line |
+| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, checker, command line, and the SCC study with its statement check and row fit |
 | `tech/rules.csv`  | relaxed rule table beside the kit minimum                   |
 | `cells/`          | hand-written CDL schematics                                 |
 | `lef/`            | committed LEF views, written by `make views`                |
