@@ -448,3 +448,149 @@ listed below with the release in which it is covered.
      - Section 3.1 replaces plan change 2.3 where they differ.
      - Release 1: plan change 2.3 now states the owner's answer, and this table lists R12 to
        R15.
+
+6 Review of the SCC Reading Decision
+------------------------------------
+
+The owner's answer on the reading of lsup_scc_1 (section 3.2.1 of the plan) comes with five
+findings, R16 to R20, given in the section on the SCC reading decision of "Design review of the
+architecture". Plan change 6 applies the answer. R17 is covered with the layout of lsup_scc_1,
+which comes in the next release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - high
+     - The 48 readings placed MP1 and MP2 only in parallel, so a stacked reading that keeps the
+       first-stage states would have been left out without a run.
+     - A reading qualifies by items q1 to q5 measured at its point. The study adds MP1 and MP2
+       in series in three places, with every header gate, and gated from LT and RT.
+     - benches/scc_readings.cdl holds 192 readings written by ``make scc-readings``
+       (tests/test_readings.py checks the file against its generator and the nets of new
+       readings by hand). ``make scc-study`` judges q1 to q5 on every point that it runs, and
+       datasheet section 15.5 lists every reading with its items at its chosen point.
+   * - R17
+     - high
+     - The fallback is the expected case, and with only the level rows pending, the items that a
+       non-converting SCC fails at ss leave CI red.
+     - Every item that such a cell fails at ss is its own pending row. The fallback point is
+       the best by the graded measure among points that convert at tt through the driver and at
+       ss from the ideal source.
+     - Release 2, with the layout of lsup_scc_1. The study already ranks the fallback's points
+       (plan change 6.4, tests/test_study.py).
+   * - R18
+     - medium
+     - The only point that kept the text at ss had 50.2 um2 of diode headers, more than a
+       52-site cell holds, and it was ranked first.
+     - Only drawable points are searched and ranked.
+     - src/safesize/drawable.py judges every point by the row budget of plan change 6.3, and
+       the study samples, searches and ranks only points that it admits.
+       tests/test_drawable.py holds a point exactly at the 52-site limit and one 0.005 um past
+       it. The search box is printed with the study's table (datasheet section 15.3).
+   * - R19
+     - medium
+     - With the on rule alone, MP7 is never on in the third stage, so a strict q2 refuses every
+       converting point.
+     - q2 has its own numbers: deep subthreshold at least 0.2 V under \|Vth\|, and MP7 carrying
+       at least 90% of L's charge.
+     - src/safesize/statements.py, one function per item. tests/test_statements.py holds hand-made
+       operating points at and just past 0.2 V and 90%, and compares MP7's charge with 0 V
+       sources in a second run of the same point.
+   * - R20
+     - medium
+     - r01's grounded headers drop almost nothing when held, so they do not lower the V_GS of
+       MP5 and MP6.
+     - q5: a header drop of at least 0.1 V in both held states.
+     - q5 in src/safesize/statements.py, with cases at and just past 0.1 V in
+       tests/test_statements.py, and q5 of every reading in datasheet section 15.5.
+
+7 Review of Plan Change 6
+-------------------------
+
+Plan change 6 was reviewed by a helper that had only the requirements (the issue of this
+release), the plan's sections on the template, the SCC and the sizing loop, findings R16 to
+R20, the rule table and the change itself. It ran 18 ngspice transients of its own at tt and
+worked the row budget by hand on several size vectors. The findings are listed below with their
+answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Answer
+     - Covered by
+   * - F1
+     - high
+     - Items were judged only after a point converted, so a converting point that breaks q1 to
+       q5 graded above a qualifying point that converts only at tt, and the fallback's points
+       were never searched.
+     - Every point is judged on q1 to q5 first, and the tiers run from breaking the items to
+       converting at both corners (plan change 6.4). Points that keep the items and convert at
+       tt run at ss from the ideal source where the driver does not convert there.
+     - tests/test_study.py: the tiers in order, unequal margins and shortfalls in both orders,
+       and the fallback's ranking.
+   * - F2
+     - high
+     - The change gave no column width, so the budget read as 0.33 um columns under 0.47 um
+       fingers, which can not hold two stacked licons (18.25 um admitted against 24.91 um
+       drawn).
+     - The budget as built takes the project's MOS generator's columns, 0.70 um under a
+       0.70 um finger. Plan change 6.3 now states it.
+     - tests/test_drawable.py refuses the reviewer's vector (26.48 um with the two reserved
+       sites).
+   * - F3
+     - medium
+     - The budget refuses long headers that a shared diffusion would fit (25.87 um budgeted
+       against 23.45 um drawn).
+     - Kept. The budget is conservative in that direction, and plan change 6.3 states the
+       margin.
+     - Datasheet section 15.3.
+   * - F4
+     - medium
+     - At the end of a half-period the held state has not settled. In the reviewer's case HL
+       differs by 0.34 V from the DC operating point, more than the 0.1 V of q5.
+     - Not changed. Section 3.2.1 of the plan fixes the end of the half-period. The question
+       of a DC operating point goes to the owner of the plan.
+     - Plan change 6.2.
+   * - F5
+     - medium
+     - MP1 between MP5 and the diode floats with A high, so it reads off and breaks q1 at every
+       size.
+     - Not changed. The item is a measurement, and the table shows it for those readings.
+     - Datasheet section 15.5.
+   * - F6
+     - medium
+     - q1's "L low, R high" had no number.
+     - VDDH/2 (plan change 6.2).
+     - tests/test_statements.py, L and R at and just past 0.9 V.
+   * - F7
+     - low
+     - The box top was undefined when the other sizes sat at the kit's 0.15 um, which can not
+       be drawn.
+     - The other sizes sit at their least drawable values (plan change 6.3).
+     - tests/test_study.py: each box top can be drawn and 0.005 um more can not.
+   * - F8
+     - low
+     - Ranking by delay alone lets 180 ns at 7.0 um2 beat 182 ns at 3.3 um2.
+     - Delays at ss are ranked to 5 ns, then by gate area.
+     - tests/test_study.py, in both orders.
+   * - F9
+     - low
+     - The column count was ambiguous, and the A pin had no allowance.
+     - n + 1 columns, and one site is reserved for A beside the one for Y.
+     - tests/test_drawable.py, the need of a small point by hand.
+   * - F10
+     - low
+     - The change named the paper deck without its source or VDDL.
+     - The ideal source at VDDL = 0.4 V (plan change 6.2).
+     - Plan change 6.2.

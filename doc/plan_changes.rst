@@ -188,3 +188,101 @@ analysis flags a weaker driver. Each corner's library carries its own value, and
 the transition index does not exceed it. Power and capacitance count only the cell's own pins,
 never the driver's. The routed block's SDC gives every shifter input a driving cell or input
 transition that keeps to it.
+
+6 SCC Reading (section 3.2.1)
+-----------------------------
+
+6.1 The owner's answer
+~~~~~~~~~~~~~~~~~~~~~~
+
+The owner of the plan answered the designers' question on whether the paper's stated states bind
+the reading of lsup_scc_1, in section 3.2.1 of the plan. The stated states and roles bind it as
+items q1 to q5, and a reading qualifies by measurement of those items at its chosen point, never
+by its place in a list. The study is extended to MP1 and MP2 in series (above the header,
+between the header and MP5 or MP6, and between MP5 or MP6 and the diode) with every header gate,
+and to MP1 and MP2 gated from LT and RT as well as from L and R. The 48 readings of the first
+study keep their numbers, and benches/scc_readings.cdl now holds 192 readings written by
+``make scc-readings``. Reading r41 is not the paper's circuit and leaves the library. It stays in
+the datasheet as a variant with its figures. The answer is applied with the choices below, which
+the plan leaves to the designers.
+
+6.2 Judging the items
+~~~~~~~~~~~~~~~~~~~~~
+
+The items are judged on one probed run of the paper deck (the ideal source, VDDL = 0.4 V) at tt,
+in its third period. The held states are read at the end of their half-periods, 5 ns before the
+edge that ends them: at 2.495 us (A low) and 2.995 us (A high). The latch has not settled to its
+DC operating point by then, and the plan fixes the end of the half-period, so no DC operating
+point is used. In q1, L is low below VDDH/2 and R is high above it. A device's gate drive is Vsg
+for a PMOS and Vgs for an NMOS, taken from the channel terminal that acts as source (the higher
+one of a PMOS, the lower one of an NMOS). It is compared with the model's \|Vth\| at the same
+instant. A device is on when its drive exceeds \|Vth\|, off when it does not, and in deep
+subthreshold when its drive is at least 0.2 V under \|Vth\|. A device in series whose
+terminals float is judged the same way, so MP1 between MP5 and the diode is off with A high
+wherever MP5 is off, and such a reading shows it in its q1.
+
+The current into L is the channel current (the model's Id) of every device with a channel
+terminal on L, counted as flowing from the higher terminal to the lower one. It is integrated
+from A's fall through VDDL/2 to L's rise through VDDH/2. MP7 carries L's charging current when
+its charge is at least 90% of the sum of the charges that flow into L. Capacitive currents at
+the terminals are left out, so a gate coupling does not count as charge that a device carries.
+q3 is judged where R first falls through VDDH/2 after A falls. A reading in which L does not
+rise, or R does not fall, does not keep q2 or q3. q4 is read from the netlist: MP7 and MP8
+are diodes on L and R, MP5 is gated by R and MP6 by L, and the channel of each main pull-up
+leads to its diode's source through series nodes only. HL and HR are the header's drains in
+every reading, so q5 judges the drop of the header itself, and of MP1 or MP2 where they lie
+above it.
+
+6.3 Drawable points
+~~~~~~~~~~~~~~~~~~~
+
+The plan bounds the search by the PMOS channel area that fits the PMOS band. A point is instead
+judged by the row budget below (src/safesize/drawable.py), which follows the template's bands and
+the rule table. It is stricter than the channel area, because the single contact row between the
+bands carries the pad of every gate and the poly bar of every multi-finger gate, so an NMOS gate
+blocks the row under the PMOS band.
+
+1. The finger count of a device is the fewest fingers that the height of its band allows (1.51 um
+   for lvt NMOS, 1.635 um for standard NMOS, 0.92 um for hvt PMOS). A width is drawn as a whole
+   count of fingers on the 0.005 um grid, and the search snaps every width to it.
+2. A length under 0.18 um (the relaxed poly.1a) and a finger under 0.42 um (0.47 um for
+   pfet_01v8_hvt) can not be drawn.
+3. A device of n fingers has n + 1 contacted columns. A column is 0.33 um wide where the finger
+   is 0.70 um or wider, with its two licons one above the other, and 0.70 um below that, with
+   the two licons side by side along the channel.
+4. The PMOS devices stand side by side, each on its own diffusion, 0.30 um apart. Each NMOS
+   device takes the stretch of the contact row that its gates or its pad (0.76 um of nitride
+   cut) need, with 0.30 um of nitride spacing at each side, and its sources and drains lie under
+   the PMOS band. Half a diffusion spacing at each edge, one site for the A pin and one for the
+   Y pin's site centre complete the row, which must fit 52 sites (23.92 um).
+
+The budget does not share a diffusion between devices in series and does not place an NMOS pad
+under a long PMOS gate, so it refuses some points that could be drawn (up to about 2.4 um too
+wide, by the design review's long-header case). It counts no room for li1 and met1 wiring other
+than the gaps, the edges and the two sites, and the layout of the next release shows whether that
+is enough.
+
+The search box keeps the kit's least lengths (0.15 um) as the lower bounds, so that the lengths
+that can not be drawn are counted as refused rather than left out. The top of each range is
+lowered to the largest size that can be drawn while every other size is at its least drawable
+value (0.18 um, and one finger of the least width), so that the box still holds every drawable
+point. MNO's length is fixed at 0.18 um.
+
+6.4 Search
+~~~~~~~~~~
+
+``make scc-study`` runs a wide Latin-hypercube search of every reading at drawable points, a
+narrow search around the best points of the readings whose netlist keeps q4 and around the points
+that came closest to keeping q1 to q5, and then scipy's differential evolution on every reading
+that keeps q1 to q5 at some point (at least four readings, the closest making up the count). The
+search starts from drawable points and is constrained to them. Every point is first judged on
+q1 to q5, and a point that keeps them then runs through the driver at tt, then at ss, and from the
+ideal source at ss where the driver does not convert there. A point is graded in tiers: a run in
+error, a point that breaks q1 to q5 (by the least margin of the items), one that keeps them but
+does not convert at tt through the driver, one that converts at tt but not at ss (each by how
+close it came), and one that converts at both (by its worst delay at ss). Points that keep q1 to
+q5 and convert at both corners are ranked by their worst delay at ss to 5 ns, then by gate area.
+Where none converts at ss through the driver, the fallback of section 3.2.1 takes the points that
+keep q1 to q5 and convert at tt through the driver and at ss from the ideal source, by the same
+grade. The best points of the four best readings then get the smallest-driver bisection at ss
+and trials with each size multiplied and divided by 1.1.
