@@ -110,11 +110,14 @@ device-choice:
 scc-readings:
 	PYTHONPATH=src $(BIN)/python -m safesize.readings
 
-# SCC topology study of lsup_scc_1 on 7 cores, one ngspice thread a run, and its plot
+# SCC topology study of lsup_scc_1 on all cores but one, one ngspice thread a run, and its
+# plot. SCC_STEP starts it at a later step from the tables of the earlier ones.
+SCC_STEP ?= all
+
 .PHONY: scc-study scc-plot
 
 scc-study:
-	PYTHONPATH=src $(BIN)/python -m safesize.study all
+	PYTHONPATH=src $(BIN)/python -m safesize.study $(SCC_STEP)
 
 scc-plot:
 	PYTHONPATH=src $(BIN)/python -m safesize.study plot

@@ -2,6 +2,7 @@
 # test_statements.py   items q1 to q5 of the paper's stated states
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 
 import numpy as np
@@ -301,3 +302,13 @@ def test_mp7_charge_and_header_drop_against_a_second_reading(tmp_path):
         assert 1.8 - held["nodes"][dropped] > 0.03
     item = st.check(reading["text"], probe)["q5"]
     assert not item.kept and item.margin == pytest.approx(-0.1, abs=0.01)
+
+
+def test_the_library_schematic_keeps_every_item(tmp_path):
+    """cells/lsup_scc_1.cdl, run as the study runs a point, keeps q1 to q5."""
+    need_ngspice()
+    text = (CASES.parents[1] / "cells" / "lsup_scc_1.cdl").read_text()
+    block = re.search(r"^\.SUBCKT .*?^\.ENDS \S+\n", text, re.M | re.S).group(0)
+    figures = study.simulate(tmp_path / "run", {"text": block}, {}, "tt", "ideal", probe=True)
+    items = figures["items"]
+    assert {name: item.kept for name, item in items.items()} == dict.fromkeys(items, True)

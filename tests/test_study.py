@@ -432,8 +432,9 @@ def test_drawable_margin_is_negative_past_the_row_and_under_the_least_length():
 
 
 def test_search_runs_only_drawable_points_and_keeps_the_count(monkeypatch, tmp_path):
-    """The search with a stub in place of ngspice: every point it evaluates can be drawn, and
-    the count is the population times the generations plus one, less repeats."""
+    """The search with a stub in place of ngspice: every point it evaluates can be drawn, the
+    given first point is among them, and the count is at most the population times the
+    generations plus one, less repeats."""
     seen = []
 
     def fake(reading, sizes, folder, limits):
@@ -445,8 +446,11 @@ def test_search_runs_only_drawable_points_and_keeps_the_count(monkeypatch, tmp_p
 
     monkeypatch.setattr(study, "evaluate", fake)
     monkeypatch.setattr(study, "OUT", tmp_path)
-    records = study.de_search("scc_r04", {}, LIMITS, generations=2, popsize=1, workers=2)
+    first = study.wide_points(1)[0][0]
+    records = study.de_search("scc_r04", {}, LIMITS, generations=2, popsize=1, workers=2,
+                              first=first)
     assert 0 < len(records) <= 15 * 3
+    assert first in seen
     assert len(records) == len(seen)
     assert all(study.drawable.admits(record["sizes"]) for record in records)
     assert len({tuple(sorted(record["sizes"].items())) for record in records}) == len(records)
@@ -497,3 +501,24 @@ def test_the_box_top_is_the_last_drawable_size_of_each_range():
         if top < ranged:
             over = study.drawable.snap_widths(dict(least, **{name: round(top + 0.005, 3)}))
             assert not study.drawable.admits(over), name
+
+
+def test_a_run_of_the_table_keeps_its_deck_and_log_but_not_its_waveforms(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    reading = study.load_readings()["scc_r01"]
+    row = study.run_job({"phase": "test", "reading": "scc_r01", "point": 0, "corner": "tt",
+                         "source": "ideal", "sizes": POINT, "reading_data": reading,
+                         "probe": True, "folder": tmp_path / "run"}, LIMITS)
+    assert row["status"] == "ok" and row["q4"] is True
+    left = sorted(path.name for path in (tmp_path / "run").iterdir())
+    assert "run.sp" in left and "run.log" in left
+    assert not {"wave.txt", "inner.txt", "probe.txt"} & set(left)
+
+
+def test_the_search_starts_from_the_best_kept_point_or_the_closest(monkeypatch):
+    monkeypatch.setattr(study, "sizes_of", lambda row: {"point": row["point"]})
+    rows = study.read_table(CASE / "rank_runs.csv", RANK_COLUMNS + ("q4", "q_margin"))
+    assert study.start_point(rows, "scc_r04") == {"point": "3"}
+    assert study.start_point(rows, "scc_r01") == {"point": "0"}
+    assert study.start_point(rows, "scc_r08") is None

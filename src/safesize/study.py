@@ -55,15 +55,19 @@ NARROW_COUNT  = 4
 NARROW_SPAN   = 3.0
 DRAW_BATCHES  = 200
 
+# Readings searched by differential evolution where fewer keep q1 to q5 at some point
+SEARCH_LEAST  = 8
+
 # Differential evolution on every reading that keeps q1 to q5 at some point: a first
-# population of the first DE_POPSIZE x 15 drawable Latin-hypercube points of DE_SEED, then
+# population of the first DE_POPSIZE x 15 drawable Latin-hypercube points of DE_SEED, the
+# first of them replaced by the reading's best point of the Latin-hypercube searches, then
 # DE_GENERATIONS generations with no tolerance, so that every search runs the same count of
 # points.
 DE_SEED          = 1
 DE_POPSIZE       = 4
-DE_GENERATIONS   = 20
+DE_GENERATIONS   = 100
 DE_MUTATION      = (0.5, 1.0)
-DE_RECOMBINATION = 0.7
+DE_RECOMBINATION = 0.5
 
 # Objective of one point, smaller is better, in tiers: a run in error; a point that breaks
 # q1 to q5 (by their least margin); one that keeps them but does not convert at tt through
@@ -88,8 +92,8 @@ DRIVER_UM    = 4.0
 DRIVER_ENDS  = (1.0, 64.0)
 DRIVER_STEPS = 6
 
-# Best qualifying points that get the driver bisection and the trials of each size times and
-# over ROBUST_FACTOR
+# Count of the best searched points that get the driver bisection and the trials of each size
+# multiplied and divided by ROBUST_FACTOR
 ROBUST_COUNT  = 4
 ROBUST_FACTOR = 1.1
 
@@ -363,6 +367,13 @@ def simulate(folder, reading, sizes, corner, source, driver_um=None, probe=False
     return figures
 
 
+def tidy(folder):
+    """Remove the waveforms of a finished run, keeping its deck, netlist and log: a full
+    study writes over 40 GB of them."""
+    for name in ("wave.txt", "inner.txt", "probe.txt"):
+        (Path(folder) / name).unlink(missing_ok=True)
+
+
 def check_run(netlist, folder):
     """q1 to q5 of a probed run folder."""
     try:
@@ -473,6 +484,7 @@ def run_job(job, limits):
         row["converts"] = False
         row["status"] = "error"
         row["error"] = str(error)
+    tidy(job["folder"])
     return row
 
 
@@ -671,9 +683,12 @@ def bisect_driver(passes, ends=DRIVER_ENDS, steps=DRIVER_STEPS):
 def driver_search(reading, sizes, folder, limits):
     """bisect_driver on the driven bench at ss for one point."""
     def passes(um):
-        figures = simulate(Path(folder) / f"d{um:g}", reading, sizes, "ss", "driver",
-                           driver_um=um, limits=limits)
-        return converts(figures, limits)
+        run = Path(folder) / f"d{um:g}"
+        try:
+            return converts(simulate(run, reading, sizes, "ss", "driver", driver_um=um,
+                                     limits=limits), limits)
+        finally:
+            tidy(run)
     return bisect_driver(passes)
 
 
@@ -769,12 +784,15 @@ def evaluate(reading, sizes, folder, limits):
                 record["runs"] += 1
     except StudyError as error:
         record.update(status="error", error=str(error))
+    for run in ("tt_ideal", "tt_driver", "ss_driver", "ss_ideal"):
+        tidy(folder / run)
     return record
 
 
 def de_search(name, reading, limits, seed=DE_SEED, generations=DE_GENERATIONS,
-              popsize=DE_POPSIZE, workers=JOBS):
-    """Differential evolution over DIMS on a log scale, constrained to drawable points."""
+              popsize=DE_POPSIZE, workers=JOBS, first=None):
+    """Differential evolution over DIMS on a log scale, constrained to drawable points;
+    first, where given, takes the place of the first member of the first population."""
     names = [dim[0] for dim in DIMS]
     bounds = [(math.log(low), math.log(high)) for _, low, high in DIMS]
     seen, records, lock = {}, [], threading.Lock()
@@ -804,6 +822,8 @@ def de_search(name, reading, limits, seed=DE_SEED, generations=DE_GENERATIONS,
 
     # the first population is drawable, since few points of the box are
     start, _ = drawn_sample(seed, popsize * len(DIMS), scaled)
+    if first is not None:
+        start[0] = first
     init = np.clip(np.log([[sizes[name] for name in names] for sizes in start]),
                    [low for low, _ in bounds], [high for _, high in bounds])
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -844,39 +864,41 @@ def de_row(record, limits):
     return row
 
 
+def ranked_searched(rows):
+    """Rows of the points that keep q1 to q5 and convert at tt and ss through the driver,
+    best first: by worst delay at ss to DELAY_BAND_NS, then gate area."""
+    kept = [row for row in rows if row["status"] == "ok" and row.get("qualified") == "True"
+            and row.get("tt_converts") == "True" and row.get("ss_converts") == "True"]
+    return sorted(kept, key=lambda row: (round(as_float(row["ss_delay_ns"]) / DELAY_BAND_NS),
+                                         as_float(row["area_um2"]), row["reading"],
+                                         int(row["index"])))
+
+
 def best_searched(rows):
-    """{reading: row} of the best point of each search that keeps q1 to q5 and converts at
-    tt and ss through the driver, by worst delay at ss to DELAY_BAND_NS, then gate area;
-    readings in that order."""
+    """{reading: row} of the best point of each search by ranked_searched, best first."""
     best = {}
-    for row in rows:
-        if row["status"] != "ok" or row.get("qualified") != "True":
-            continue
-        if not (row.get("tt_converts") == "True" and row.get("ss_converts") == "True"):
-            continue
-        key = (round(as_float(row["ss_delay_ns"]) / DELAY_BAND_NS), as_float(row["area_um2"]),
-               int(row["index"]))
-        if row["reading"] not in best or key < best[row["reading"]][0]:
-            best[row["reading"]] = (key, row)
-    return {name: item[1] for name, item in sorted(best.items(), key=lambda item: item[1][0])}
+    for row in ranked_searched(rows):
+        best.setdefault(row["reading"], row)
+    return best
+
+
+def ranked_fallback(rows):
+    """Rows of the points that keep q1 to q5, convert at tt through the driver and at ss
+    through the driver or from the ideal source, best first by the search's objective, then
+    gate area. Only needed where no point converts at ss through the driver."""
+    kept = [row for row in rows if row["status"] == "ok" and row.get("qualified") == "True"
+            and row.get("tt_converts") == "True" and (row.get("ss_converts") == "True"
+                                                      or row.get("ss_ideal_converts") == "True")]
+    return sorted(kept, key=lambda row: (as_float(row["objective"]), as_float(row["area_um2"]),
+                                         row["reading"], int(row["index"])))
 
 
 def best_fallback(rows):
-    """{reading: row} of the best point of each search that keeps q1 to q5, converts at tt
-    through the driver and at ss from the ideal source, by the search's objective, then gate
-    area; readings in that order. Only needed where no point converts at ss through the
-    driver."""
+    """{reading: row} of the best point of each search by ranked_fallback, best first."""
     best = {}
-    for row in rows:
-        if row["status"] != "ok" or row.get("qualified") != "True":
-            continue
-        if not (row.get("tt_converts") == "True" and (row.get("ss_converts") == "True"
-                                                      or row.get("ss_ideal_converts") == "True")):
-            continue
-        key = (as_float(row["objective"]), as_float(row["area_um2"]), int(row["index"]))
-        if row["reading"] not in best or key < best[row["reading"]][0]:
-            best[row["reading"]] = (key, row)
-    return {name: item[1] for name, item in sorted(best.items(), key=lambda item: item[1][0])}
+    for row in ranked_fallback(rows):
+        best.setdefault(row["reading"], row)
+    return best
 
 
 # ----------------------------------------------------------------------------
@@ -998,6 +1020,8 @@ def timed(label, work):
 
 def phase_wide(readings, limits, count=WIDE_POINTS):
     """The wide search: the same drawable Latin-hypercube points for every reading."""
+    print("study: search box (um): " + ", ".join(f"{name} {low:g} to {high:g}"
+                                                 for name, low, high in DIMS))
     points, tried = wide_points(count)
     print(f"study: wide search: {count} drawable points of {tried} drawn (seed {WIDE_SEED})")
     jobs = make_jobs("wide", readings, {name: points for name in readings})
@@ -1050,7 +1074,7 @@ def phase_narrow(readings, rows, limits, count=NARROW_POINTS):
     return rows
 
 
-def searched_readings(rows, readings, least=NARROW_COUNT):
+def searched_readings(rows, readings, least=SEARCH_LEAST):
     """Readings with at least one point that keeps q1 to q5, in the file's order; where
     fewer than least do, the readings that came closest make up the count."""
     names = {name for (_, name, _), runs in by_point(rows).items() if qualified(runs)}
@@ -1061,6 +1085,17 @@ def searched_readings(rows, readings, least=NARROW_COUNT):
     return [name for name in readings if name in names]
 
 
+def start_point(rows, name):
+    """Sizes of the reading's best point that keeps q1 to q5, or of the point that came
+    closest to keeping them, from the Latin-hypercube searches."""
+    mine = [row for row in rows if row["reading"] == name]
+    kept = best_readings(mine, 1, keeping=True)
+    if kept:
+        return kept[0][3]
+    closest = closest_points(mine, 1)
+    return closest[0][1] if closest else None
+
+
 def phase_search(readings, rows, limits):
     """Differential evolution on every reading that keeps q1 to q5 at some point."""
     names = searched_readings(rows, readings)
@@ -1069,7 +1104,7 @@ def phase_search(readings, rows, limits):
     write_table(OUT / "de.csv", table, DE_COLUMNS)
     for name in names:
         start = time.monotonic()
-        records = de_search(name, readings[name], limits)
+        records = de_search(name, readings[name], limits, first=start_point(rows, name))
         count = sum(record["runs"] for record in records)
         runs += count
         table += [de_row(record, limits) for record in records]
@@ -1081,11 +1116,11 @@ def phase_search(readings, rows, limits):
 
 
 def phase_drivers(readings, searched, limits, count=ROBUST_COUNT):
-    """Smallest driver at ss and the size trials of the best point of each of the count best
-    searched readings (by the fallback's ranking where no point converts at ss through the
-    driver), and the smallest driver of the variant."""
-    best = list((best_searched(searched) or best_fallback(searched)).items())[:count]
-    jobs = [(name, f"de/e{int(row['index']):05d}", sizes_of(row)) for name, row in best]
+    """Smallest driver at ss and the size trials of the count best searched points (by the
+    fallback's ranking where no point converts at ss through the driver), and the smallest
+    driver of the variant."""
+    best = (ranked_searched(searched) or ranked_fallback(searched))[:count]
+    jobs = [(row["reading"], f"de/e{int(row['index']):05d}", sizes_of(row)) for row in best]
     jobs.append((VARIANT[0], "variant", dict(VARIANT[1])))
 
     def search(item):
@@ -1234,9 +1269,9 @@ def search_summary(searched, readings):
 # ----------------------------------------------------------------------------
 
 def plot(table, searched_table, out):
-    """Worst ss delay against gate area of points that convert at ss through the driver:
-    Latin-hypercube points by reading, and the points of the differential evolution, with
-    those that keep q1 to q5 filled."""
+    """Worst ss delay against gate area of points that convert at tt and ss through the
+    driver: Latin-hypercube points by reading, and the points of the differential evolution,
+    with those that keep q1 to q5 filled and the best of them starred."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -1253,7 +1288,7 @@ def plot(table, searched_table, out):
                            as_float(row["ss_delay_ns"]), row.get("qualified") == "True"))
     if not points:
         raise StudyError(f"{table}, {searched_table}: no point converts at ss through the driver")
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(8.4, 4.2), dpi=100)
     markers = "os^vD<>phX*P"
     names = sorted({item[0] for item in points})
     for index, name in enumerate(names):
@@ -1266,12 +1301,18 @@ def plot(table, searched_table, out):
                          marker=markers[index % len(markers)], s=24 if keeping else 14,
                          facecolors=colour if keeping else "none", edgecolors=colour,
                          label=f"{name.removeprefix('scc_')} {'keeps' if keeping else 'breaks'} q1-q5")
+    best = ranked_searched(read_searched(searched_table))
+    if best:
+        top = best[0]
+        axes.scatter([as_float(top["area_um2"])], [as_float(top["ss_delay_ns"])], marker="*",
+                     s=120, facecolors="none", edgecolors="black",
+                     label=f"best, {top['reading'].removeprefix('scc_')} de/e{int(top['index']):05d}")
     axes.set_xscale("log")
     axes.set_xlabel("gate area, sum of W x L (um2)")
     axes.set_ylabel("worst delay at ss through the driver (ns)")
     axes.set_title("lsup_scc_1 points converting 0.4 V at tt and ss through the stated driver:\n"
                    "filled where they keep q1 to q5, hollow where they do not", fontsize=9)
-    axes.legend(fontsize=5, ncol=3, loc="best")
+    axes.legend(fontsize=6, ncol=1, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
