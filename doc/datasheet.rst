@@ -30,9 +30,10 @@ The widths and areas are those that ``make`` prints, taken from the drawn outlin
 LEF width times the LEF height. The first-cut lsup_dcvs_1 does not convert VDDL = 0.4 V at tt
 or at ss, so it does not meet the specification (section 11.4). The project's checker judges
 the relaxed rules and the two cuts on every cell and every abutted pair (section 13). The SCC
-level shifter lsup_scc_1 exists as a schematic only, chosen by the topology study of section 15.
-On its schematic it meets scc1_out_low and scc1_out_high at tt and ss through the stated driver,
-and its layout comes with the next release. Section 14 describes the benches on which the
+level shifter lsup_scc_1 exists as a schematic only, chosen by the topology study of section 15
+among the points that keep the paper's stated device states and can be drawn in 52 sites. On its
+schematic it meets scc1_out_low and scc1_out_high at tt and ss through the stated driver, and
+its layout comes with the next release. Section 14 describes the benches on which the
 shifters are judged.
 
 2 Row Template
@@ -792,10 +793,10 @@ shifter on their extracted netlists. A dash marks a figure that the run does not
 ===========  ======  ========  ========  ========  ==========  ======  =========
 Bench        Corner  Rise ns   Fall ns   Power nW  Static pW   PDP fJ  Levels
 ===========  ======  ========  ========  ========  ==========  ======  =========
-scc1         tt      271.1     168.8     99.21     964.3       26.90   met
-scc1         ss      296.1     297.9     57.21     70.35       17.04   met
-scc1_paper   tt      90.71     175.8     97.92     20.14       17.22   met
-scc1_paper   ss      91.12     305.6     52.73     18.94       16.11   met
+scc1         tt      160.9     149.9     72.46     960.8       11.66   met
+scc1         ss      268.1     251.1     49.38     67.51       13.24   met
+scc1_paper   tt      54.81     156.0     70.92     16.58       11.07   met
+scc1_paper   ss      84.18     307.4     49.66     15.44       15.27   met
 dcvs1        tt      -         -         639.7     1313000     -       none
 dcvs1        ss      -         -         273.4     599800      -       none
 dcvs1_paper  tt      -         -         756.9     1312000     -       none
@@ -805,15 +806,15 @@ kit_lsbuf    ss      -         -         7.863     31530       -       none
 ===========  ======  ========  ========  ========  ==========  ======  =========
 
 lsup_scc_1 meets both level rows on its schematic at tt and ss through the stated driver (out_low_v
-below 0.00002 V and out_high_v at least 1.79997 V). lsup_dcvs_1 and the kit's shifter do not
+below 0.000003 V and out_high_v at least 1.79999 V). lsup_dcvs_1 and the kit's shifter do not
 switch at 0.4 V, so their runs print no delay and no level. lsup_dcvs_1 holds Y at 0 V, and one
 of its two held-input operating points draws more than 0.5 uW. The kit's
 shifter switches at 1.0 V, where its delays are 0.30 ns and 0.96 ns at tt (section 14.3).
 
 The reference paper reports, for its 180 nm SCC at 0.4 V, a delay of 23.68 ns, a total power
 of 89.23 nW, a static power of 244 pW and 59.1 um2 (its Table 1). Those figures are context
-only. Through the stated driver lsup_scc_1 takes about 300 ns at ss and 271 ns at tt for the
-edge that MN2 must pull down, and about 100 nW at tt.
+only. Through the stated driver lsup_scc_1 takes 268 ns at ss and 161 ns at tt for the edge
+that MN2 must pull down, and 72 nW at tt.
 
 15 SCC Topology Study
 ---------------------
@@ -826,420 +827,406 @@ branch runs from VPWR through a header (MP3, MP4) to node HL or HR, a main pull-
 to node LT or RT, and a diode-connected PMOS (MP7, MP8, gate on its drain) to node L or R.
 MN1 (lvt, gate A) pulls L to VGND, and MN2 (lvt, gate VDDL) passes R to A. The output inverter
 has split gates: MPO on RT, above MP8, and MNO on R, below it. The text leaves four choices
-open, and benches/scc_readings.cdl holds one subcircuit for each of their 48 combinations, with
-the sizes as parameters and paired devices (MP1/MP2, MP3/MP4, MP5/MP6, MP7/MP8) sharing one
-size.
+open, and benches/scc_readings.cdl holds one subcircuit for each of 192 of their combinations,
+written by ``make scc-readings`` (src/safesize/readings.py), with the sizes as parameters and
+paired devices (MP1/MP2, MP3/MP4, MP5/MP6, MP7/MP8) sharing one size. The choices are listed
+below, for the L branch (the R branch mirrors it).
 
 ==============  ================================================================================
 Choice          Readings
 ==============  ================================================================================
-Header gate     VGND (gnd); own branch node, MP3 on L and MP4 on R (own); other branch node,
-                MP3 on R and MP4 on L (other); its own drain, a diode (diode)
-MP1/MP2 place   VDDH to HL/HR, beside the header; HL to LT and HR to RT, beside MP5/MP6;
-                VDDH straight to L/R
-MP1/MP2 gate    own branch node (MP1 on L, MP2 on R); other branch node (MP1 on R, MP2 on L)
-Coupling        MP5 on R and MP6 on L, below the diodes; MP5 on RT and MP6 on LT, above them
+Header gate     VGND (gnd); own branch node, MP3 on L (own); other branch node, MP3 on R
+                (other); its own drain HL, a diode (diode)
+MP1 place       beside the header, VPWR to HL (header); beside MP5, HL to LT (pullup); VPWR
+                straight to L (node); in series between VPWR and the header, through node SL
+                (above_header); in series between the header and MP5 (below_header); in series
+                between MP5 and the diode (above_diode)
+MP1 gate        L (own); R (other); LT (own_top); RT (other_top)
+Coupling        MP5 on R and MP6 on L, below the diodes (below); MP5 on RT and MP6 on LT, above
+                them (above)
 ==============  ================================================================================
 
-The readings are numbered r01 to r48 with the header gate changing fastest, then the place,
-then the gate, then the coupling: r01 to r24 couple below the diodes, r25 to r48 above them;
-r01 to r12 and r25 to r36 gate MP1/MP2 by their own node. The devices are pfet_01v8_hvt for MP1
-to MP8 and MPO, nfet_01v8_lvt for MN1 and MN2, and nfet_01v8 for MNO.
+The readings are numbered in three blocks, with the header gate changing fastest, then the
+place, then the gate, then the coupling. r01 to r48 are the first study's readings (the three
+parallel places with the gates own and other), r49 to r96 add the gates own_top and other_top
+to the parallel places, and r97 to r192 hold the three series places with all four gates. The
+devices are pfet_01v8_hvt for MP1 to MP8 and MPO, nfet_01v8_lvt for MN1 and MN2, and nfet_01v8
+for MNO. In the pullup place MP1 is in parallel with MP5, so some readings of different numbers
+are the same circuit with the sizes of two devices exchanged (r41 to r44 and r65 to r68, for
+example). The paper's roles of MP1 and MP5 still differ, so the items of section 15.2 tell them
+apart.
 
-15.2 What was run
+15.2 Statement check
+~~~~~~~~~~~~~~~~~~~~
+
+The paper's text states device states and roles, and section 3.2.1 of the plan makes them binding
+for lsup_scc_1 as items q1 to q5. src/safesize/statements.py judges each item in a function of
+its own, on one run of the paper deck (the ideal source, VDDL = 0.4 V) at tt that also writes
+every node of the cell and the Vth and Id of every device. The rules are listed below.
+
+====  ==========================================================================================
+Item  Kept when
+====  ==========================================================================================
+q1    with A held high (2.995 us): L below VDDH/2, R above it, MP5, MP2 and MP7 off, MP6 and MP1
+      on
+q2    with A held low (2.495 us): MP5 and MP2 on, MP6, MP1 and MP8 in deep subthreshold, and MP7
+      carrying at least 90% of the charge that flows into L from A's fall through VDDL/2 to L's
+      rise through VDDH/2
+q3    where R first falls through VDDH/2 after A falls: MP2 off
+q4    from the netlist: MP7 and MP8 diodes on L and R, MP5 gated by R and MP6 by L, and each
+      diode in series below its main pull-up
+q5    in both held states: VDDH - HL and VDDH - HR at least 0.1 V
+====  ==========================================================================================
+
+A device is on when its gate drive exceeds the model's \|Vth\| at the same instant, off when it
+does not, and in deep subthreshold when the drive is at least 0.2 V under \|Vth\|. The drive is
+Vsg of a PMOS and Vgs of an NMOS, from the channel terminal that acts as source (the higher of
+a PMOS, the lower of an NMOS). Each device's charge into L is its channel current (the model's
+Id), signed by which of its terminals is higher, and MP7's share is its charge over the sum of
+the charges that flow into L. HL and HR are the headers' drains in every reading. A reading in
+which L does not rise, or R does not fall, does not keep q2 or q3. A missing probe column, an
+unreadable probe file or a run that ends before the third period is an error, never a kept or
+broken item.
+
+tests/test_statements.py holds hand-made operating points at and just past every number (the
+on and off threshold, 0.2 V, 90%, 0.1 V and VDDH/2), unequal drops in both orders, q4 on readings
+of each coupling and series place and on netlists with a broken diode, and garbled or missing
+input. One point of r04 is run twice: MP7's charge into L from the model's Id agrees within 10%
+with the charge through a 0 V source in series with its drain in the second run, whose terminal
+current also holds the drain's capacitive current. The header drops are checked against the
+states worked out by hand. MP1 and MP2 sit beside the headers in r04, so the side whose gate
+node is low bypasses its header (drop under 0.01 V) while the other side drops, and q5 is
+therefore broken by 0.1 V.
+
+15.3 Drawable points
+~~~~~~~~~~~~~~~~~~~~
+
+Only points that can be drawn in one 52-site row are sampled, searched, ranked and reported.
+src/safesize/drawable.py judges a point from its sizes alone, by the budget below, which takes
+every value from the template and the relaxed column of the rule table.
+
+1. A device takes the fewest fingers that the height of its band allows: 1.51 um for an lvt
+   NMOS, 1.635 um for a standard NMOS and 0.92 um for an hvt PMOS. Its width is drawn as that
+   count of equal fingers on the 0.005 um grid, and the study snaps every width to it.
+2. A length under 0.18 um (relaxed poly.1a) and a finger under 0.42 um (0.47 um for
+   pfet_01v8_hvt, whose ss model stops ngspice below about 0.46 um) are refused.
+3. A device of n fingers has n + 1 contacted columns, 0.33 um wide where the finger is 0.70 um
+   or wider (two licons one above the other) and 0.70 um below (two licons side by side).
+4. The nine PMOS devices stand side by side on their own diffusions, 0.30 um apart (difftap.3).
+   The single contact row between the bands carries every gate's pad and the poly bar of every
+   multi-finger gate, so each NMOS device takes its own stretch of that row under the PMOS band:
+   its gates or its 0.76 um pad, whichever is wider, with 0.30 um (npc.2) at each side. Its
+   sources and drains lie under the PMOS band.
+5. Half of difftap.3 at each edge, one site for the A pin and one for the Y pin's site centre
+   complete the row, which must fit 52 sites (23.92 um).
+
+The least point (every length 0.18 um, one finger of the least width) needs 19.70 um, so every
+drawable point holds about 4.2 um of longer gates and extra fingers between all twelve devices.
+The budget leaves the next release the margins below, which its generator must keep to draw
+every admitted point.
+
+==========================  ===================================================================
+Margin                      Held for
+==========================  ===================================================================
+0.30 um between devices     diffusion spacing, and the li1 straps and met1 risers between them
+0.30 um beside NMOS gates   nitride spacing of the pads, with an NMOS gate's stretch clear of
+                            every PMOS pad and bar
+0.15 um at each edge        half the diffusion spacing to the neighbouring cell
+two sites (0.92 um)         the A pin on a site centre, and the output drain moved to a site
+                            centre for Y
+==========================  ===================================================================
+
+The budget never shares a diffusion between devices in series and never places an NMOS pad
+under a long PMOS gate, so it refuses some points that could be drawn (the design review's
+case with long headers by about 2.4 um). It counts no room for li1 and met1 wiring beyond the
+margins above, and no bus tracks of their own; the layout of the next release shows whether
+they are enough. The MOS generator refuses an nfet_01v8 finger of 0.70 to 0.745 um drawn at the
+bottom of the NMOS band with its li1 kept off the rail, so a generator must draw an MNO of such
+a width higher in the band.
+
+The search box keeps the kit's least lengths (0.15 um) as lower bounds, so that the lengths that
+can not be drawn are counted as refused rather than left out. The top of each range is lowered
+to the largest size that can be drawn while every other size is at its least drawable value, so
+that the box holds every drawable point. MNO is fixed at 0.18 um. The box is listed below with
+the ranges of the first study (um).
+
+========  ==============  ==============  ==============================================
+Size      Least           Top             Top of the first study's range
+========  ==============  ==============  ==============================================
+wn1, wn2  0.42            9.06            12
+ln1, ln2  0.15            1.0             1.0
+wp12 to   0.47            3.685           4.0
+wp78
+lp12,     0.15            1.18            20 (4 for lp78); MP5/MP6 started at 0.5
+lp34,
+lp56,
+lp78
+wno       0.42            2.0             2.0
+wpo       0.47            4.0             4.0
+lpo       0.15            1.0             1.0
+========  ==============  ==============  ==============================================
+
+15.4 What was run
 ~~~~~~~~~~~~~~~~~
 
 ``make scc-study`` (src/safesize/study.py) assembles each run as signoff does: the corner's model
 includes, ``.option seed=1``, ``.temp 27``, vdd = 1.8 V, vddl = 0.4 V, the cell netlist (the
 reading at the point's sizes, as lsup_scc_1), then benches/scc1_driven.sp (the stated driver,
-driver_um = 4) or benches/scc1_paper.sp (the ideal source) without its title line. The study
-adds one wrdata line of the inner nodes for its own grades. Each run has its own folder under
-build/study/scc and one ngspice thread, on 7 workers. The figures come from
-src/safesize/figures.py, and a point converts at a corner when out_low_v and out_high_v meet the
-limits of scc1_out_low (0.18 V) and scc1_out_high (1.62 V), read from
-signoff/safesize.limits.toml. A simulator error or an output that can not be read counts as an
-error.
+driver_um = 4) or benches/scc1_paper.sp (the ideal source) without its title line. The study adds
+one wrdata line of the inner nodes for its grades, and on the probed runs the vectors of the
+statement check. Each run has its own folder under build/study/scc and one ngspice thread, on 7
+workers. A point converts at a corner when out_low_v and out_high_v meet the limits of
+scc1_out_low (0.18 V) and scc1_out_high (1.62 V), read from signoff/safesize.limits.toml. A
+simulator error or an output that can not be read counts as an error. The steps are listed below.
 
-=================  ==========================================================================
-Step               Runs
-=================  ==========================================================================
-Wide search        Latin hypercube (scipy.stats.qmc, seed 1), 40 points, the same for every
-                   reading; 48 readings x 40 points x (tt, ss) x (driver, ideal): 7680 runs
-Narrow search      Latin hypercube (seed 2), 96 points within a factor of 3 of the best wide
-                   point of each of 8 readings (the 4 best, and the 4 best that gate MP1/MP2 by
-                   their own node and couple below the diodes), both corners and sources: 3072
-Pattern search     from the best point of each of 6 readings (the 4 best after the narrow
-                   search, and the best that gate MP1/MP2 by their own node and couple below
-                   the diodes), at tt and ss through the driver, 10 sweeps; then all four runs
-                   of each end point: 3484 runs
-Driver bisection   at ss, driven: the best point of each of the same 6 readings, and every
-                   other point of those readings that converts at tt with the driver: 120
-                   runs
-Statement check    at tt with the ideal source, probed: the best point of every reading, and
-                   the point of each reading that needs the smallest driver where that is
-                   another point: 51 runs
-=================  ==========================================================================
+===================  ============================================================================
+Step                 Runs
+===================  ============================================================================
+Wide search          the first 40 drawable points of 40-point Latin-hypercube batches
+                     (scipy.stats.qmc, seed 1), which took 4305 points drawn; the same points
+                     for all 192 readings, each at tt and ss, through the driver and from the
+                     ideal source, the run at tt from the ideal source probed: 30720 runs in
+                     2448 s
+Narrow search        96 drawable points (seed 2) within a factor of 3 of eight centres: the best
+                     points of the four best readings whose netlist keeps q4 (r13, r49, r61, r65)
+                     and the points closest to keeping q1 to q5 of the four readings that came
+                     closest (r06, r98, r99, r102): 3072 runs in 269 s
+Differential         scipy's differential_evolution on the readings that keep q1 to q5 at some
+evolution            point (r99 alone), with the seven that came closest making up eight (r02,
+                     r04, r06, r97, r98, r102, r106): seed 1, a first population of 60 drawable
+                     points with the reading's best point first, 100 generations, mutation 0.5
+                     to 1, recombination 0.5, no polish and no tolerance: 16126 points evaluated
+                     and 18026 runs in 2294 s
+Driver bisection     the four best points of the search and the variant r41 (section 15.8), at
+                     ss through the driver, 1 um and 64 um first and then six geometric steps:
+                     40 runs
+Size trials          the same four points with each of the 15 sizes multiplied and divided by
+                     1.1 in turn, at ss through the driver: 120 runs
+Variant              r41 at the sizes of the first study's choice, all four runs: 4 runs
+===================  ============================================================================
 
-The widths and lengths are sampled on a log scale within these ranges (um): MN1 and MN2 W 0.42
-to 12 and L 0.15 to 1; MP1/MP2 and MP3/MP4 W 0.47 to 4 and L 0.15 to 20; MP5/MP6 W 0.47 to 4 and
-L 0.5 to 20; MP7/MP8 W 0.47 to 4 and L 0.15 to 4; MNO W 0.42 to 2 (L 0.15); MPO W 0.47 to 4 and
-L 0.15 to 1. All sizes are on the 0.005 um grid. The hvt PMOS starts at 0.47 um, because ngspice
-45 stops on the kit's ss model of pfet_01v8_hvt with a fatal parameter check (Dsub negative)
-for widths under about 0.46 um at lengths near 0.5 um and from 7 um up, as an operating point of
-single devices at ss showed. A first wide search with 0.42 um PMOS was stopped after about 1250
-runs, before it wrote its table, and none of its runs is used here.
+The search evaluates a point first on the probed run at tt from the ideal source. A point that
+keeps q1 to q5 then runs through the driver at tt, then at ss where tt converts, and at ss from
+the ideal source where the driver does not convert there. Its objective falls in tiers, smaller
+being better: a run in error (1000), a point that breaks the items (100 minus their least
+margin), one that keeps them but does not convert at tt through the driver (10 minus its grade
+there), one that converts at tt but not at ss (3 minus its grade at ss), and one that converts at
+both (its worst delay at ss in us). A corner's grade is how close Y came to both limits (the
+least of the lowest high level minus 1.62 V and 0.18 V minus the highest low level, over the
+last 10% of each half-period) plus 0.05 times the swing of node R. The search is constrained
+to drawable points (the row's spare width, or how far a length or finger falls short of its
+least), so it never simulates a point that can not be drawn.
 
-A point ranks first by whether it converts at ss with the driver (then by its worst delay there
-and its gate area, the sum of W x L). Otherwise it ranks by whether it converts at tt with the
-driver, at ss with the ideal source and at tt with the ideal source, then by how close Y came
-to both limits at ss with the driver (the least of the lowest high level minus 1.62 V and
-0.18 V minus the highest low level, over the last 10% of each half-period, to 10 mV), then by
-the swing of node R there (the lowest R peak of the A-high halves minus the highest R minimum
-of the A-low halves). A point with a run in error ranks last.
+Points that keep q1 to q5 and convert at tt and ss through the driver are ranked by their worst
+delay at ss to 5 ns, then by gate area (the sum of W x L). Where none converts at ss through the
+driver, the fallback of section 3.2.1 of the plan ranks the points that keep the items, convert
+at tt through the driver and convert at ss from the ideal source, by the objective and then by
+area. It was not needed.
 
-A sweep of the pattern search multiplies and then divides each of the 15 sizes by its step (1.6
-at first) and moves to the trial with the highest grade, if that is higher than the point's. A
-sweep with no better trial shortens the step to its square root. A point's grade is the lower
-of its tt and ss grades through the driver. A corner where the point converts grades 1 plus
-100 ns over the worst delay, and any other grades the margin above plus 0.05 times the swing of
-R. A converting point therefore always grades above one that does not, and among those that do
-not, the swing separates points whose Y never moves.
+``make scc-study`` ran the two Latin-hypercube searches and was stopped at the differential
+evolution. A first run of that step (``make scc-study SCC_STEP=search``) with 20 generations,
+recombination 0.7 and four readings evaluated only 212 to 284 points a reading, since most of
+its trial points could not be drawn, and found no point of r99 that converts through the driver
+(best objective 11.6). The generations were raised to 100, the recombination lowered to 0.5 and
+the count of readings to eight, and ``make scc-study SCC_STEP=search`` then ran the search and
+the later steps from build/study/scc/runs.csv. The tables of this section are from those runs,
+with the bisection and trials from ``make scc-study SCC_STEP=finish``, which ran them on the
+four best points. No run ended in a simulator error, except one size trial (section 15.7). The
+study's runs step at 2 ns at most, against 0.25 ns in the benches, and for the chosen point the
+two steps gave worst delays within 1.5% of each other (section 15.9).
 
-The benches step at 0.25 ns at most (section 14.3). The study's runs step at 2 ns at most, which
-makes them three times faster. For the chosen point the two steps gave delays within 0.2% of
-each other (section 15.7).
+15.5 Latin-hypercube results
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One ``make scc-study`` ran all five steps, 14407 ngspice runs, in 2364 s on 7 workers (wide
-search 1546 s, narrow search 321 s, pattern search 472 s, bisection 17 s, statement check 6 s),
-and the tables of this section are from that run. The study writes build/study/scc/runs.csv
-(every run but the pattern search's trials), refine.csv (the path of each pattern search),
-summary.csv, drivers.csv and statements.csv, with the summary also in doc/scc_study.csv. No
-run ended in a simulator error or an unread output.
+The wide search found no point that keeps q1 to q5. Across its 7680 points, 434 convert at tt
+from the ideal source, 250 at tt through the driver, 126 at ss from the ideal source and 19 at ss
+through the driver (17 readings). Every point that converts at ss through the driver has MP5 and
+MP6 at 0.555 um or shorter, where the first study, which started them at 0.5 um, ran few points.
+Of the 3840 points of the readings whose netlist keeps q4, 285 keep q1, 431 q2, 1215 q3 and 1544
+q5. The narrow search found one point that keeps all five, r99 narrow/p066.
 
-15.3 Results
-~~~~~~~~~~~~
+The items split the readings in two. Of the points of both searches in readings whose netlist
+keeps q4, 152 keep q1 and q2, and every one of them breaks q5 except r99 narrow/p066. A header gated at VGND, by L or by R, is fully on in
+one of the held states, so its drain sits at VDDH and q5 is broken, unless MP1 or MP2 above it
+is off in that state. A header beside MP1 or MP2 (the header place) is bypassed by whichever of
+them is on, which q1 and q2 require. A diode header outside the header place keeps q5 at most
+of those readings' points (700 of 800), but keeps q1 and q2 at none of them, and convert through the driver
+at ss at two points of the wide search. Only r99 combines the two: its header is gated by the
+other branch's node and MP1 sits above it gated by its own, so in each held state one of the two
+is off and the header's drain floats down. The couplings above the
+diodes break q4 from the netlist, and MP1 between MP5 and the diode floats with A high and breaks
+q1, as the design review foresaw.
 
-The table gives, for each reading, the points run and the points that convert at each corner
-through the stated driver (drv) and from the ideal source. MP1/2 at names the place of MP1/MP2:
-beside the header (header), beside MP5/MP6 (MP5/6) or from VDDH straight to L/R (node). Each
-point was run once at each corner and source, so the runs equal the points. The points include
-the end point of each pattern search. Only one point converts at ss through the driver, the
-end point of r41's pattern search.
+The table below, doc/scc_items.csv, gives every reading with its points, its conversions at each
+corner through the driver (drv) and from the ideal source, the points that keep q1 to q5, and the
+items at its chosen point: its best point that keeps all five, or its best point by conversion
+where none does (ranked as in section 15.4, a point with a run in error last).
 
-=======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
-Reading  Header  MP1/2 at  MP1/2 gate  Coupling  Points  tt drv  ss drv  tt ideal  ss ideal  Errors
-=======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
-r01      gnd     header    own         below     137     5       0       19        3         0
-r02      own     header    own         below     40      0       0       0         0         0
-r03      other   header    own         below     40      0       0       0         0         0
-r04      diode   header    own         below     137     5       0       25        4         0
-r05      gnd     MP5/6     own         below     40      0       0       0         0         0
-r06      own     MP5/6     own         below     40      0       0       0         0         0
-r07      other   MP5/6     own         below     40      0       0       0         0         0
-r08      diode   MP5/6     own         below     40      0       0       0         0         0
-r09      gnd     node      own         below     137     0       0       0         0         0
-r10      own     node      own         below     137     0       0       0         0         0
-r11      other   node      own         below     40      0       0       0         0         0
-r12      diode   node      own         below     40      0       0       0         0         0
-r13      gnd     header    other       below     40      0       0       2         0         0
-r14      own     header    other       below     40      0       0       0         0         0
-r15      other   header    other       below     40      0       0       0         0         0
-r16      diode   header    other       below     136     2       0       15        3         0
-r17      gnd     MP5/6     other       below     136     2       0       22        3         0
-r18      own     MP5/6     other       below     40      0       0       0         0         0
-r19      other   MP5/6     other       below     40      0       0       1         0         0
-r20      diode   MP5/6     other       below     40      0       0       0         0         0
-r21      gnd     node      other       below     40      0       0       0         0         0
-r22      own     node      other       below     40      0       0       0         0         0
-r23      other   node      other       below     40      0       0       0         0         0
-r24      diode   node      other       below     40      0       0       0         0         0
-r25      gnd     header    own         above     40      0       0       0         0         0
-r26      own     header    own         above     40      0       0       0         0         0
-r27      other   header    own         above     40      0       0       0         0         0
-r28      diode   header    own         above     40      0       0       0         0         0
-r29      gnd     MP5/6     own         above     40      0       0       0         0         0
-r30      own     MP5/6     own         above     40      0       0       0         0         0
-r31      other   MP5/6     own         above     137     4       0       24        5         0
-r32      diode   MP5/6     own         above     40      0       0       0         0         0
-r33      gnd     node      own         above     40      0       0       0         0         0
-r34      own     node      own         above     40      0       0       0         0         0
-r35      other   node      own         above     40      0       0       0         0         0
-r36      diode   node      own         above     40      0       0       0         0         0
-r37      gnd     header    other       above     40      0       0       0         0         0
-r38      own     header    other       above     40      0       0       0         0         0
-r39      other   header    other       above     40      0       0       0         0         0
-r40      diode   header    other       above     40      0       0       0         0         0
-r41      gnd     MP5/6     other       above     137     11      1       33        9         0
-r42      own     MP5/6     other       above     40      0       0       1         0         0
-r43      other   MP5/6     other       above     40      0       0       1         0         0
-r44      diode   MP5/6     other       above     40      0       0       0         0         0
-r45      gnd     node      other       above     40      0       0       0         0         0
-r46      own     node      other       above     40      0       0       0         0         0
-r47      other   node      other       above     40      0       0       0         0         0
-r48      diode   node      other       above     40      0       0       0         0         0
-=======  ======  ========  ==========  ========  ======  ======  ======  ========  ========  ======
+.. csv-table:: Readings and their items at the chosen point
+   :file: scc_items.csv
+   :header-rows: 1
 
-In the two Latin-hypercube searches no run converts at ss through the driver, and the closest
-came within 0.43 V of the limits (margin -0.43 V). Of the 2688 runs there, 1341 pull R below
-0.18 V in every A-low half, but all except 15 of them then fail to raise R above 0.9 V in some
-A-high half, and the other 1347 leave R above 0.18 V in some A-low half. The pattern search
-turned r41's best point, which needed a 6.168 um driver at ss, into one that converts at both
-corners through the stated driver within its first sweep, by shortening the diodes MP7/MP8
-from 0.30 um to 0.19 um. The searches from the best points of r01, r04 and r31, which convert
-at tt with the driver but leave R near 0.52 V at ss, did not leave that plateau in 10 sweeps.
-The readings that place MP1/MP2 from VDDH straight to L/R (r09
-to r12, r21 to r24, r33 to r36 and r45 to r48) never convert; there MP1/MP2 join VDDH straight to
-the node that MN1 or MN2 must discharge.
+15.6 Differential evolution
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-15.4 Best points
-~~~~~~~~~~~~~~~~
+The search results are listed below (doc/scc_search.csv). Points counts every point evaluated,
+and the last three columns count, of those that keep q1 to q5, the points that convert at tt
+through the driver and at both corners.
 
-The best point of each reading that converts anywhere is listed below by the ranking of section
-15.2, with its gate area and, through the driver at tt and ss and from the ideal source at ss,
-its worst delay (the larger of the two edges, a dash where it does not convert) and its mean
-power at 1 MHz. The last column gives how close Y came to the limits at ss through the driver
-(margin, negative when it fails). Powers include the driver's own supply (drv) or the energy
-drawn from the ideal source (ideal), as src/safesize/figures.py counts them.
+=======  ======  =====  ======  ====  =======  =======  =====================================
+Reading  Points  Runs   Errors  Keep  tt drv   Both     Least margin of the best point, V
+=======  ======  =====  ======  ====  =======  =======  =====================================
+r02      2240    2240   0       0     0        0        -0.066
+r04      2245    2245   0       0     0        0        -0.048
+r06      1578    1578   0       0     0        0        -0.038
+r97      2249    2249   0       0     0        0        -0.052
+r98      1986    1986   0       0     0        0        -0.025
+r99      2079    3979   0       841   707      355      kept
+r102     1934    1934   0       0     0        0        -0.045
+r106     1815    1815   0       0     0        0        -0.047
+=======  ======  =====  ======  ====  =======  =======  =====================================
 
-=======  ===========  ========  ======  ======  ======  ======  ========  ========  ========
-Reading  Point        Area um2  tt drv  tt drv  ss drv  ss drv  ss ideal  ss ideal  Margin V
-                                ns      nW      ns      nW      ns        nW
-=======  ===========  ========  ======  ======  ======  ======  ========  ========  ========
-r01      narrow/p034  18.76     379.1   119.5   -       59.99   236.8     118.6     -1.62
-r04      narrow/p034  18.76     376.5   119.3   -       63.07   244.6     117.8     -1.62
-r13      wide/p039    10.11     -       73.1    -       34.42   -         110.1     -1.62
-r16      narrow/p071  132.5     344.5   97.42   -       65.55   307.7     92.68     -1.65
-r17      narrow/p066  12.95     373.6   94.58   -       59.96   -         88.39     -1.623
-r19      wide/p039    10.11     -       124.1   -       72.5    -         127.8     -1.62
-r31      refine/p000  13.26     361.9   112.7   -       73.41   284.7     105.4     -1.623
-r41      refine/p000  9.936     270.9   99.07   297.5   57.21   305.8     52.7      0.18
-r42      wide/p039    10.11     -       107.3   -       69.41   -         98.02     -1.621
-r43      wide/p039    10.11     -       104.4   -       64.59   -         98.82     -1.62
-=======  ===========  ========  ======  ======  ======  ======  ========  ========  ========
+Only r99 keeps q1 to q5, and 355 of its points also convert at tt and ss through the stated
+driver. The seven other readings end at points where the latch barely moves (L near 0.8 V with A
+high) and several items miss by a few tens of mV. The four best points of r99 are listed below.
 
-15.5 Statement check
+==========  =========  =========  ========  ========  ========  =========
+Point       ss delay   tt delay   Power at  Power at  Area um2  Spare row
+            ns         ns         ss nW     tt nW               width um
+==========  =========  =========  ========  ========  ========  =========
+de/e01730   264.2      160.6      49.33     72.35     5.685     1.71
+de/e01546   281.8      178.9      45.67     72.23     4.517     3.44
+de/e02074   284.9      174.9      49.71     73.66     4.720     1.88
+de/e01765   283.5      159.0      46.50     74.77     6.271     0.39
+==========  =========  =========  ========  ========  ========  =========
+
+15.7 Smallest drivers and size trials
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For each of the four best points, the driver bisection runs the driven bench at ss with the
+driver NMOS width driver_um (PMOS twice as wide), first at 1 um, which must fail, and at 64 um,
+which must pass, then six geometric steps. The answer is the smallest passing width found. Each
+of the 15 searched sizes was then multiplied and divided by 1.1 in turn (30 trials, widths snapped
+to their fingers), and each trial was run at ss through the stated driver.
+
+==========  ==========  =================================================  ========  ========
+Point       Driver um   Widths simulated in order, um (p pass, f fail)     Convert   Drawable
+==========  ==========  =================================================  ========  ========
+de/e01730   2.828       1 f, 64 p, 8 p, 2.828 p, 1.682 f, 2.181 f,         29 of 30  27
+                        2.484 f, 2.65 f
+de/e01546   2.828       1 f, 64 p, 8 p, 2.828 p, 1.682 f, 2.181 f,         30 of 30  25
+                        2.484 f, 2.65 f
+de/e02074   3.018       1 f, 64 p, 8 p, 2.828 f, 4.756 p, 3.667 p,         29 of 30  27
+                        3.22 p, 3.018 p
+de/e01765   3.018       1 f, 64 p, 8 p, 2.828 f, 4.756 p, 3.667 p,         30 of 30  26
+                        3.22 p, 3.018 p
+==========  ==========  =================================================  ========  ========
+
+The one trial of de/e01730 and de/e02074 that does not convert is MP1/MP2's width divided by 1.1
+(0.43 um), which stops ngspice on the kit's ss model of pfet_01v8_hvt, so it is counted as an
+error and not as a failure of the circuit. That width can not be drawn either. Every other trial
+converts at ss. The trials that can not be drawn are those that take the row past 52 sites or a
+finger under its least width.
+
+15.8 The r41 variant
 ~~~~~~~~~~~~~~~~~~~~
 
-The paper's text states (s1) that with A steady high L is low, R is high, MP5, MP2 and MP7 are
-off and MP6 and MP1 are on; (s2) that MP4 and MP2 reduce the R branch's current while R
-discharges; (s3) that with MP1 off (A low, L high) L stays below VDDH; and (s4) that MP3 and MP4
-drop about Vdsat below VDDH. Each reading is judged at its best point (and r01, r04 and r31 also
-at the point that needs the smallest driver), at tt with the ideal source, in one run that also
-saves the inner nodes, the Vdsat and drain current of MP3 and MP4 during the transient, and Vgs,
-Vth, Vds, Vdsat and Id of every latch device at the two held operating points. A device is on
-when \|Vgs\|, from the node voltages at the stated time, exceeds the model's \|Vth\| at the
-operating point with A held in the same state. The rules are:
+The first study chose reading r41 (headers at VGND, MP1/MP2 beside MP5/MP6 gated by the other
+branch's node, coupling above the diodes), and cells/lsup_scc_1.cdl held it at the end point of
+a pattern search. r41 breaks the paper's stated states, so it is not the paper's circuit and has
+left the library. It may come back as a cell of its own under its own name. The study runs it
+at those sizes as a variant, whose figures are listed below.
 
-====  ==========================================================================================
-Item  Kept when
-====  ==========================================================================================
-s1    at 2.95 us (end of an A-high half): L below VDDH/2, R above it, MP5, MP2 and MP7 off, MP6
-      and MP1 on
-s2    when R falls through VDDH/2 after A falls (third period): MP2 off and MP4's \|Vgs\| below
-      VDDH - 0.2 V (its gate is not held at ground); not kept when R does not fall
-s3    at 2.45 us (end of an A-low half): MP1 off and L between VDDH/2 and VDDH - 0.1 V
-s4    at the largest header current while L charges (MP3, 2.0 to 2.5 us) and while R charges
-      (MP4, 2.5 to 3.0 us), the header drop VDDH - HL or VDDH - HR is 0.5 to 1.5 times that
-      header's Vdsat at that instant
-====  ==========================================================================================
+=======  ======  ===========  ===========  ========  =========
+Corner   Source  Y rise ns    Y fall ns    Power nW  Static pW
+=======  ======  ===========  ===========  ========  =========
+tt       driver  270.9        168.5        99.07     964.3
+tt       ideal   90.29        175.7        97.87     20.14
+ss       driver  297.3        297.5        57.21     70.35
+ss       ideal   91.00        305.8        52.70     18.94
+=======  ======  ===========  ===========  ========  =========
 
-The table below gives the result for every reading, at the point named, and whether that run
-converts. A reading whose point does not convert is judged all the same, so a statement that
-fails there may hold at another point.
+Its smallest driver at ss is 3.22 um (3.018 um fails), and its gate area is 9.94 um2. It keeps
+q3 and breaks q1 (with A high MP2 is on, MP6 and MP1 are off), q2 (MP2 off and MP1 fully on with
+A low), q4 (MP5 and MP6 are gated from RT and LT, above the diodes) and q5 (its grounded headers
+drop nothing). It can not be drawn either: MPO and MNO are 0.15 um long, and with them at
+0.18 um its row needs 30.45 um, over the 23.92 um of 52 sites.
 
-=======  ===========  ========  ====  ====  ====  ====
-Reading  Point        Converts  s1    s2    s3    s4
-=======  ===========  ========  ====  ====  ====  ====
-r01      narrow/p034  yes       kept  not   kept  not
-r01      narrow/p071  yes       kept  not   kept  not
-r02      wide/p039    no        kept  kept  kept  not
-r03      wide/p039    no        kept  not   kept  not
-r04      narrow/p034  yes       kept  kept  kept  kept
-r04      narrow/p067  yes       kept  kept  kept  not
-r05      wide/p017    no        not   not   kept  not
-r06      wide/p039    no        not   kept  kept  not
-r07      wide/p039    no        not   not   kept  not
-r08      wide/p039    no        not   not   not   not
-r09      refine/p000  no        not   not   not   not
-r10      refine/p000  no        not   kept  not   not
-r11      wide/p019    no        not   not   not   not
-r12      wide/p039    no        not   kept  kept  not
-r13      wide/p039    yes       not   not   not   not
-r14      wide/p039    no        not   not   not   not
-r15      wide/p020    no        not   not   not   not
-r16      narrow/p071  yes       not   not   not   kept
-r17      narrow/p066  yes       not   not   not   not
-r18      wide/p039    no        not   not   not   not
-r19      wide/p039    yes       not   not   not   not
-r20      wide/p039    no        not   not   not   not
-r21      wide/p013    no        not   not   not   not
-r22      wide/p013    no        not   not   not   not
-r23      wide/p013    no        not   not   not   not
-r24      wide/p013    no        not   not   not   not
-r25      wide/p033    no        not   not   kept  not
-r26      wide/p013    no        not   not   kept  not
-r27      wide/p013    no        not   not   kept  not
-r28      wide/p033    no        not   not   kept  not
-r29      wide/p033    no        not   not   kept  not
-r30      wide/p013    no        not   kept  kept  kept
-r31      refine/p000  yes       not   not   kept  not
-r31      narrow/p026  yes       not   not   kept  not
-r32      wide/p039    no        not   not   not   not
-r33      wide/p033    no        not   not   kept  not
-r34      wide/p039    no        not   kept  kept  not
-r35      wide/p039    no        not   kept  kept  kept
-r36      wide/p033    no        not   not   kept  not
-r37      wide/p033    no        not   not   not   not
-r38      wide/p013    no        not   not   not   not
-r39      wide/p013    no        not   not   not   not
-r40      wide/p033    no        not   not   not   not
-r41      refine/p000  yes       not   not   not   not
-r42      wide/p039    yes       not   not   not   not
-r43      wide/p039    yes       not   not   not   not
-r44      wide/p039    no        not   not   not   not
-r45      wide/p033    no        not   not   not   not
-r46      wide/p013    no        not   not   not   not
-r47      wide/p013    no        not   not   not   not
-r48      wide/p033    no        not   not   not   not
-=======  ===========  ========  ====  ====  ====  ====
-
-r04 keeps all four at narrow/p034: with A high, L is 0.00 V and R 0.99 V, MP5, MP2 and MP7 are
-off and MP6 and MP1 on; while R falls, MP2 is off and MP4, a diode, has \|Vgs\| 0.06 V; with A
-low, MP1 is off and L is 1.00 V; and the header drops are 0.60 and 0.57 times Vdsat. At
-narrow/p067 it keeps s1 to s3 (R 1.00 V with A high, MP4 \|Vgs\| 0.15 V, L 1.06 V with A low),
-but its short headers (0.185 um) drop 6.6 and 5.5 times their Vdsat at the peak current, so s4
-is not kept there. s4 depends on the header size as much as on the reading. r01 (headers at
-VGND) keeps s1 and s3 but not s2 (MP4's \|Vgs\| is 1.80 V) and not s4 (the drops are near 0).
-r41 keeps none at refine/p000. With A high MP2 is on and MP6 and MP1 are off, MP4 is fully on
-while R falls, and MP1 is on with A low (L 1.34 V). Every reading that gates MP1/MP2 by the
-other node fails s1, since MP1 then sits at R, which is high with A high.
-
-15.6 Smallest drivers
-~~~~~~~~~~~~~~~~~~~~~
-
-For each point named in section 15.2, the driver bisection runs the driven bench at ss with the
-driver NMOS width driver_um (PMOS twice as wide), first at 1 um, which must fail, and at 64 um,
-which must pass, then 6 geometric halvings. The answer is the smallest passing width found. A
-simulator error would stop it as an error, and none occurred. The table lists the points in the
-order of the search.
-
-=======  ===========  =========  =======  ========  ====  ================================================================
-Reading  Point        Result     NMOS um  Area um2  Runs  Widths simulated in order, um (p pass, f fail)
-=======  ===========  =========  =======  ========  ====  ================================================================
-r41      refine/p000  found      3.22     9.936     8     1 f, 64 p, 8 p, 2.828 f, 4.756 p, 3.667 p, 3.22 p, 3.018 f
-r31      refine/p000  found      15.321   13.26     8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 f
-r04      narrow/p034  found      15.321   18.76     8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 f
-r01      narrow/p034  found      14.357   18.76     8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 p, 15.321 p, 14.357 p
-r10      refine/p000  not found  -        121.8     2     1 f, 64 f
-r09      refine/p000  not found  -        134.1     2     1 f, 64 f
-r01      narrow/p003  not found  -        13.7      2     1 f, 64 f
-r01      narrow/p033  not found  -        12.02     2     1 f, 64 f
-r01      narrow/p050  not found  -        8.663     2     1 f, 64 f
-r01      narrow/p071  found      11.072   12.83     8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 f, 11.815 p, 11.072 p
-r04      narrow/p033  not found  -        12.02     2     1 f, 64 f
-r04      narrow/p050  not found  -        8.663     2     1 f, 64 f
-r04      narrow/p067  found      7.025    5.988     8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 f, 7.025 p, 6.583 f
-r04      narrow/p071  found      11.072   12.83     8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 f, 11.815 p, 11.072 p
-r31      narrow/p026  found      7.497    9.886     8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 f, 7.025 f, 7.497 p
-r31      narrow/p074  found      10.375   16.51     8     1 f, 64 p, 8 f, 22.627 p, 13.454 p, 10.375 p, 9.11 f, 9.722 f
-r31      narrow/p093  not found  -        6.367     2     1 f, 64 f
-r41      narrow/p007  not found  -        13.48     2     1 f, 64 f
-r41      narrow/p018  not found  -        12.04     2     1 f, 64 f
-r41      narrow/p027  not found  -        8.33      2     1 f, 64 f
-r41      narrow/p029  not found  -        11.43     2     1 f, 64 f
-r41      narrow/p034  found      21.203   18.76     8     1 f, 64 p, 8 f, 22.627 p, 13.454 f, 17.448 f, 19.869 f, 21.203 p
-r41      narrow/p044  found      6.168    12.47     8     1 f, 64 p, 8 p, 2.828 f, 4.756 f, 6.168 p, 5.416 f, 5.78 f
-r41      narrow/p052  not found  -        11.19     2     1 f, 64 f
-r41      narrow/p066  not found  -        12.95     2     1 f, 64 f
-r41      narrow/p089  not found  -        12.94     2     1 f, 64 f
-r41      wide/p039    not found  -        10.11     2     1 f, 64 f
-=======  ===========  =========  =======  ========  ====  ================================================================
-
-
-15.7 Choice
+15.9 Choice
 ~~~~~~~~~~~
 
-The sizing loop starts from reading r41: headers MP3/MP4 gated at VGND, MP5/MP6 cross-coupled
-from RT and LT above the diodes, and MP1/MP2 beside MP5/MP6, gated by the other branch's node
-below the diodes (MP1 on R, MP2 on L). Its pattern search's end point, refine/p000, is the only
-point of the study that converts 0.4 V at tt and at ss through the stated driver. At ss it still
-converts with a driver NMOS of 3.22 um (3.018 um fails), so the stated 4 um leaves a margin of
-about a quarter. r41 also converts most often in the two searches (11 points at tt through the
-driver, 33 and 9 at tt and ss from the ideal source), and its end point has the least gate area
-of the best points, 9.94 um2.
-
-r41 departs from the text. It keeps none of s1 to s4: with A high, MP2 is on and MP1 off, the
-reverse of the text, and MP1 and MP2 act as a second cross-coupled pair taken below the diodes,
-beside MP5/MP6 taken above them. The reading that keeps the text best is r04 (diode headers,
-MP1/MP2 beside the headers on their own node, coupling below the diodes), which keeps all four
-statements at narrow/p034 and s1 to s3 at narrow/p067. No r04 point of the study converts at ss
-through the stated driver, and the one that needs the least driver there, narrow/p067, needs
-7.025 um, 1.75 times the stated 4 um. Since the library's rows bind at ss through the stated
-driver, and the driver is never enlarged to pass, the choice goes to r41.
-
-cells/lsup_scc_1.cdl is r41 at refine/p000, written by hand with these sizes:
+lsup_scc_1 is reading r99 at de/e01730, the best point of the search by worst delay at ss and
+then area. The headers MP3/MP4 are gated by the other branch's node (MP3 on R, MP4 on L), MP1/MP2
+sit in series above them as variable current sources gated by their own branch's node (MP1 on L,
+MP2 on R), and MP5/MP6 are cross-coupled from R and L below the diodes. It keeps q1 to q5 at its
+point and converts 0.4 V at tt and ss through the stated driver, with a smallest driver of
+2.828 um at ss (2.65 um fails) against the stated 4 um. cells/lsup_scc_1.cdl is written by hand
+with these sizes and the paper's device names.
 
 ======  ===============  ========  ========  ===========================
 Device  Model            W um      L um      Nets (drain, gate, source)
 ======  ===============  ========  ========  ===========================
-MP1     pfet_01v8_hvt    0.85      0.22      LT, R, HL
-MP2     pfet_01v8_hvt    0.85      0.22      RT, L, HR
-MP3     pfet_01v8_hvt    0.61      1.17      HL, VGND, VPWR
-MP4     pfet_01v8_hvt    0.61      1.17      HR, VGND, VPWR
-MP5     pfet_01v8_hvt    1.555     1.19      LT, RT, HL
-MP6     pfet_01v8_hvt    1.555     1.19      RT, LT, HR
-MP7     pfet_01v8_hvt    0.47      0.19      L, L, LT
-MP8     pfet_01v8_hvt    0.47      0.19      R, R, RT
-MN1     nfet_01v8_lvt    1.56      0.375     L, A, VGND
-MN2     nfet_01v8_lvt    4.72      0.73      R, VDDL, A
-MPO     pfet_01v8_hvt    0.93      0.15      Y, RT, VPWR
-MNO     nfet_01v8        0.565     0.15      Y, R, VGND
+MP1     pfet_01v8_hvt    0.475     0.5       SL, L, VPWR
+MP2     pfet_01v8_hvt    0.475     0.5       SR, R, VPWR
+MP3     pfet_01v8_hvt    0.8       0.345     HL, R, SL
+MP4     pfet_01v8_hvt    0.8       0.345     HR, L, SR
+MP5     pfet_01v8_hvt    0.58      0.2       LT, R, HL
+MP6     pfet_01v8_hvt    0.58      0.2       RT, L, HR
+MP7     pfet_01v8_hvt    0.75      0.18      L, L, LT
+MP8     pfet_01v8_hvt    0.75      0.18      R, R, RT
+MN1     nfet_01v8_lvt    0.76      0.755     L, A, VGND
+MN2     nfet_01v8_lvt    5.68      0.56      R, VDDL, A
+MPO     pfet_01v8_hvt    1.61      0.18      Y, RT, VPWR
+MNO     nfet_01v8        0.62      0.18      Y, R, VGND
 ======  ===============  ========  ========  ===========================
 
+Its gate area is 5.69 um2. By the row budget of section 15.3 it needs 22.21 um of the 23.92 um of
+52 sites (1.71 um to spare), with MN2 in four fingers of 1.42 um and MPO in two of 0.805 um. The
+items at its point are listed below, each with its least margin.
+
+====  ====  ===========  ======================================================================
+Item  Kept  Margin       Closest term
+====  ====  ===========  ======================================================================
+q1    yes   0.110 V      R at 1.01 V with A held high, against VDDH/2
+q2    yes   0.100        MP7 carries all of L's charge, against 90%
+q3    yes   0.078 V      MP2 drive 0.90 V against \|Vth\| 0.98 V while R falls
+q4    yes   -            from the netlist
+q5    yes   0.002 V      HL drops 0.102 V with A held high, against 0.1 V
+====  ====  ===========  ======================================================================
+
+q5 holds by 2 mV, so the point sits at the edge of the paper's header role. The search ranks by
+delay and area only, and its points that keep q1 to q5 all lie on the same edge or close to it.
 The figures below are those of the benches on this schematic, from ``signoff sim
-signoff/safesize.toml BENCH --corner CORNER --schematic`` with scc1 (driver) and scc1_paper
-(ideal). The study's runs of the same point, at their 2 ns step, gave the worst delays 270.9 ns
-at tt and 297.5 ns at ss through the driver.
+signoff/safesize.toml scc1 scc1_paper --corner tt_027C_1v80,ss_027C_1v80 --schematic``. The
+study's runs of the same point, at their 2 ns step, gave the worst delays 160.6 ns at tt and
+264.2 ns at ss through the driver.
 
 =======  ======  ===========  ===========  =========  =========  ========  =========
 Corner   Source  Y rise ns    Y fall ns    Low V      High V     Power nW  Static pW
 =======  ======  ===========  ===========  =========  =========  ========  =========
-tt       driver  271.1        168.8        0.0000     1.800      99.21     964.3
-tt       ideal   90.71        175.8        0.0000     1.800      97.92     20.14
-ss       driver  296.1        297.9        0.0000     1.800      57.21     70.35
-ss       ideal   91.12        305.6        0.0000     1.800      52.73     18.94
+tt       driver  160.9        149.9        0.0000     1.800      72.46     960.8
+tt       ideal   54.81        156.0        0.0000     1.800      70.92     16.58
+ss       driver  268.1        251.1        0.0000     1.800      49.38     67.51
+ss       ideal   84.18        307.4        0.0000     1.800      49.66     15.44
 =======  ======  ===========  ===========  =========  =========  ========  =========
 
-Power and static power through the driver include the driver's own supply, whose leakage gives
-most of the 964 pW at tt. Through the driver, Y rises 180 ns later at tt than from the ideal
-source, while the fall edge barely moves. This is the edge on which MN2 discharges R into A, so
-the driver's 4 um NMOS must carry the R branch's current that the ideal source sinks for
-nothing (R2). Both delays at ss take about 300 ns of the 500 ns half-period.
+Against the r41 variant, in the study's runs through the driver, lsup_scc_1's worst delay is
+264.2 ns against 297.5 ns at ss and 160.6 ns against 270.9 ns at tt. It draws 27% less power at
+tt (72.35 nW against 99.07 nW), needs a smaller driver at ss (2.828 um against 3.22 um) and has
+57% of the variant's gate area. Through the driver, Y rises 106 ns later at tt than from the ideal source, while
+the fall edge moves by 6 ns. This is the edge on which MN2 discharges R into A, so the driver's
+NMOS must carry the R branch's current that the ideal source sinks for nothing (R2). Power and
+static power through the driver include the driver's own supply, whose leakage gives most of the
+961 pW at tt.
 
-The sizing loop starts from the lengths of this point: MN1 0.375 um, MN2 0.73 um, MP1/MP2
-0.22 um, MP3/MP4 1.17 um, MP5/MP6 1.19 um, MP7/MP8 0.19 um, and MPO and MNO 0.15 um. Its width
-bounds come from the spread of the 16 r41 points that convert at tt through the driver or at ss
-from the ideal source: MN1 W 1.475 to 8.225 um, MN2 W 1.885 to 10.565 um, MP1/MP2 W 0.48 to
-1.36 um, MP3/MP4 W 0.61 to 3.91 um, MP5/MP6 W 0.61 to 1.695 um, MP7/MP8 W 0.47 to 1.555 um, MNO
-W 0.455 to 1.94 um and MPO W 0.525 to 2.77 um. Over the same points the lengths spread from
-0.17 to 0.925 um (MN1), 0.185 to 0.935 um (MN2), 0.17 to 1.41 um (MP1/MP2), 0.18 to 15.295 um
-(MP3/MP4), 0.605 to 3.89 um (MP5/MP6) and 0.19 to 1.64 um (MP7/MP8).
-
-Long channels did not help. At ss with the driver, the largest swing of R among the points
-with MP5/MP6 8 um or longer was 0.17 V, against 1.08 V among those under 1 um. It was 0.14 V
-with MP1/MP2 8 um or longer and 0.45 V with the diodes 2 um or longer. No point with MP5/MP6 longer than 3.89 um converted at tt with
-the driver, nor longer than 2.855 um at ss with the ideal source. A weaker pull-up cuts the R
-branch's current while R is pulled low, but the likely reason it does not convert is that it
-also charges L and R too little to turn MP6 off and to raise R in time; this was not measured
-apart. Headers as long as 18.645 um did convert at tt with the driver.
-
-15.8 Plot
-~~~~~~~~~
+15.10 Plot
+~~~~~~~~~~
 
 .. figure:: figures/scc_study.png
-   :width: 90%
+   :width: 100%
 
-   Worst delay at ss over both edges against gate area, one marker per reading, converting
-   points only: filled through the stated driver (the one point, r41 refine/p000) and hollow
-   from the ideal source (27 points of 6 readings), from build/study/scc/runs.csv, drawn by
-   ``make scc-plot``.
+   Worst delay at ss through the stated driver against gate area, for every point of the
+   Latin-hypercube searches and the differential evolution that converts at tt and ss through
+   the driver: filled where it keeps q1 to q5 (355 points, all of r99), hollow where it does not
+   (45 points of 18 readings), and the chosen point starred. Drawn by ``make scc-plot`` from
+   build/study/scc/runs.csv and de.csv.

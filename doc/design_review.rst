@@ -50,11 +50,11 @@ R11, listed below.
      - The scc1 and dcvs1 benches drive A through the stated driver, and the rows are taken
        from them. tests/test_bench_proof.py compares each driven deck with its paper deck at
        tt and requires the edge that the driver slows to grow most: on lsup_scc_1 at 0.4 V,
-       delay_rise_ns grows from 90.7 ns to 271.1 ns, because MN2 discharges R into the
-       driver, while delay_fall_ns moves from 175.8 ns to 168.8 ns; on lsup_dcvs_1 at 0.6 V
+       delay_rise_ns grows from 54.8 ns to 160.9 ns, because MN2 discharges R into the
+       driver, while delay_fall_ns moves from 156.0 ns to 149.9 ns; on lsup_dcvs_1 at 0.6 V
        the fall grows from 22.30 ns to 22.93 ns and the rise from 6.45 ns to 6.69 ns
        (datasheet section 14.3). The SCC study runs every point through the driver and bisects
-       the smallest driver at ss for its best points (section 15.6). driver_min_um as a
+       the smallest driver at ss for its best points (section 15.7). driver_min_um as a
        figure of every shifter at tt and ss waits for its bench (bench:driver_min in
        signoff/pending).
    * - R3
@@ -430,7 +430,7 @@ listed below with the release in which it is covered.
        the schematic, where Y stays at 1.8 V and signoff reports both dcvs1 level rows as not
        measured, and a stub cell with Y held low through the same deck, which gives neither
        level. The SCC study grades a point that does not convert by how close Y came to both
-       limits and by the swing of node R (datasheet section 15.2), and tests/test_study.py
+       limits and by the swing of node R (datasheet section 15.4), and tests/test_study.py
        holds two unequal shortfalls in both orders. The sizing loop's objective tests come
        with the loop.
    * - R14
@@ -493,7 +493,8 @@ which comes in the next release.
      - src/safesize/drawable.py judges every point by the row budget of plan change 6.3, and
        the study samples, searches and ranks only points that it admits.
        tests/test_drawable.py holds a point exactly at the 52-site limit and one 0.005 um past
-       it. The search box is printed with the study's table (datasheet section 15.3).
+       it. The search box is printed by the study before its wide search and listed in
+       datasheet section 15.3.
    * - R19
      - medium
      - With the on rule alone, MP7 is never on in the third stage, so a strict q2 refuses every
