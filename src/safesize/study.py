@@ -24,16 +24,16 @@ from safesize import drawable
 from safesize import figures as fig
 from safesize import statements
 
-READINGS = Path("benches/scc_readings.cdl")
-DECKS    = {"driver": Path("benches/scc1_driven.sp"), "ideal": Path("benches/scc1_paper.sp")}
-LIMITS   = Path("signoff/safesize.limits.toml")
-OUT      = Path("build/study/scc")
-SUMMARY  = Path("doc/scc_study.csv")
-SEARCHED = Path("doc/scc_search.csv")
+READINGS    = Path("benches/scc_readings.cdl")
+DECKS       = {"driver": Path("benches/scc1_driven.sp"), "ideal": Path("benches/scc1_paper.sp")}
+LIMITS      = Path("signoff/safesize.limits.toml")
+OUT         = Path("build/study/scc")
+SUMMARY     = Path("doc/scc_study.csv")
+SEARCHED    = Path("doc/scc_search.csv")
 ITEMS_TABLE = Path("doc/scc_items.csv")
-PLOT     = Path("doc/figures/scc_study.png")
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-CELL     = "lsup_scc_1"
+PLOT        = Path("doc/figures/scc_study.png")
+PDK_ROOT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELL        = "lsup_scc_1"
 
 CORNERS  = ("tt", "ss")
 SOURCES  = ("driver", "ideal")
@@ -87,8 +87,7 @@ DELAY_BAND_NS = 5.0
 SWING_WEIGHT = 0.05
 GRADE_DELAY_NS = 100.0
 
-# The stated driver and the ends of the driver bisection, NMOS width in um
-DRIVER_UM    = 4.0
+# Ends and steps of the driver bisection, NMOS width in um
 DRIVER_ENDS  = (1.0, 64.0)
 DRIVER_STEPS = 6
 
