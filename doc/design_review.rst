@@ -515,8 +515,8 @@ which comes in the next release.
 7 Review of Plan Change 6
 -------------------------
 
-Plan change 6 was reviewed by a helper that had only the requirements (the issue of this
-release), the plan's sections on the template, the SCC and the sizing loop, findings R16 to
+A design review of plan change 6 was made by a helper that had only the requirements (the issue
+of this release), the plan's sections on the template, the SCC and the sizing loop, findings R16 to
 R20, the rule table and the change itself. It ran 18 ngspice transients of its own at tt and
 worked the row budget by hand on several size vectors. The findings are listed below with their
 answers.
