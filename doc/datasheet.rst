@@ -1046,16 +1046,17 @@ Of the 3840 points of the readings whose netlist keeps q4, 285 keep q1, 431 q2, 
 q5. The narrow search found one point that keeps all five, r99 narrow/p066.
 
 The items split the readings in two. Of the points of both searches in readings whose netlist
-keeps q4, 152 keep q1 and q2, and every one of them breaks q5 except r99 narrow/p066. A header gated at VGND, by L or by R, is fully on in
-one of the held states, so its drain sits at VDDH and q5 is broken, unless MP1 or MP2 above it
-is off in that state. A header beside MP1 or MP2 (the header place) is bypassed by whichever of
-them is on, which q1 and q2 require. A diode header outside the header place keeps q5 at most
-of those readings' points (700 of 800), but keeps q1 and q2 at none of them, and convert through the driver
-at ss at two points of the wide search. Only r99 combines the two: its header is gated by the
-other branch's node and MP1 sits above it gated by its own, so in each held state one of the two
-is off and the header's drain floats down. The couplings above the
-diodes break q4 from the netlist, and MP1 between MP5 and the diode floats with A high and breaks
-q1, as the design review foresaw.
+keeps q4, 152 keep q1 and q2, and every one of them breaks q5 except r99 narrow/p066. A header
+gated at VGND, by L or by R, is fully on in one of the held states, so its drain sits at VDDH
+and q5 is broken, unless MP1 or MP2 above it is off in that state. A header beside MP1 or MP2
+(the header place) is bypassed by whichever of them is on, which q1 and q2 require. Readings
+with a diode header outside the header place keep q5 at most of their points (700 of 800), but
+keep q1 and q2 at none of them, and convert through the driver at ss at two points of the wide
+search. Only r99 combines the two: its header is gated by the other branch's node and MP1 sits
+above it gated by its own, so in each held state one of the two is off and the header's drain
+floats down. The couplings above the diodes break q4 from the netlist. MP1 between MP5 and the
+diode floats with A high, and those readings keep q1 at none of their 1280 points, as the design
+review foresaw.
 
 The table below, doc/scc_items.csv, gives every reading with its points, its conversions at each
 corner through the driver (drv) and from the ideal source, the points that keep q1 to q5, and the
@@ -1213,11 +1214,11 @@ ss       ideal   84.18        307.4        0.0000     1.800      49.66     15.44
 Against the r41 variant, in the study's runs through the driver, lsup_scc_1's worst delay is
 264.2 ns against 297.5 ns at ss and 160.6 ns against 270.9 ns at tt. It draws 27% less power at
 tt (72.35 nW against 99.07 nW), needs a smaller driver at ss (2.828 um against 3.22 um) and has
-57% of the variant's gate area. Through the driver, Y rises 106 ns later at tt than from the ideal source, while
-the fall edge moves by 6 ns. This is the edge on which MN2 discharges R into A, so the driver's
-NMOS must carry the R branch's current that the ideal source sinks for nothing (R2). Power and
-static power through the driver include the driver's own supply, whose leakage gives most of the
-961 pW at tt.
+57% of the variant's gate area. Through the driver, Y rises 106 ns later at tt than from the
+ideal source, while the fall edge moves by 6 ns. This is the edge on which MN2 discharges R into
+A, so the driver's NMOS must carry the R branch's current that the ideal source sinks for
+nothing (R2). Power and static power through the driver include the driver's own supply, whose
+leakage gives most of the 961 pW at tt.
 
 15.10 Plot
 ~~~~~~~~~~
