@@ -11,7 +11,7 @@ CONFIG   := signoff/safesize.toml
 # The package runs from src, so that a copy of the project runs its own code.
 SAFESIZE := PYTHONPATH=src $(BIN)/python -m safesize
 
-.PHONY: all setup cells check check-time views test pytest signoff fault-proof dcvs-sweep clean
+.PHONY: all setup cells pictures check check-time views test pytest signoff fault-proof dcvs-sweep clean
 
 all: cells check
 
@@ -32,6 +32,10 @@ $(VENV)/.installed:
 
 cells: setup
 	$(SAFESIZE) cells --gds build/gds --lef build/lef
+
+# A PNG of every cell GDS, drawn with the KLayout module
+pictures: cells
+	PYTHONPATH=src $(BIN)/python -m safesize.pictures --gds build/gds --out build/pictures
 
 # Relaxed rules and two cuts on every cell and abutted pair
 check: cells

@@ -18,6 +18,8 @@ EDGE_RULES = {
     "LI1_DRAWING":    "li.3",
     "MCON_DRAWING":   "ct.2",
     "MET1_DRAWING":   "m1.2",
+    "VIA_DRAWING":    "via.2",
+    "MET2_DRAWING":   "m2.2",
     "HVTP_DRAWING":   "hvtp.2",
     "LVTN_DRAWING":   "lvtn.2",
 }

@@ -17,7 +17,8 @@ On a fresh machine, from the project's root:
 | `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints each cell's sites, width and area beside the area of the kit's hd cell of the same function, then runs `safesize check` on every cell and abutted pair and prints its summary |
 | `make test` | runs pytest, the build, `safesize check`, `signoff run signoff/safesize.toml` and `make fault-proof`, then prints `signoff/pending` |
 
-Other targets: `make setup` (the virtual environment only), `make cells`, `make check` (the
+Other targets: `make setup` (the virtual environment only), `make cells`, `make pictures` (a
+PNG of every cell in `build/pictures`, drawn with the KLayout module), `make check` (the
 relaxed-rule and two-cut checker on the library, report in `build/check/report.txt`),
 `make check-time` (the same on one core, for its time), `make fault-proof` (the planted DFM
 faults against the kit's checks), `make views` (copies `build/lef` into the committed `lef/`),
