@@ -126,5 +126,22 @@ scc-study:
 scc-plot:
 	PYTHONPATH=src $(BIN)/python -m safesize.study plot
 
+# What the layout of lsup_scc_1 adds: scc1 and scc1_paper on the schematic and on the extracted
+# netlist at tt and ss, and the capacitance of node R simulated against a hand sum. The extracted
+# netlist comes from signoff extract.
+.PHONY: scc-layout
+
+scc-layout:
+	PYTHONPATH=src $(BIN)/python -m safesize.layout_cost
+
+# Test size vectors of the lsup_scc_1 generator, and two of them through signoff drc and lvs
+.PHONY: scc-vectors scc-vectors-lvs
+
+scc-vectors: setup
+	PYTHONPATH=src $(BIN)/python -m safesize.vectors write
+
+scc-vectors-lvs: cells
+	PYTHONPATH=src $(BIN)/python -m safesize.vectors lvs --signoff "$(SIGNOFF)"
+
 clean:
 	rm -rf build

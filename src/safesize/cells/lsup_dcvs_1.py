@@ -9,8 +9,9 @@ import gdsfactory as gf
 
 from safesize import mos, pdk
 from safesize.canvas import Canvas
+from safesize.cells import pair, shifter
 from safesize.rules import GRID_UM
-from safesize.template import CELL_HEIGHT, MAX_SITES, NWELL_Y, SITE_WIDTH, VDDL_Y, snap
+from safesize.template import CELL_HEIGHT, MAX_SITES, NWELL_Y, SITE_WIDTH, snap
 
 NAME       = "lsup_dcvs_1"
 PORTS      = ["A", "VDDL", "VGND", "VPWR", "Y"]
@@ -43,11 +44,9 @@ def build(relaxed, sizes=None):
         raise mos.DeviceError("the latch halves must share one size")
     canvas = Canvas(NAME, MAX_SITES, relaxed)
     r, lv = canvas.rules, canvas.levels
+    t = shifter.tracks(canvas)
     pad_half = snap((2 * r["licon.1"] + r["licon.2"]) / 2 + r["li.5"])
-    nmos_li_high = snap(lv.contact_bottom - (r["ct.1"] + 2 * r["ct.4"] - r["licon.1"]) / 2 - r["li.3"])
-    pmos_li_low = snap(lv.contact_top + (r["ct.1"] + 2 * r["ct.4"] - r["licon.1"]) / 2 + r["li.3"])
-    contact_y = snap((lv.contact_bottom + lv.contact_top) / 2)
-    bus_y = snap(lv.met1_low + (2 * r["ct.1"] + r["ct.2"]) / 2 + r["m1.5"])
+    nmos_li_high, pmos_li_low, contact_y, bus_y = t.nmos_li_high, t.pmos_li_low, t.contact_y, t.bus_y
     met1_half = snap(r["ct.1"] / 2 + r["m1.4"])
 
     # ------------------------------------------------------------------------
@@ -103,10 +102,8 @@ def build(relaxed, sizes=None):
     canvas.signal_pin("A", a_pin)
 
     # input sources: NMOS to VGND, PMOS and tie to VDDL
-    strap(canvas, mni.columns[0], 0.0)
-    _, vddl_source = canvas.mcon_pair(source.xc, source.yc, horizontal=False)
-    canvas.via_pair(source.xc, VDDL_Y, horizontal=True)
-    canvas.wire("met1", (source.xc, vddl_source.yc), (source.xc, VDDL_Y))
+    pair.strap(canvas, mni.columns[0], 0.0)
+    shifter.vddl_drop(canvas, source.xc, source.yc, horizontal=False)
 
     # AB: the two drains joined in li1, then up to the top met1 track
     ab_nmos, ab_pmos = mni.columns[1], mpi.columns[0]
@@ -140,11 +137,8 @@ def build(relaxed, sizes=None):
                        li_low=pmos_li_low, li_high=lv.li_high)
 
     # pull-down gates joined by a poly bar along the contact row
-    bar_top = snap(contact_y + canvas.sections["poly"].width / 2)
     for group in (mn1, mn2):
-        for gate in group.gates:
-            canvas.rect("POLY_DRAWING", gate.x0, gate.y0, gate.x1, bar_top)
-        canvas.wire("poly", (group.gates[0].x0, contact_y), (group.gates[-1].x1, contact_y))
+        shifter.gate_bar(canvas, group.gates, contact_y)
 
     # A reaches the MN1 bar past the end of its diffusion
     drop_x = snap(mn1.diff.x0 - r["poly.4"] - canvas.sections["poly"].width / 2)
@@ -155,8 +149,8 @@ def build(relaxed, sizes=None):
     mn1_drains = mn1.columns[1::2]
     mn2_drains = mn2.columns[0::2]
     for column in mn1.columns[0::2] + mn2.columns[1::2]:
-        strap(canvas, column, 0.0)
-    strap(canvas, pull_up.columns[1], CELL_HEIGHT)
+        pair.strap(canvas, column, 0.0)
+    pair.strap(canvas, pull_up.columns[1], CELL_HEIGHT)
 
     # pad of the MN2 gate (AB) at its left end
     _, mn2_pad = canvas.poly_contact(snap(mn2.gates[0].x0 + pad_half), contact_y)
@@ -188,8 +182,8 @@ def build(relaxed, sizes=None):
                    li_low=pmos_li_low, li_high=lv.li_high)
     gate_x = snap(gate_x1 - canvas.sections["poly"].width / 2)
     canvas.wire("poly", (gate_x, mno.gates[0].y1), (gate_x, mpo.gates[0].y0))
-    strap(canvas, mno.columns[0], 0.0)
-    strap(canvas, mpo.columns[0], CELL_HEIGHT)
+    pair.strap(canvas, mno.columns[0], 0.0)
+    pair.strap(canvas, mpo.columns[0], CELL_HEIGHT)
     _, out_pad = canvas.poly_contact(snap(drain_x - mno.columns[1].width / 2 - r["li.3"] - pad_half), contact_y)
     y_strip = canvas.rect("LI1_DRAWING", drain_x - mno.columns[1].width / 2, mno.columns[1].y0,
                           drain_x + mno.columns[1].width / 2, mpo.columns[1].y1)
@@ -199,8 +193,8 @@ def build(relaxed, sizes=None):
     # Wiring: L and R buses in met1, the L-R crossing in the gap
     # ------------------------------------------------------------------------
 
-    l_pads = [canvas.mcon_pair(column.xc, bus_y, horizontal=False)[1] for column in mn1_drains]
-    r_pads = [canvas.mcon_pair(column.xc, bus_y, horizontal=False)[1] for column in mn2_drains]
+    l_pads = [shifter.column_mcon(canvas, column, bus_y) for column in mn1_drains]
+    r_pads = [shifter.column_mcon(canvas, column, bus_y) for column in mn2_drains]
     _, mp1_drain = canvas.mcon_pair(pull_up.columns[0].xc, pull_up.columns[0].yc, horizontal=True)
     _, mp2_drain = canvas.mcon_pair(pull_up.columns[2].xc, pull_up.columns[2].yc, horizontal=True)
     _, mp2_gate_m1 = canvas.mcon_pair(mp2_pad.xc, contact_y, horizontal=True)
@@ -245,11 +239,6 @@ def build(relaxed, sizes=None):
     canvas.rails()
     canvas.vddl_track()
     return canvas
-
-
-def strap(canvas, column, rail_y):
-    """Carry a source column's li1 strip to the li1 under its rail."""
-    canvas.wire("li1", (column.xc, column.yc), (column.xc, rail_y))
 
 
 @gf.cell(set_name=False)

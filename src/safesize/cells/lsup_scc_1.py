@@ -141,6 +141,7 @@ def build(relaxed, sizes=None):
     # ------------------------------------------------------------------------
 
     a_x = pair.site_centre(r.half("npc.2") + pad_npc)
+    pin_half = snap(r["ct.1"] / 2 + r["m1.4"])
     mn1_nf = shapes["MN1"].nf
     mn1 = placed("MN1", "A", 0.0, *(("VGND", "L") if mn1_nf % 2 else ("L", "VGND")))
     clear_a = a_x + pad_li + r["li.3"] + li_half
@@ -162,8 +163,10 @@ def build(relaxed, sizes=None):
             # The diode's pad keeps poly spacing from the A poly of MN1 and met1
             # spacing from the A pad.
             mn1_bar_x1 = mn1.gate_x1
+            # Its drain keeps li1 spacing from the A pad and its pin.
             pad_x = max(mn1_bar_x1 + r["poly.2"] + pad_poly, a_x + 2 * met1_pad + r["m1.2"])
-            device.x = snap(max(r.half("difftap.3"), pad_x - (device.gate_x(0) - device.x)))
+            device.x = snap(max(pad_x - (device.gate_x(0) - device.x), clear_a - device.column / 2,
+                                a_x + pin_half + r["li.3"]))
         elif pmos[-1].name == STRETCH_AFTER:
             stretch = snap(pmos[-1].x1 + r["npc.2"])
             mn2.x = snap(stretch + (mn2_footprint - mn2_bar) / 2 - mn2.column)
@@ -305,7 +308,8 @@ def build(relaxed, sizes=None):
         gates = [g for device in members for g in device.device.gates]
         shifter.gate_bar(canvas, gates, t.contact_y)
         if members[0].name == "MPO":
-            x = snap(mpo.gate_x1 + mpo.column / 2)
+            # under the last column, and li1 spacing clear of the Y crossing
+            x = snap(max(mpo.gate_x1 + mpo.column / 2, y_x + li_half + r["li.3"] + pad_li))
             reach = mpo.gate_x1
         else:
             x = snap((gates[0].x0 + gates[-1].x1) / 2)
@@ -382,7 +386,6 @@ def build(relaxed, sizes=None):
     # ------------------------------------------------------------------------
 
     canvas.mcon_pair(a_x, t.contact_y, horizontal=True)
-    pin_half = snap(r["ct.1"] / 2 + r["m1.4"])
     a_pin = canvas.rect("LI1_DRAWING", a_x - pin_half, a_li.y0, a_x + pin_half, a_li.y1 + PIN_RISE)
     canvas.signal_pin("A", a_pin)
     a_columns = [strip(mn2, index) for index, net in enumerate(mn2.nets) if net == "A"]
@@ -409,7 +412,12 @@ def build(relaxed, sizes=None):
     # Template
     # ------------------------------------------------------------------------
 
+    # The row's n-well stops at a lone cell's side, so a PMOS keeps its well
+    # enclosure from it.
     pair.fit(canvas)
+    pmos_x1 = max(device.x1 for device in pmos)
+    if pmos_x1 + r["difftap.8"] > canvas.width + 1e-9:
+        canvas.resize(math.ceil((pmos_x1 + r["difftap.8"]) / SITE_WIDTH - 1e-6))
     canvas.rails()
     canvas.vddl_track()
     return canvas

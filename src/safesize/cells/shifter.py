@@ -101,9 +101,9 @@ def gate_pad(canvas, x, y, reach=None):
 # Cuts to the upper layers
 # ----------------------------------------------------------------------------
 
-def vddl_drop(canvas, x, y):
-    """From an li1 pad at (x, y) through met1 to the VDDL track."""
-    _, met1 = canvas.mcon_pair(x, y, horizontal=True)
+def vddl_drop(canvas, x, y, horizontal=True):
+    """From li1 at (x, y) through met1 to the VDDL track."""
+    _, met1 = canvas.mcon_pair(x, y, horizontal)
     canvas.via_pair(x, VDDL_Y, horizontal=True)
     canvas.wire("met1", (x, met1.yc), (x, VDDL_Y))
 
