@@ -37,6 +37,12 @@ cells: setup
 pictures: cells
 	PYTHONPATH=src $(BIN)/python -m safesize.pictures --gds build/gds --out build/pictures
 
+# The datasheet's picture of lsup_scc_1, copied from the pictures
+.PHONY: datasheet-pictures
+
+datasheet-pictures: pictures
+	cp build/pictures/lsup_scc_1.png doc/figures/lsup_scc_1.png
+
 # Relaxed rules and two cuts on every cell and abutted pair
 check: cells
 	$(SAFESIZE) check --library build/gds --report build/check/report.txt
@@ -127,12 +133,17 @@ scc-plot:
 	PYTHONPATH=src $(BIN)/python -m safesize.study plot
 
 # What the layout of lsup_scc_1 adds: scc1 and scc1_paper on the schematic and on the extracted
-# netlist at tt and ss, and the capacitance of node R simulated against a hand sum. The extracted
-# netlist comes from signoff extract.
+# netlist at tt and ss, and the capacitance of node R simulated against a hand sum, on the
+# extracted netlist and on the schematic.
 .PHONY: scc-layout
 
-scc-layout:
-	PYTHONPATH=src $(BIN)/python -m safesize.layout_cost
+scc-layout: cells
+	$(SIGNOFF) extract $(CONFIG) lsup_scc_1
+	status=0; \
+	PYTHONPATH=src $(BIN)/python -m safesize.layout_cost || status=1; \
+	PYTHONPATH=src $(BIN)/python -m safesize.layout_cost node --netlist cells/lsup_scc_1.cdl \
+	    --node-table doc/scc_node_r_schematic.csv || status=1; \
+	exit $$status
 
 # Test size vectors of the lsup_scc_1 generator, and two of them through signoff drc and lvs
 .PHONY: scc-vectors scc-vectors-lvs

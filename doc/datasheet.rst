@@ -1231,3 +1231,156 @@ leakage gives most of the 961 pW at tt.
    the driver: filled where it keeps q1 to q5 (355 points, all of r99), hollow where it does not
    (45 points of 18 readings), and the chosen point starred. Drawn by ``make scc-plot`` from
    build/study/scc/runs.csv and de.csv.
+
+16 lsup_scc_1
+-------------
+
+16.1 Function
+~~~~~~~~~~~~~
+
+lsup_scc_1 is the SCC level shifter of section 15 at the sizes of cells/lsup_scc_1.cdl. MN2
+passes A to node R, MN1 pulls node L low while A is high, and the two stacked PMOS branches
+hold the other node high. The output inverter has split gates (MPO on RT, MNO on R), so Y = !A.
+Its ports, in the order of the schematic's subcircuit line, are listed below.
+
+======  =========  ======  ============================================
+Port    Direction  Layer   Use
+======  =========  ======  ============================================
+A       input      li1     signal on VDDL, from a driver of at least driver_min_um
+VDDL    inout      met2    low supply, on the track at mid-height
+VGND    inout      met1    ground rail
+VPWR    inout      met1    power rail
+Y       output     li1     signal on VPWR
+======  =========  ======  ============================================
+
+16.2 Generator and devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+src/safesize/cells/lsup_scc_1.py draws the cell from its size vector, the sixteen widths and
+lengths that the study's drawable function reads (section 15.3). It splits each width into
+fingers as that function does, and it refuses a vector that the function does not admit and a
+cell of more than 52 sites. The devices at the sizes of the schematic are drawn as below.
+
+======  ===============  ==========  ========  ========
+Device  Model            Finger um   L um      Fingers
+======  ===============  ==========  ========  ========
+MP1-2   pfet_01v8_hvt    0.475       0.5       1
+MP3-4   pfet_01v8_hvt    0.8         0.345     1
+MP5-6   pfet_01v8_hvt    0.58        0.2       1
+MP7-8   pfet_01v8_hvt    0.75        0.18      1
+MN1     nfet_01v8_lvt    0.76        0.755     1
+MN2     nfet_01v8_lvt    1.42        0.56      4
+MNO     nfet_01v8        0.62        0.18      1
+MPO     pfet_01v8_hvt    0.805       0.18      2
+======  ===============  ==========  ========  ========
+
+The generator shares its wiring levels, gate bars, pads and cuts with lsup_dcvs_1 through
+src/safesize/cells/shifter.py, and its device and strap helpers with the logic cells through
+src/safesize/cells/pair.py.
+
+16.3 Floorplan
+~~~~~~~~~~~~~~
+
+The PMOS band holds the two stacks side by side, each with its diode nearest the middle of the
+pull-down side: MP7, MP5, MP3 and MP1 from the input edge, then MP2, MP4, MP6 and MP8, and MPO
+at the far end. Neighbours in a stack face each other with the node that they share, which is
+joined in li1. The pass gate MN2 takes its own stretch of the contact row between MP1 and MP2,
+where its gates meet in a poly bar that carries the VDDL pad, with two vias to the VDDL track.
+MN1 sits under the input end beside the A pad, and MNO under the output end.
+
+Gates of one net that stand side by side share one bar and one pad in the contact row. Node L
+climbs from each of its pads through two vias to a met2 bus over the PMOS band, and node R
+drops from each of its pads to a met1 bus over the NMOS band, which also takes MN2's drains, so
+the two nodes never cross. MN2's sources join the A pin over a met1 bus along the foot of the
+NMOS band. MN1's drain climbs in li1 through the contact row to MP7's pad and drain, and MNO's
+gate joins MP8's pad in poly. The Y pin is MNO's drain carried in li1 to a lane under the PMOS
+band that joins MPO's drains. A device of several fingers in a stack joins its columns of one
+net with that lane in li1 or with a met1 strap over the band, alternately along each stack so
+that neighbouring nets never share a level, and RT reaches MPO's pad over such a strap.
+
+The cell takes 43 sites (19.78 um). The picture below was drawn by ``make datasheet-pictures``
+with the KLayout module (src/safesize/pictures.py). Implants are hidden and the threshold
+implants drawn as outlines.
+
+.. figure:: figures/lsup_scc_1.png
+   :width: 100%
+
+   lsup_scc_1 at the sizes of cells/lsup_scc_1.cdl, with the input edge on the left.
+
+16.4 Size vectors
+~~~~~~~~~~~~~~~~~
+
+The generator is tested on ten vectors spread over the study's box,
+tests/cases/lsup_scc_1/vectors.csv, written by ``make scc-vectors`` as the first ten points
+that the drawable function admits from Latin-hypercube batches with seed 14. The same target
+printed the sites and the devices of more than one finger below.
+
+======  =====  ========  =========================================================
+Vector  Sites  Width um  Devices of more than one finger
+======  =====  ========  =========================================================
+1       48     22.08     MN1 2
+2       47     21.62     MN1 4, MP1 4, MP2 4
+3       44     20.24     MN2 2, MP3 2, MP4 2, MP7 2, MP8 2, MPO 3
+4       45     20.70     MP7 2, MP8 2, MPO 2
+5       48     22.08     MN1 3, MP1 2, MP2 2, MP5 2, MP6 2, MP7 3, MP8 3
+6       47     21.62     MP7 3, MP8 3
+7       41     18.86     MN1 3
+8       40     18.40     MPO 4
+9       47     21.62     MN2 4, MP3 2, MP4 2, MNO 2, MPO 2
+10      47     21.62     MN1 2, MN2 2, MP5 2, MP6 2, MP7 2, MP8 2, MPO 2
+======  =====  ========  =========================================================
+
+tests/test_scc_layout.py draws every vector and judges it with ``safesize check``, alone and
+beside itself in every flip. All ten are clean, so tests/cases/lsup_scc_1/misses.csv lists no
+miss. ``make scc-vectors-lvs`` draws vectors 1 and 2 with a schematic of their own sizes and
+runs signoff's drc and lvs on them, and both passed. The same tests refuse a vector over the row
+budget and a cell of 53 sites, and show that a change of one width reaches the LEF.
+
+16.5 Sign-off
+~~~~~~~~~~~~~
+
+signoff's drc, abutment, lvs, pex, lef, original and rebuilt checks pass on lsup_scc_1 in
+``make test``, and its planted fault mp8_diode (tests/faults/mp8_diode.patch, which leaves out
+the li1 from MP8's pad to its drain) fails lvs as it must. signoff's logic check passes on the
+extracted cell at tt. At ss it fails, and so do the rows scc1_out_low and scc1_out_high, each
+with its own row in signoff/pending. In the ss run of scc1 the extracted cell does not follow
+the first rise of A, from the held state of the operating point, within the half-period of
+500 ns, so the second period, the first that the bench judges, has no rising edge of Y. It
+follows the later edges, and its slowest measured fall is 436.5 ns (section 16.6).
+
+16.6 Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make scc-layout`` runs the driven deck (scc1) and the paper deck (scc1_paper) on the schematic
+and on the netlist that ``signoff extract`` writes, at tt and ss, and writes doc/scc_layout.csv.
+Its figures are listed below, schematic first.
+
+=======  ======  ===============  ===============  ===============  ==============
+Corner   Source  Y rise ns        Y fall ns        Power nW         Static pW
+=======  ======  ===============  ===============  ===============  ==============
+tt       driver  160.9 / 242.0    149.9 / 224.4    72.46 / 91.96    960.8 / 960.7
+tt       ideal   54.81 / 95.20    156.1 / 242.1    70.92 / 91.25    16.58 / 37.96
+ss       driver  268.1 / none     251.1 / 436.5    49.38 / 53.79    67.51 / 67.47
+ss       ideal   84.18 / none     307.4 / 482.5    49.66 / 48.62    15.44 / 35.49
+=======  ======  ===============  ===============  ===============  ==============
+
+At tt the layout adds about half to each delay through the driver and about 27% to the power.
+At ss the rise is not measured on the extracted netlist for the reason of section 16.5.
+
+The same target measures node R's capacitance on the extracted netlist with A held high at tt
+(R at 1.307 V). An AC current into R with every other net held gives 10.70 fF, and a hand sum
+from the kit's model parameters at that operating point gives 10.11 fF (5.5% under), within the
+20% that the check allows. The hand sum holds 4.52 fF of extracted wiring, 2.62 fF of gates,
+1.66 fF of junctions and 1.31 fF of MN2's overlaps, and doc/scc_node_r.csv lists each term. The
+same measurement on the schematic (doc/scc_node_r_schematic.csv) reads 5.16 fF against a hand
+sum of 4.65 fF, so the layout about doubles node R, and 4.52 fF of the 5.54 fF that it adds is
+wiring.
+
+16.7 Area
+~~~~~~~~~
+
+lsup_scc_1 takes 80.70 um2 (43 sites), 2.30 times the kit's shifter
+(sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1, 35.03 um2) and 83% of lsup_dcvs_1. The
+drawable function of section 15.3 budgets 22.21 um of row for this point, and the drawn cell
+takes 19.78 um, because MNO's gate joins MP8's pad and MN1 sits under the input end, so neither
+needs a stretch of its own in the contact row.

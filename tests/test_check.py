@@ -313,5 +313,5 @@ def test_built_library_passes_the_command_line(built, tmp_path, capfd):
     report = tmp_path / "report.txt"
     assert cli.main(["check", "--library", str(root / "gds"), "--report", str(report)]) == 0
     last = capfd.readouterr().out.splitlines()[-1]
-    assert re.fullmatch(r"check: 6 cells, 432 pairs, 0 violations in [\d.]+ s", last)
+    assert re.fullmatch(r"check: 7 cells, 588 pairs, 0 violations in [\d.]+ s", last)
     assert report.read_text().splitlines()[-1] == last

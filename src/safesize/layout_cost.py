@@ -8,6 +8,7 @@ import csv
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -33,6 +34,11 @@ FIGURES  = ("delay_rise_ns", "delay_fall_ns", "power_total_nw", "power_static_pw
 SIDES    = ("schematic", "extracted")
 STATES   = {"a_low": "A low", "a_high": "A high"}
 
+# With A high, MN2 of lsup_scc_1 (the one device with a drain on R and its gate elsewhere) is
+# off at Vgs = 0, and every gate on R is clear of its threshold. With A low, MN2 sits at
+# Vgs = VDDL, at its threshold, where the hand sum can not place its channel charge.
+STATE = "a_high"
+
 # signoff sim runs share the machine, and two runs of one bench share a folder, so a
 # round runs each bench once at one corner on one side, two at a time
 JOBS = 2
@@ -44,11 +50,12 @@ PROBE_HZ     = 1e6
 PORTS_HELD   = ("a", "vddl", "vgnd", "vpwr")
 
 # Hand sum and simulation agree when they differ by at most this share of the simulated
-# figure. The hand sum leaves out the weak-inversion charge of gates below threshold
-# (up to 0.1 of their oxide capacitance), the charge centroid of inverted gates (about
-# 0.08 of theirs) and the bias dependence of the overlaps, which together stay under
-# 0.1 of the node for lsup_scc_1 and lsup_dcvs_1. 0.2 keeps a factor of two and any term
-# of more than a fifth of the node out.
+# figure. The hand sum takes gates below threshold by the depletion formula without their
+# weak-inversion charge, inverted gates at their whole oxide capacitance without the charge
+# centroid, and each overlap at one of two fixed values. For R of lsup_scc_1 with A high the
+# two differed by 6 % on the extracted netlist at tt and ss and by 10 % on the schematic, and
+# on lsup_dcvs_1 by 1 to 12 % (nets r and l, A high and low, tt and ss). 0.2 lies above that
+# and well inside the 0.5 of a factor of two.
 TOLERANCE = 0.20
 
 # Gates within this many volts of their threshold are marked in the table
@@ -255,7 +262,7 @@ def find_net(netlist, net):
 
 FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "ln": math.log,
              "abs": abs, "min": min, "max": max, "pow": pow,
-             # statistical draws give their mean: the corners run without Monte Carlo
+             # statistical draws give their mean, since the corners run without Monte Carlo
              "agauss": lambda mean, *rest: mean, "gauss": lambda mean, *rest: mean}
 OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
              ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b,
@@ -315,6 +322,10 @@ class Scope:
                 and tree.func.id in FUNCTIONS and not tree.keywords):
             return FUNCTIONS[tree.func.id](*(self.node(argument) for argument in tree.args))
         raise ValueError("unsupported")
+
+
+def picometres(metres):
+    return round(metres * 1e12)
 
 
 @dataclass
@@ -417,22 +428,21 @@ class Kit:
         length, width = length_um * 1e-6, width_um * 1e-6
         chosen = []
         for name, kind, values in subcircuit.models:
-            card = Scope(values, self.params)
+            card = Scope(values, given, subcircuit.defaults, self.params)
             bounds = {key: card.value(key) if key in values else None
                       for key in ("lmin", "lmax", "wmin", "wmax")}
             if None in bounds.values():
                 if len(subcircuit.models) == 1:
                     chosen.append((name, kind, values))
                 continue
-            pico = lambda metres: round(metres * 1e12)
-            if (pico(bounds["lmin"]) <= pico(length) < pico(bounds["lmax"])
-                    and pico(bounds["wmin"]) <= pico(width) < pico(bounds["wmax"])):
+            lmin, lmax, wmin, wmax = (picometres(bounds[key]) for key in bounds)
+            if lmin <= picometres(length) < lmax and wmin <= picometres(width) < wmax:
                 chosen.append((name, kind, values))
         if len(chosen) != 1:
             raise CostError(f"{model} W={width_um:g} L={length_um:g} falls in {len(chosen)} bins "
                             f"of section {self.section}, not one")
         name, kind, values = chosen[0]
-        card = Scope(values, self.params)
+        card = Scope(values, given, subcircuit.defaults, self.params)
 
         def get(key, default=None):
             if key in values:
@@ -477,6 +487,11 @@ class Kit:
 # Hand sum
 # ----------------------------------------------------------------------------
 
+def shown(volts):
+    """A voltage to the millivolt, without a minus sign on zero."""
+    return f"{volts if abs(volts) >= 5e-4 else 0.0:.3f}"
+
+
 def junction(zero_bias, reverse, built_in, grading):
     """Junction capacitance at a reverse bias; forward bias extends it linearly, as BSIM4 does."""
     if reverse >= 0:
@@ -502,11 +517,14 @@ def operating(device, params, volts):
     vgb = sign * (volts[pins["g"]] - volts[pins["b"]])
     vt = abs(params["vth"])
     state = {"drain": drain, "source": source, "vgs": vgs, "vds": vds, "vgb": vgb, "vt": vt}
-    if vgs > vt:
-        state["region"] = "on, linear" if vds < vgs - vt else "on, saturation"
+    # Gate charge shares of the oxide capacitance: Meyer's split when on, the depletion
+    # layer below threshold
+    if vgs > vt and vds < vgs - vt:
+        state["region"] = "on, linear"
         shares = {source: 0.5, drain: 0.5, "b": 0.0}
-        if vds >= vgs - vt:
-            shares = {source: 2 / 3, drain: 0.0, "b": 0.0}
+    elif vgs > vt:
+        state["region"] = "on, saturation"
+        shares = {source: 2 / 3, drain: 0.0, "b": 0.0}
     else:
         share = depletion_share(params["cox"], params["ndep"], params["epsrsub"], vgb,
                                 params["vfbcv"])
@@ -516,19 +534,19 @@ def operating(device, params, volts):
         state["region"] += ", near threshold"
     state["shares"] = shares
     gate_word = "Vgs" if sign > 0 else "Vsg"
-    state["bias"] = f"{gate_word} {vgs:.3f} V, |Vds| {vds:.3f} V, |Vgb| {abs(vgb):.3f} V, |Vt| {vt:.3f} V"
+    state["bias"] = (f"{gate_word} {shown(vgs)} V, |Vds| {shown(abs(vds))} V, "
+                     f"|Vgb| {shown(abs(vgb))} V, |Vt| {shown(vt)} V")
     return state
 
 
 def overlap(params, pin, vgate_to_pin):
-    """Overlap and fringe capacitance of the gate over one diffusion, in F."""
-    key = "cgso" if pin == "s" else "cgdo"
-    bias_key = "cgsl" if pin == "s" else "cgdl"
-    per_metre = params[key] + params["cf"]
+    """Overlap and fringe capacitance of the gate over one diffusion in F, and its parts."""
+    names = [f"cg{pin}o", "cf"]
     # the bias-dependent part counts once the overlap region is accumulated
     if vgate_to_pin >= 0:
-        per_metre += params[bias_key]
-    return per_metre * params["weff_cv"] * params["mult"]
+        names.append(f"cg{pin}l")
+    farads = sum(params[name] for name in names) * params["weff_cv"] * params["mult"]
+    return farads, f"({' + '.join(names)}) x W {params['weff_cv'] * 1e6:.4g} um"
 
 
 def device_terms(device, params, net, volts):
@@ -545,15 +563,15 @@ def device_terms(device, params, net, volts):
     if pins["g"] == net:
         intrinsic = sum(share for pin, share in state["shares"].items()
                         if (pin == "b" and pins["b"] != net) or (pin in "ds" and pins[pin] != net))
-        overlaps = sum(overlap(params, pin, sign * (volts[net] - volts[pins[pin]]))
+        overlaps = sum(overlap(params, pin, sign * (volts[net] - volts[pins[pin]]))[0]
                        for pin in ("s", "d") if pins[pin] != net)
         bulk_overlap = params["cgbo"] * params["leff_cv"] * params["mult"]
         value = intrinsic * oxide + overlaps + bulk_overlap
+        size = (f"W {params['weff_cv'] * 1e6:.4g} um, L {params['leff_cv'] * 1e6:.4g} um, "
+                f"toxe {params['toxe'] * 1e9:.4g} nm, bin {params['bin']}")
         terms.append(dict(common, kind="gate", region=state["region"], bias=state["bias"],
                           farads=value,
-                          detail=f"{intrinsic:.3f} of Cox W L {oxide * 1e15:.4g} fF "
-                                 f"(W {params['weff_cv'] * 1e6:.4g} um, L {params['leff_cv'] * 1e6:.4g} um, "
-                                 f"toxe {params['toxe'] * 1e9:.4g} nm, bin {params['bin']}) "
+                          detail=f"{intrinsic:.3f} of Cox W L {oxide * 1e15:.4g} fF ({size}) "
                                  f"+ overlaps {(overlaps + bulk_overlap) * 1e15:.4g} fF"))
 
     for pin, area_key, perimeter_key in (("d", "ad", "pd"), ("s", "as", "ps")):
@@ -561,31 +579,31 @@ def device_terms(device, params, net, volts):
             continue
         word = "drain" if pin == "d" else "source"
         if pins["g"] != net:
-            value = overlap(params, pin, sign * (volts[pins["g"]] - volts[net]))
+            gate_to_pin = sign * (volts[pins["g"]] - volts[net])
+            value, parts = overlap(params, pin, gate_to_pin)
             terms.append(dict(common, kind="overlap", region=f"{word} on {net}",
-                              bias=f"gate to {word} {sign * (volts[pins['g']] - volts[net]):.3f} V",
-                              farads=value,
-                              detail=f"(cg{pin}o + cf) x W {params['weff_cv'] * 1e6:.4g} um"))
+                              bias=f"gate to {word} {shown(gate_to_pin)} V", farads=value,
+                              detail=parts))
             share = state["shares"].get(pin, 0.0)
             if share > 0:
                 terms.append(dict(common, kind="channel", region=state["region"],
                                   bias=state["bias"], farads=share * oxide,
-                                  detail=f"{share:.3f} of Cox W L {oxide * 1e15:.4g} fF to the {word}"))
+                                  detail=f"{share:.3f} of Cox W L {oxide * 1e15:.4g} fF "
+                                         f"to the {word}"))
 
         area = device.values.get(area_key, 0.0) * 1e-12
         perimeter = device.values.get(perimeter_key, 0.0) * 1e-6
         edge = params["weff_cv"]
         side = max(perimeter - edge, 0.0)
         reverse = sign * (volts[net] - volts[pins["b"]])
-        tag = "s" if pin == "s" else "d"
-        parts = (
-            junction(params[f"cj{tag}"] * area, reverse, params[f"pb{tag}"], params[f"mj{tag}"]),
-            junction(params[f"cjsw{tag}"] * side, reverse, params[f"pbsw{tag}"], params[f"mjsw{tag}"]),
-            junction(params[f"cjswg{tag}"] * edge, reverse, params[f"pbswg{tag}"], params[f"mjswg{tag}"]),
-        )
-        terms.append(dict(common, kind="junction",
-                          region=f"{word}, {'reverse' if reverse >= 0 else 'forward'}",
-                          bias=f"{abs(reverse):.3f} V to bulk {pins['b']}",
+        parts = tuple(
+            junction(params[f"cj{wall}{pin}"] * extent, reverse, params[f"pb{wall}{pin}"],
+                     params[f"mj{wall}{pin}"])
+            for wall, extent in (("", area), ("sw", side), ("swg", edge)))
+        polarity = ("zero bias" if abs(reverse) < 5e-4 else "reverse" if reverse > 0
+                    else "forward")
+        terms.append(dict(common, kind="junction", region=f"{word}, {polarity}",
+                          bias=f"{shown(abs(reverse))} V to bulk {pins['b']}",
                           farads=sum(parts) * params["mult"],
                           detail=f"area {area * 1e12:.4g} um2 {parts[0] * 1e15:.4g} fF, "
                                  f"side {side * 1e6:.4g} um {parts[1] * 1e15:.4g} fF, "
@@ -612,7 +630,7 @@ def hand_terms(netlist, net, volts, kit):
         if net in wire.ends and wire.ends[0] != wire.ends[1]:
             other = wire.ends[1] if wire.ends[0] == net else wire.ends[0]
             terms.append({"kind": "wiring", "item": wire.name, "model": f"to {other}",
-                          "region": "", "bias": "", "farads": wire.farads,
+                          "region": "", "bias": "fixed", "farads": wire.farads,
                           "detail": f"line {wire.line} of the netlist"})
     if not terms:
         raise CostError(f"nothing in {netlist.path} touches {net}")
@@ -683,7 +701,7 @@ def node_deck(netlist, net, corner, state, library=MODELS):
     lines += netlist.statements
     lines += ["",
               "* supplies and the held input",
-              f"VGND vgnd 0 0",
+              "VGND vgnd 0 0",
               f"VPWR vpwr 0 {corner['vdd']:g}",
               f"VDDL vddl 0 {corner['vddl']:g}",
               f"VA a 0 {level:g}",
@@ -753,8 +771,7 @@ def simulate_node(netlist, net, corner, state, folder, library=MODELS):
         raise CostError(f"{folder}: ngspice said '{found.group(0).strip()}'")
 
     point = read_raw(folder / "op.raw")
-    volts = {name[2:-1]: value for name, value in point.items()
-             if name.startswith("v(") and "#" not in name}
+    volts = {name[2:-1]: value for name, value in point.items() if name.startswith("v(")}
     probe = read_raw(folder / "ac.raw").get(f"v({net})")
     if probe is None or not isinstance(probe, complex) or probe == 0:
         raise CostError(f"{folder}: no AC voltage of {net}")
@@ -797,7 +814,8 @@ def node_rows(result):
                        f"1 A AC into {net} at {PROBE_HZ:g} Hz; run in {result['folder']}"}]
     for term in result["terms"]:
         rows.append(dict(term, capacitance_ff=term["farads"] * 1e15))
-    difference = (result["hand"] - result["simulated"]) / result["simulated"] * 100
+    gap = result["hand"] - result["simulated"]
+    difference = gap / result["simulated"] * 100
     kinds = sorted({term["kind"] for term in result["terms"]})
     for kind in kinds:
         rows.append({"kind": "total", "item": f"{kind}_sum",
@@ -810,6 +828,12 @@ def node_rows(result):
         {"kind": "total", "item": "difference_percent", "capacitance_ff": difference,
          "detail": "hand sum minus simulated, in percent of simulated"},
         {"kind": "total", "item": "tolerance_percent", "capacitance_ff": TOLERANCE * 100},
+        {"kind": "total", "item": "missing_term_caught_ff",
+         "capacitance_ff": (TOLERANCE * result["simulated"] + gap) * 1e15,
+         "detail": "a term of at least this size, left out of the hand sum alone, fails the check"},
+        {"kind": "total", "item": "doubled_term_caught_ff",
+         "capacitance_ff": (TOLERANCE * result["simulated"] - gap) * 1e15,
+         "detail": "a term of at least this size, counted twice in the hand sum, fails the check"},
         {"kind": "total", "item": "verdict", "region": "agree" if result["agrees"] else "disagree"},
     ]
     return rows
@@ -851,14 +875,14 @@ def read_sim(text, returncode, bench, corner, side):
     return figures, None
 
 
-def run_sim(bench, corner, side, config=CONFIG, signoff="signoff", logs=OUT / "benches"):
-    command = [signoff, "sim", str(config), bench, "--corner", corner]
+def run_sim(bench, corner, side, config=CONFIG, signoff=("signoff",), logs=OUT / "benches"):
+    command = [*signoff, "sim", str(config), bench, "--corner", corner]
     if side == "schematic":
         command.append("--schematic")
     try:
         run = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
-        return {}, f"{signoff} is not on PATH"
+        return {}, f"{signoff[0]} is not on PATH"
     text = run.stdout + run.stderr
     logs = Path(logs)
     logs.mkdir(parents=True, exist_ok=True)
@@ -866,19 +890,18 @@ def run_sim(bench, corner, side, config=CONFIG, signoff="signoff", logs=OUT / "b
     return read_sim(text, run.returncode, bench, corner, side)
 
 
-def run_benches(benches, corners, config=CONFIG, signoff="signoff"):
+def run_benches(benches, corners, config=CONFIG, signoff=("signoff",), logs=OUT / "benches"):
     """Figures of every bench, corner and side, keyed by (bench, corner, side)."""
     results = {}
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         for corner in corners:
             for side in SIDES:
-                runs = {bench: pool.submit(run_sim, bench, corner, side, config, signoff)
+                runs = {bench: pool.submit(run_sim, bench, corner, side, config, signoff, logs)
                         for bench in benches}
                 for bench, future in runs.items():
-                    results[(bench, corner, side)] = future.result()
-                    figures, problem = results[(bench, corner, side)]
-                    print(f"{bench} {corner} {side}: "
-                          + (problem or ", ".join(f"{name}={value:g}" for name, value in figures.items())))
+                    figures, problem = results[(bench, corner, side)] = future.result()
+                    listed = ", ".join(f"{name}={value:g}" for name, value in figures.items())
+                    print(f"{bench} {corner} {side}: {problem or listed}")
     return results
 
 
@@ -934,10 +957,11 @@ def cell_text(value):
 # ----------------------------------------------------------------------------
 
 def bench_part(args):
-    results = run_benches(args.benches, args.corners, args.config, args.signoff)
+    results = run_benches(args.benches, args.corners, args.config, shlex.split(args.signoff),
+                          args.out / "benches")
     rows = compare(results, args.benches, args.corners)
     table = args.bench_table or (BENCH_TABLE if tuple(args.benches) == BENCHES
-                                 else OUT / "layout.csv")
+                                 else args.out / "layout.csv")
     write_table(table, rows, BENCH_COLUMNS)
     missing = [row for row in rows if row["added"] == "missing"]
     print(f"{table}: {len(rows)} rows, {len(missing)} with a missing figure")
@@ -946,20 +970,23 @@ def bench_part(args):
 
 def node_part(args):
     default = args.cell == CELL and args.net == NET
-    table = args.node_table or (NODE_TABLE if default else OUT / f"{args.cell}_node_{args.net}.csv")
+    table = args.node_table or (NODE_TABLE if default
+                                else args.out / f"{args.cell}_node_{args.net}.csv")
+    folder = args.out / "node" / f"{args.cell}_{args.net}_{args.corner}_{args.state}"
     netlist = args.netlist or Path(EXTRACTED.format(cell=args.cell))
     try:
-        result = measure_node(netlist, args.cell, args.net, args.corner, args.state,
-                              config=args.config)
+        result = measure_node(netlist, args.cell, args.net, args.corner, args.state, folder,
+                              args.config)
     except CostError as error:
         write_table(table, error_rows(str(error)), NODE_COLUMNS)
         print(f"layout_cost: {error}", file=sys.stderr)
         return 2
     write_table(table, node_rows(result), NODE_COLUMNS)
     verdict = "agree" if result["agrees"] else "disagree"
-    print(f"{args.cell} {result['net']} {STATES[args.state]} {args.corner}: "
-          f"simulated {result['simulated'] * 1e15:.4g} fF, hand sum {result['hand'] * 1e15:.4g} fF, "
-          f"{verdict} within {TOLERANCE * 100:g} % ({table})")
+    simulated, hand = result["simulated"] * 1e15, result["hand"] * 1e15
+    print(f"{args.cell} {result['net']} {STATES[args.state]} {args.corner}: simulated "
+          f"{simulated:.4g} fF, hand sum {hand:.4g} fF, {verdict} within {TOLERANCE * 100:g} % "
+          f"({table})")
     return 0 if result["agrees"] else 1
 
 
@@ -971,8 +998,8 @@ def main(argv=None):
     parser.add_argument("part", nargs="?", choices=("all", "benches", "node"), default="all")
     parser.add_argument("--cell", default=CELL)
     parser.add_argument("--net", default=NET)
-    parser.add_argument("--state", choices=tuple(STATES), default="a_high",
-                        help="held input of the node simulation (default: a_high)")
+    parser.add_argument("--state", choices=tuple(STATES), default=STATE,
+                        help=f"held input of the node simulation (default: {STATE})")
     parser.add_argument("--corner", default=CORNERS[0], help="corner of the node simulation")
     parser.add_argument("--netlist", type=Path, help=f"default: {EXTRACTED}")
     parser.add_argument("--benches", nargs="+", default=list(BENCHES))
@@ -981,7 +1008,9 @@ def main(argv=None):
     parser.add_argument("--bench-table", type=Path)
     parser.add_argument("--node-table", type=Path)
     parser.add_argument("--config", type=Path, default=CONFIG)
-    parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--signoff", default="signoff", help="signoff command (default: signoff)")
+    parser.add_argument("--out", type=Path, default=OUT,
+                        help=f"run folders and logs (default: {OUT})")
     args = parser.parse_args(argv)
 
     status = 0

@@ -82,7 +82,7 @@ def read(path=TABLE):
 # Schematic of a vector
 # ----------------------------------------------------------------------------
 
-# Device, size keys and fingers' model as the schematic names them
+# Size keys of each device
 SCHEMATIC_KEYS = {name: (width, length) for name, _, width, length in drawable.DEVICES}
 
 
@@ -102,6 +102,22 @@ def schematic(sizes, source=SCHEMATIC):
     if missing:
         raise VectorError(f"{source}: no device line for {', '.join(missing)}")
     return text
+
+
+def schematic_sizes(source=SCHEMATIC):
+    """The size vector that a schematic states, each pair of devices agreeing."""
+    sizes = {}
+    for name, width, length in re.findall(r"^X(M\w+) .* W=(\S+)\s+L=(\S+)", Path(source).read_text(), re.M):
+        if name not in SCHEMATIC_KEYS:
+            raise VectorError(f"{source}: {name} is no device of lsup_scc_1")
+        for key, value in zip(SCHEMATIC_KEYS[name], (width, length)):
+            if key in sizes and sizes[key] != float(value):
+                raise VectorError(f"{source}: {name} gives {key} {value}, its pair {sizes[key]:g}")
+            sizes[key] = float(value)
+    missing = sorted(set(drawable.KEYS) - set(sizes))
+    if missing:
+        raise VectorError(f"{source}: no size {', '.join(missing)}")
+    return sizes
 
 
 # ----------------------------------------------------------------------------
@@ -163,6 +179,18 @@ def sign_off(numbers=LVS_VECTORS, signoff="signoff", table=TABLE, out=OUT):
     return status
 
 
+def sites(table=TABLE):
+    """Sites of each vector's cell and the finger count of each device that has more than one."""
+    relaxed = pdk.activate()
+    rows = []
+    for number, sizes in read(table).items():
+        canvas = lsup_scc_1.build(relaxed, sizes)
+        fingers = [f"{device.name} {device.nf}" for device in drawable.row(sizes, relaxed).devices
+                   if device.nf > 1]
+        rows.append((number, canvas.sites, canvas.width, ", ".join(fingers) or "none"))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m safesize.vectors")
     parser.add_argument("step", choices=["write", "lvs"])
@@ -171,6 +199,9 @@ def main(argv=None):
     if args.step == "write":
         write()
         print(f"wrote {TABLE}")
+        print(f"{'vector':>6}  {'sites':>5}  {'width_um':>8}  fingers")
+        for number, count, width, fingers in sites():
+            print(f"{number:>6}  {count:>5}  {width:>8.2f}  {fingers}")
         return 0
     return sign_off(signoff=args.signoff)
 

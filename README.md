@@ -29,8 +29,11 @@ cells at tt and ss, outside CI), `make scc-readings` (writes the 192 readings of
 `benches/scc_readings.cdl` from `src/safesize/readings.py`), `make scc-study` (the SCC topology
 study of `lsup_scc_1` on all cores but one, outside CI: Latin-hypercube searches of every
 reading and differential evolution of the readings that keep the paper's stated states, at
-points that can be drawn in 52 sites; it prints its run count and wall time) and `make
-scc-plot` (its figure, `doc/figures/scc_study.png`).
+points that can be drawn in 52 sites; it prints its run count and wall time), `make scc-plot`
+(its figure, `doc/figures/scc_study.png`) and `make scc-layout` (outside CI: the figures of
+scc1 and scc1_paper on the extracted netlist of `lsup_scc_1` against its schematic in
+`doc/scc_layout.csv`, and the capacitance of its node R simulated against a hand sum in
+`doc/scc_node_r.csv`).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
