@@ -13,7 +13,7 @@ safesize is a SKY130 standard-cell library of low-to-high level shifters that ta
 from a 0.4 V domain (VDDL) to the 1.8 V core supply (VPWR), with the support cells that a block
 needs around them. Every cell is drawn by the project's own generators on one row template,
 with relaxed rules and two cuts on every connection between conducting layers. This release
-contains the six cells below.
+contains the seven cells below.
 
 =============  ==========================  ===================  =======  =========  ==========
 Cell           Function                    Supplies             Sites    Width um   Area um2
@@ -24,17 +24,19 @@ tie_1          HI = 1, LO = 0              VPWR, VGND           4        1.84   
 inv_1          Y = !A                      VPWR, VGND           4        1.84       7.507
 buf_2          X = A                       VPWR, VGND           7        3.22       13.138
 lsup_dcvs_1    Y = !A, A on VDDL           VDDL, VPWR, VGND     52       23.92      97.594
+lsup_scc_1     Y = !A, A on VDDL           VDDL, VPWR, VGND     43       19.78      80.702
 =============  ==========================  ===================  =======  =========  ==========
 
 The widths and areas are those that ``make`` prints, taken from the drawn outline. Area is the
 LEF width times the LEF height. The first-cut lsup_dcvs_1 does not convert VDDL = 0.4 V at tt
 or at ss, so it does not meet the specification (section 11.4). The project's checker judges
 the relaxed rules and the two cuts on every cell and every abutted pair (section 13). The SCC
-level shifter lsup_scc_1 exists as a schematic only, chosen by the topology study of section 15
-among the points that keep the paper's stated device states and can be drawn in 52 sites. On its
-schematic it meets scc1_out_low and scc1_out_high at tt and ss through the stated driver, and
-its layout comes with the next release. Section 14 describes the benches on which the
-shifters are judged.
+level shifter lsup_scc_1 is the point chosen by the topology study of section 15 among those
+that keep the paper's stated device states and can be drawn in 52 sites, drawn from its size
+vector (section 16). It passes every drawn check of signoff. After extraction it meets
+scc1_out_low and scc1_out_high at tt through the stated driver but not at ss, where its
+schematic meets them, so those items stand in signoff/pending. Section 14 describes the benches
+on which the shifters are judged.
 
 2 Row Template
 --------------
@@ -219,7 +221,7 @@ contact columns.
 The table below sets each cell beside the kit's hd cell of the same function and drive. It is
 the table that ``make`` prints, and the kit's areas come from the SIZE lines of the kit's own
 LEF (sky130_fd_sc_hd.lef under libs.ref). The kit's shifter does not invert and holds its own
-taps, so it is the nearest kit cell to lsup_dcvs_1 rather than an equal.
+taps, so it is the nearest kit cell to lsup_dcvs_1 and lsup_scc_1 rather than an equal.
 
 =============  ==================================================  ===========  ===========  =======
 Cell           Kit cell                                            Area um2     Kit um2      Ratio
@@ -230,6 +232,7 @@ tie_1          sky130_fd_sc_hd__conb_1                             7.507        
 inv_1          sky130_fd_sc_hd__inv_1                              7.507        3.754        2.00
 buf_2          sky130_fd_sc_hd__buf_2                              13.138       5.005        2.62
 lsup_dcvs_1    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1   97.594       35.034       2.79
+lsup_scc_1     sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1   80.702       35.034       2.30
 =============  ==================================================  ===========  ===========  =======
 
 The template is 4.08 um tall against the kit's 2.72 um, which alone costs a factor of 1.5, as
@@ -507,10 +510,10 @@ SITE, the signal pins on li1, VPWR and VGND on their met1 rails with SHAPE ABUTM
 met2 track with USE POWER, and OBS for every other piece of li1, met1 and met2. The site's own
 LEF is lef/safesize_site.lef.
 
-Each cell with a logic function (tie_1, inv_1, buf_2 and lsup_dcvs_1) has a functional Verilog
-model in verilog/, written by hand with the ports of the schematic in the same order. The models
-have no delays. Their specify delays are written later from the typical Liberty view.
-signoff/safesize.toml names the models for the logic check.
+Each cell with a logic function (tie_1, inv_1, buf_2, lsup_dcvs_1 and lsup_scc_1) has a
+functional Verilog model in verilog/, written by hand with the ports of the schematic in the
+same order. The models have no delays. Their specify delays are written later from the typical
+Liberty view. signoff/safesize.toml names the models for the logic check.
 
 Every cell is also a gdsfactory cell function, named as the cell, that takes the cell's sizes
 (where it has devices) and returns a Component with a port on each pin. The project's PDK
@@ -576,8 +579,8 @@ beside any other cell.
 
 Every ordered pair of library cells is then judged in twelve placements: side by side in one
 row, each cell upright (N) or mirrored (FN), and the second cell in the row above sharing VPWR or
-in the row below sharing VGND, upright or mirrored (FS or S), aligned at the left edges. Six cells
-give 36 ordered pairs and 432 placements. A pair reports only what neither cell shows alone.
+in the row below sharing VGND, upright or mirrored (FS or S), aligned at the left edges. Seven
+cells give 49 ordered pairs and 588 placements. A pair reports only what neither cell shows alone.
 Each rule is judged on the shapes within twice its relaxed value of the shared edge, and its
 findings within the relaxed value are kept, since two cells can break a rule only there. Areas
 and cut counts are judged on the whole shapes that touch the shared edge.
@@ -608,7 +611,7 @@ GDS, a missing rule table, a rule naming an unknown layer or a top cell that is 
 =====  =====  ==========  ======
 Cells  Pairs  Violations  Time
 =====  =====  ==========  ======
-6      432    0           8.5 s
+7      588    0           5.6 s
 =====  =====  ==========  ======
 
 The first run of the checker found two met1 notches of 0.16 um in lsup_dcvs_1, where a bus riser
@@ -644,21 +647,24 @@ layout yet) counts as a pass and is printed as pend. The proof reads only the ve
 items of the report and judges no layout itself.
 
 ``make fault-proof`` also stands in for signoff's faults check where a row of signoff/pending
-whose reason starts with 'tool:' takes a fault from it. signoff names a passing drc item by its
-cell and a failing one by cell and rule, so while drc is open for lsup_scc_1, the fault
-dcvs_island_cut (the VDDL island of lsup_dcvs_1 cut through the row's n-well) shows no item
-that went from pass to fail. For such a fault the proof patches a copy, rebuilds it, runs the
-fault's check there and requires it to fail on an item that no pending row holds (here
-lsup_dcvs_1/LU.3). A patch that does not
-apply, a copy that can not be built, a missing or unreadable report, or a check missing from it
-fails the proof. ``make test`` runs it after signoff.
+whose reason starts with 'tool:' takes a fault from it. For such a fault the proof patches a
+copy, rebuilds it, runs the fault's check there and requires it to fail on an item that no
+pending row holds. A patch that does not apply, a copy that can not be built, a missing or
+unreadable report, or a check missing from it fails the proof. ``make test`` runs it after
+signoff. Such a row stood for dcvs_island_cut (the VDDL island of lsup_dcvs_1 cut through the
+row's n-well) while drc was open for lsup_scc_1, which had no layout, because signoff names a
+passing drc item by its cell and a failing one by cell and rule. With lsup_scc_1 drawn, drc
+passes and signoff's faults check counts the fault, so the row is gone and no fault has a stand-in.
 
-A run of ``make fault-proof`` on two cores took 151 s before lsup_scc_1 joined the library. The
-three copies passed drc, lvs and abutment, and the clean copy passed the checker. A run with
-lsup_scc_1 on eight cores took 111 s, with drc, lvs and abutment pend in the three copies and
-dcvs_island_cut failing drc on lsup_dcvs_1/LU.3. The checker reported li.3 at 0.185 um in buf_2,
-mcon.cuts in lsup_dcvs_1, and difftap.3 in three pairs and in no cell alone: tap_1 beside a
-mirrored tap_1 (0.27 um) and tap_1 beside lsup_dcvs_1 in both orders (0.285 um).
+signoff's faults check also runs mp8_diode (tests/faults/mp8_diode.patch), which leaves out the
+li1 from MP8's gate pad to its drain in the lsup_scc_1 generator, so that the R-side diode comes
+off R. It must fail lvs.
+
+A run of ``make fault-proof`` on eight cores with lsup_scc_1 drawn took 111 s (115 s of wall
+time). The three copies passed drc, lvs and abutment, and the clean copy passed the checker. The
+checker reported li.3 at 0.185 um in buf_2, mcon.cuts in lsup_dcvs_1, and difftap.3 in five
+pairs and in no cell alone: tap_1 beside a mirrored tap_1 (0.27 um), and tap_1 beside
+lsup_dcvs_1 and beside lsup_scc_1, each in both orders (0.285 um).
 
 14 Shifter Benches
 ------------------
@@ -669,8 +675,7 @@ mirrored tap_1 (0.27 um) and tap_1 beside lsup_dcvs_1 in both orders (0.285 um).
 Each shifter has its own ngspice decks in benches/, with its own sources, load and figure names,
 so that a cell that does not switch leaves the other cells' runs whole. Each deck is a [[bench]]
 entry of signoff/safesize.toml, and signoff runs it at tt and at ss with VDDL = 0.4 V on the
-extracted netlist of a drawn cell, or on the schematic of a cell that has no layout yet. The
-decks are listed below.
+extracted netlist of each cell. The decks are listed below.
 
 ============  ===========================  ============  ==========================================
 Bench         Deck                         Cell          Input and use
@@ -942,7 +947,8 @@ case with long headers by about 2.4 um). It counts no room for li1 and met1 wiri
 margins above, and no bus tracks of their own; the layout of the next release shows whether
 they are enough. The MOS generator refuses an nfet_01v8 finger of 0.70 to 0.745 um drawn at the
 bottom of the NMOS band with its li1 kept off the rail, so a generator must draw an MNO of such
-a width higher in the band.
+a width higher in the band. The generator of section 16 draws the chosen point in 43 sites and
+ten vectors spread over the box in 40 to 48 sites, every one clean.
 
 The search box keeps the kit's least lengths (0.15 um) as lower bounds, so that the lengths that
 can not be drawn are counted as refused rather than left out. The top of each range is lowered

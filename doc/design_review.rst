@@ -454,8 +454,8 @@ listed below with the release in which it is covered.
 
 The owner's answer on the reading of lsup_scc_1 (section 3.2.1 of the plan) comes with five
 findings, R16 to R20, given in the section on the SCC reading decision of "Design review of the
-architecture". Plan change 6 applies the answer. R17 is covered with the layout of lsup_scc_1,
-which comes in the next release.
+architecture". Plan change 6 applies the answer. R17 is covered with the layout of lsup_scc_1
+(datasheet section 16).
 
 .. list-table::
    :header-rows: 1
@@ -483,8 +483,12 @@ which comes in the next release.
      - Every item that such a cell fails at ss is its own pending row. The fallback point is
        the best by the graded measure among points that convert at tt through the driver and at
        ss from the ideal source.
-     - Release 2, with the layout of lsup_scc_1. The study already ranks the fallback's points
-       (plan change 6.4, tests/test_study.py).
+     - Release 2: after extraction lsup_scc_1 meets the level rows and logic at tt and fails
+       them at ss, and signoff/pending holds scc1_out_low, scc1_out_high and the ss logic items
+       as rows of their own with the ss run's edges as reason, beside the library's Liberty,
+       arcs and driver_min_um rows. ``make test`` ends SIGNOFF OPEN with them, and its exit
+       status is 0. The study ranks the fallback's points (plan change 6.4,
+       tests/test_study.py).
    * - R18
      - medium
      - The only point that kept the text at ss had 50.2 um2 of diode headers, more than a

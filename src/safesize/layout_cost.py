@@ -4,7 +4,6 @@
 
 import argparse
 import ast
-import csv
 import math
 import os
 import re
@@ -16,6 +15,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from safesize import study
 
 CONFIG      = Path("signoff/safesize.toml")
 BENCH_TABLE = Path("doc/scc_layout.csv")
@@ -67,10 +68,6 @@ CHARGE = 1.602176634e-19
 BENCH_COLUMNS = ("bench", "corner", "figure", "schematic", "extracted", "added",
                  "added_percent", "reason")
 NODE_COLUMNS  = ("kind", "item", "model", "region", "bias", "capacitance_ff", "detail")
-
-SIM_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
-                       r"no such vector|singular matrix", re.I | re.M)
-
 
 class CostError(Exception):
     """An input, run or result that the layout cost can not use."""
@@ -759,16 +756,7 @@ def simulate_node(netlist, net, corner, state, folder, library=MODELS):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "node.sp").write_text(node_deck(netlist, net, corner, state, library))
-    if shutil.which("ngspice") is None:
-        raise CostError("ngspice is not on PATH")
-    run = subprocess.run(["ngspice", "-b", "node.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "node.log").write_text(log)
-    if run.returncode != 0:
-        raise CostError(f"{folder}: ngspice exited with {run.returncode}")
-    found = SIM_ERROR.search(log)
-    if found:
-        raise CostError(f"{folder}: ngspice said '{found.group(0).strip()}'")
+    study.batch(folder, "node.sp", CostError)
 
     point = read_raw(folder / "op.raw")
     volts = {name[2:-1]: value for name, value in point.items() if name.startswith("v(")}
@@ -934,22 +922,7 @@ def compare(results, benches, corners, figures=FIGURES):
 
 
 def write_table(path, rows, columns):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# {path.name}   written by {GENERATOR}\n")
-        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: cell_text(row.get(key)) for key in columns})
-
-
-def cell_text(value):
-    if value is None:
-        return ""
-    if isinstance(value, float):
-        return f"{value:.6g}"
-    return value
+    study.write_table(path, rows, columns, banner=f"{Path(path).name}   written by {GENERATOR}")
 
 
 # ----------------------------------------------------------------------------

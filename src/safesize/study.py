@@ -350,20 +350,28 @@ def simulate(folder, reading, sizes, corner, source, driver_um=None, probe=False
     (folder / "cells.spice").write_text(netlist)
     vectors = statements.probe_vectors(netlist) if probe else None
     (folder / "run.sp").write_text(run_deck(DECKS[source], corner, driver_um, vectors))
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice is not on PATH")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0:
-        raise StudyError(f"{folder}: ngspice exited with {run.returncode}")
-    found = SIM_ERROR.search(log)
-    if found:
-        raise StudyError(f"{folder}: ngspice said '{found.group(0).strip()}'")
+    batch(folder, "run.sp", StudyError)
     figures = read_run(folder, limits)
     if probe:
         figures["items"] = check_run(netlist, folder)
     return figures
+
+
+def batch(folder, deck, error=None):
+    """ngspice on one deck in its folder, its log kept beside it; error is raised on a run
+    that fails or whose log reports an error."""
+    error = error or StudyError
+    if shutil.which("ngspice") is None:
+        raise error("ngspice is not on PATH")
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (Path(folder) / f"{Path(deck).stem}.log").write_text(log)
+    if run.returncode != 0:
+        raise error(f"{folder}: ngspice exited with {run.returncode}")
+    found = SIM_ERROR.search(log)
+    if found:
+        raise error(f"{folder}: ngspice said '{found.group(0).strip()}'")
+    return log
 
 
 def tidy(folder):

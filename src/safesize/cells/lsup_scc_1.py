@@ -40,29 +40,24 @@ SIZES = {
 # Devices and connections
 # ----------------------------------------------------------------------------
 
-# PMOS band from the input edge: device, size keys, gate, net of the first column
-# and net of the second. Each branch's stack stands with its diode nearest its
-# pull-down, and the output PMOS starts with its drain.
+# PMOS band from the input edge: device, gate, net of the first column and net
+# of the second. Each stack stands with its diode nearest its pull-down, and the
+# output PMOS starts with its drain. The NMOS devices are placed under them: MN1
+# (gate A, last column L) at the input edge, MN2 (gate VDDL, columns A and R) in
+# its own stretch of the contact row, and MNO (gate R, columns VGND and Y) under
+# the output.
 PMOS = (
-    ("MP7", "wp78", "lp78", "L",  "L",    "LT"),
-    ("MP5", "wp56", "lp56", "R",  "LT",   "HL"),
-    ("MP3", "wp34", "lp34", "R",  "HL",   "SL"),
-    ("MP1", "wp12", "lp12", "L",  "SL",   "VPWR"),
-    ("MP2", "wp12", "lp12", "R",  "VPWR", "SR"),
-    ("MP4", "wp34", "lp34", "L",  "SR",   "HR"),
-    ("MP6", "wp56", "lp56", "L",  "HR",   "RT"),
-    ("MP8", "wp78", "lp78", "R",  "RT",   "R"),
-    ("MPO", "wpo",  "lpo",  "RT", "Y",    "VPWR"),
+    ("MP7", "L",  "L",    "LT"),
+    ("MP5", "R",  "LT",   "HL"),
+    ("MP3", "R",  "HL",   "SL"),
+    ("MP1", "L",  "SL",   "VPWR"),
+    ("MP2", "R",  "VPWR", "SR"),
+    ("MP4", "L",  "SR",   "HR"),
+    ("MP6", "L",  "HR",   "RT"),
+    ("MP8", "R",  "RT",   "R"),
+    ("MPO", "RT", "Y",    "VPWR"),
 )
-
-# NMOS devices: size keys, gate and the nets of their columns (the last column
-# of MN1 is always L, the output drain always Y)
 MODELS = {name: model for name, model, _, _ in drawable.DEVICES}
-NMOS = {
-    "MN1": ("wn1", "ln1", "A"),
-    "MN2": ("wn2", "ln2", "VDDL"),
-    "MNO": ("wno", "lno", "R"),
-}
 
 # How the PMOS columns of a net are joined when a device has more than one of
 # them: a li1 lane under the band or a met1 strap over it, alternating along
@@ -129,11 +124,10 @@ def build(relaxed, sizes=None):
     li_half = snap(max(r["li.1"], r["licon.1"] + 2 * r["ct.4"]) / 2)
     met1_pad = snap(r["ct.1"] + r["ct.2"] / 2 + r["m1.5"])
 
-    def placed(name, keys_gate, x, first, second):
+    def placed(name, gate, first, second):
         shape = shapes[name]
-        model = MODELS[name]
         column = mos.column_width(r, mos.stacks(r, shape.finger_um))
-        return Placed(name, model, shape.finger_um, shape.length_um, shape.nf, x, keys_gate,
+        return Placed(name, MODELS[name], shape.finger_um, shape.length_um, shape.nf, 0.0, gate,
                       column_nets(first, second, shape.nf), column)
 
     # ------------------------------------------------------------------------
@@ -143,7 +137,7 @@ def build(relaxed, sizes=None):
     a_x = pair.site_centre(r.half("npc.2") + pad_npc)
     pin_half = snap(r["ct.1"] / 2 + r["m1.4"])
     mn1_nf = shapes["MN1"].nf
-    mn1 = placed("MN1", "A", 0.0, *(("VGND", "L") if mn1_nf % 2 else ("L", "VGND")))
+    mn1 = placed("MN1", "A", *(("VGND", "L") if mn1_nf % 2 else ("L", "VGND")))
     clear_a = a_x + pad_li + r["li.3"] + li_half
     first_l = min(index for index, net in enumerate(mn1.nets) if net == "L")
     mn1.x = snap(max(r.half("difftap.3"), clear_a - (mn1.column_x(first_l) - mn1.x)))
@@ -152,19 +146,17 @@ def build(relaxed, sizes=None):
     # PMOS band, with the VDDL pass gate's stretch of the contact row
     # ------------------------------------------------------------------------
 
-    mn2 = placed("MN2", "VDDL", 0.0, *("A", "R"))
+    mn2 = placed("MN2", "VDDL", "A", "R")
     mn2_bar = snap(mn2.nf * mn2.l + (mn2.nf - 1) * mn2.column)
     mn2_footprint = max(mn2_bar, 2 * pad_npc)
 
     pmos = []
-    for index, (name, _, _, gate, first, second) in enumerate(PMOS):
-        device = placed(name, gate, 0.0, first, second)
+    for index, (name, gate, first, second) in enumerate(PMOS):
+        device = placed(name, gate, first, second)
         if index == 0:
-            # The diode's pad keeps poly spacing from the A poly of MN1 and met1
-            # spacing from the A pad.
-            mn1_bar_x1 = mn1.gate_x1
-            # Its drain keeps li1 spacing from the A pad and its pin.
-            pad_x = max(mn1_bar_x1 + r["poly.2"] + pad_poly, a_x + 2 * met1_pad + r["m1.2"])
+            # The diode's pad keeps poly spacing from MN1's A bar and met1 spacing
+            # from the A pad, and its drain li1 spacing from the A pad and pin.
+            pad_x = max(mn1.gate_x1 + r["poly.2"] + pad_poly, a_x + 2 * met1_pad + r["m1.2"])
             device.x = snap(max(pad_x - (device.gate_x(0) - device.x), clear_a - device.column / 2,
                                 a_x + pin_half + r["li.3"]))
         elif pmos[-1].name == STRETCH_AFTER:
@@ -176,13 +168,12 @@ def build(relaxed, sizes=None):
         pmos.append(device)
     by_name = {device.name: device for device in pmos}
     mp8, mpo = by_name["MP8"], by_name["MPO"]
-    pmos_tail = pmos[:-1]
 
     # ------------------------------------------------------------------------
     # Output: MNO under the Y site, MPO beside it
     # ------------------------------------------------------------------------
 
-    mno = placed("MNO", "R", 0.0, "VGND", "Y")
+    mno = placed("MNO", "R", "VGND", "Y")
     mp8_pad_x1 = snap((mp8.gate_x0 + mp8.gate_x1) / 2 + pad_li)
     y_x = pair.site_centre(max(mp8.x1 - (mp8.column - 2 * li_half) / 2 + r["li.3"] + li_half,
                                mp8_pad_x1 + r["li.3"] + li_half))
@@ -248,8 +239,7 @@ def build(relaxed, sizes=None):
                                  li_low=low, li_high=lv.li_high)
 
     for device in (mn1, mn2, mno):
-        polarity, implant = mos.MODELS[device.model]
-        if implant:
+        if mos.MODELS[device.model][1]:
             y = lv.lvt_bottom
         else:
             y = snap(lv.ndiff_top - device.w)

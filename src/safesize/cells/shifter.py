@@ -4,7 +4,6 @@
 
 from dataclasses import dataclass
 
-from safesize import mos
 from safesize.template import VDDL_WIDTH, VDDL_Y, snap
 
 
@@ -118,8 +117,3 @@ def column_mcon(canvas, column, y):
                     column.xc + li_half, max(column.y1, y + half))
     _, met1 = canvas.mcon_pair(column.xc, y, horizontal=False)
     return met1
-
-
-def check_device(device, model):
-    if mos.MODELS[model][0] != mos.MODELS[device.model][0]:
-        raise mos.DeviceError(f"{device.model} stands where a {model} belongs")

@@ -5,8 +5,8 @@ and delivers them as standard cells on relaxed rules with two cuts on every conn
 release holds the row template, the rule table, the support cells `tap_1`, `fill_1`, `tie_1`,
 `inv_1` and `buf_2`, the DCVS level shifter `lsup_dcvs_1`, the project's checker of the
 relaxed rules and the two cuts, `safesize check`, the shifter benches, the SCC topology study
-and the schematic of the SCC level shifter `lsup_scc_1`, whose layout comes next. The
-datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+and the SCC level shifter `lsup_scc_1`, drawn from its size vector. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Commands
 
@@ -18,7 +18,8 @@ On a fresh machine, from the project's root:
 | `make test` | runs pytest, the build, `safesize check`, `signoff run signoff/safesize.toml` and `make fault-proof`, then prints `signoff/pending` |
 
 Other targets: `make setup` (the virtual environment only), `make cells`, `make pictures` (a
-PNG of every cell in `build/pictures`, drawn with the KLayout module), `make check` (the
+PNG of every cell in `build/pictures`, drawn with the KLayout module), `make
+datasheet-pictures` (copies the picture of `lsup_scc_1` into `doc/figures`), `make check` (the
 relaxed-rule and two-cut checker on the library, report in `build/check/report.txt`),
 `make check-time` (the same on one core, for its time), `make fault-proof` (the planted DFM
 faults against the kit's checks), `make views` (copies `build/lef` into the committed `lef/`),
@@ -33,7 +34,11 @@ points that can be drawn in 52 sites; it prints its run count and wall time), `m
 (its figure, `doc/figures/scc_study.png`) and `make scc-layout` (outside CI: the figures of
 scc1 and scc1_paper on the extracted netlist of `lsup_scc_1` against its schematic in
 `doc/scc_layout.csv`, and the capacitance of its node R simulated against a hand sum in
-`doc/scc_node_r.csv`).
+`doc/scc_node_r.csv` and, on the schematic, `doc/scc_node_r_schematic.csv`), `make
+scc-vectors` (writes the ten test size vectors of the `lsup_scc_1` generator in
+`tests/cases/lsup_scc_1/vectors.csv` and prints each one's sites) and `make scc-vectors-lvs`
+(outside CI: vectors 1 and 2 drawn with a schematic of their own sizes and run through
+signoff's drc and lvs).
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
@@ -51,10 +56,13 @@ The project's PDK registers the cells and the wire cross-sections:
 
     from safesize import pdk
     from safesize.cells.inv_1 import inv_1
+    from safesize.cells.lsup_scc_1 import lsup_scc_1
 
     pdk.activate()
     inverter = inv_1()
     inverter.write_gds("inv_1.gds")
+    shifter = lsup_scc_1({"wn2": 7.1})    # the size vector's keys, as in safesize.drawable
+    shifter.write_gds("lsup_scc_1_wide.gds")
 
 ## Tools needed
 
