@@ -790,36 +790,39 @@ is mostly the driver's own leakage: at tt and 0.6 V the driver's source gives 19
 14.4 Results at VDDL = 0.4 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below gives the printed figures of each bench at both corners, from the stretch rows
-of ``signoff run signoff/safesize.toml --only spec`` (build/signoff/safesize/spec/values.csv).
-lsup_scc_1 runs on its schematic, since it has no layout yet, and lsup_dcvs_1 and the kit's
-shifter on their extracted netlists. A dash marks a figure that the run does not print.
+The table below gives the printed figures of each bench at both corners on the extracted
+netlists, from the stretch rows of ``signoff run signoff/safesize.toml`` in ``make test``
+(build/signoff/safesize/spec/values.csv). signoff leaves out a row's values at both corners
+when one corner prints none, so lsup_scc_1's rise delays and PDP at tt come from the same
+extracted runs in ``make scc-layout`` (doc/scc_layout.csv). A dash marks a figure that the run
+does not print.
 
 ===========  ======  ========  ========  ========  ==========  ======  =========
 Bench        Corner  Rise ns   Fall ns   Power nW  Static pW   PDP fJ  Levels
 ===========  ======  ========  ========  ========  ==========  ======  =========
-scc1         tt      160.9     149.9     72.46     960.8       11.66   met
-scc1         ss      268.1     251.1     49.38     67.51       13.24   met
-scc1_paper   tt      54.81     156.0     70.92     16.58       11.07   met
-scc1_paper   ss      84.18     307.4     49.66     15.44       15.27   met
-dcvs1        tt      -         -         639.7     1313000     -       none
-dcvs1        ss      -         -         273.4     599800      -       none
-dcvs1_paper  tt      -         -         756.9     1312000     -       none
-dcvs1_paper  ss      -         -         378.0     599800      -       none
+scc1         tt      242.0     224.4     91.96     960.7       22.26   met
+scc1         ss      -         436.5     53.79     67.47       -       none
+scc1_paper   tt      95.20     242.1     91.25     37.96       22.09   met
+scc1_paper   ss      -         482.5     48.62     35.49       -       none
+dcvs1        tt      -         -         640.2     1313000     -       none
+dcvs1        ss      -         -         273.8     599800      -       none
+dcvs1_paper  tt      -         -         757.8     1312000     -       none
+dcvs1_paper  ss      -         -         378.9     599800      -       none
 kit_lsbuf    tt      -         -         16.74     973.5       -       none
 kit_lsbuf    ss      -         -         7.863     31530       -       none
 ===========  ======  ========  ========  ========  ==========  ======  =========
 
-lsup_scc_1 meets both level rows on its schematic at tt and ss through the stated driver (out_low_v
-below 0.000003 V and out_high_v at least 1.79999 V). lsup_dcvs_1 and the kit's shifter do not
+After extraction lsup_scc_1 meets both level rows at tt through the stated driver, and at ss its
+run prints no level, for the reason of section 16.5. Its schematic meets both rows at tt and ss
+(section 15.9). lsup_dcvs_1 and the kit's shifter do not
 switch at 0.4 V, so their runs print no delay and no level. lsup_dcvs_1 holds Y at 0 V, and one
 of its two held-input operating points draws more than 0.5 uW. The kit's
 shifter switches at 1.0 V, where its delays are 0.30 ns and 0.96 ns at tt (section 14.3).
 
 The reference paper reports, for its 180 nm SCC at 0.4 V, a delay of 23.68 ns, a total power
 of 89.23 nW, a static power of 244 pW and 59.1 um2 (its Table 1). Those figures are context
-only. Through the stated driver lsup_scc_1 takes 268 ns at ss and 161 ns at tt for the edge
-that MN2 must pull down, and 72 nW at tt.
+only. Through the stated driver the extracted lsup_scc_1 takes 242 ns at tt for the edge that
+MN2 must pull down, and 92 nW at tt.
 
 15 SCC Topology Study
 ---------------------
@@ -1389,4 +1392,6 @@ lsup_scc_1 takes 80.70 um2 (43 sites), 2.30 times the kit's shifter
 (sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1, 35.03 um2) and 83% of lsup_dcvs_1. The
 drawable function of section 15.3 budgets 22.21 um of row for this point, and the drawn cell
 takes 19.78 um, because MNO's gate joins MP8's pad and MN1 sits under the input end, so neither
-needs a stretch of its own in the contact row.
+needs a stretch of its own in the contact row. The lock's stretch row scc1_area (at most 35 um2)
+is judged on the bounding box, 90.20 um2 with the rails' overhang, and is printed as missed in
+``make test``.

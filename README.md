@@ -85,7 +85,7 @@ SCC study's plot) and pytest 9.2.0, all from PyPI. Their dependencies are pinned
 
 | Path              | Contents                                                    |
 |-------------------|-------------------------------------------------------------|
-| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, checker, command line, and the SCC study with its statement check and row fit |
+| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, checker, command line, pictures, the SCC study with its statement check and row fit, the test size vectors of the `lsup_scc_1` generator and the measurement of what its layout adds |
 | `tech/rules.csv`  | relaxed rule table beside the kit minimum                   |
 | `cells/`          | hand-written CDL schematics                                 |
 | `lef/`            | committed LEF views, written by `make views`                |
