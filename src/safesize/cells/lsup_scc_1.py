@@ -333,8 +333,8 @@ def build(relaxed, sizes=None):
         l_pads = [shifter.column_mcon(canvas, strip(mn1, index), t.column_y) for index in l_columns]
         canvas.wire("met1", (l_pads[0].xc, t.column_y), (l_pads[-1].xc, t.column_y), square=True)
 
-    # L climbs to met2 just over the VDDL track, and the met2 bus runs along the
-    # top of the PMOS band.
+    # L climbs to met2 just over the VDDL track, and its met2 bus runs over the
+    # PMOS band.
     landing_half = snap(r["via.1a"] + r["via.2"] / 2 + r["via.5a"])
     l_xs = []
     for _, li1 in pads["L"]:
