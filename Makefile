@@ -32,6 +32,7 @@ $(VENV)/.installed:
 
 cells: setup
 	$(SAFESIZE) cells --gds build/gds --lef build/lef
+	PYTHONPATH=src $(BIN)/python -m safesize.techlef --out build/lef/safesize_tech.lef
 
 # A PNG of every cell GDS, drawn with the KLayout module
 pictures: cells
@@ -56,6 +57,36 @@ views: cells
 	cp build/lef/*.lef lef/
 
 # ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+# Place and route on the committed views, double the pin vias, then write the
+# final database, netlist and GDS. Any error or routing violation stops it.
+BLOCK := build/block
+
+.PHONY: block
+
+block: cells
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK) && date +%s > $(BLOCK)/start
+	openroad -no_init -exit block/flow.tcl > $(BLOCK)/flow.log 2>&1 || \
+	    { grep -h "ERROR\|^block:" $(BLOCK)/flow.log >&2; echo "block: openroad failed, see $(BLOCK)/flow.log" >&2; exit 1; }
+	grep "^block:" $(BLOCK)/flow.log
+	PYTHONPATH=src $(BIN)/python -m safesize.block taps $(BLOCK)/placed.def
+	PYTHONPATH=src $(BIN)/python -m safesize.block double $(BLOCK)/routed.def --out $(BLOCK)/doubled.def
+	openroad -no_init -exit block/finish.tcl > $(BLOCK)/finish.log 2>&1 || \
+	    { grep -h "ERROR\|^block:" $(BLOCK)/finish.log >&2; echo "block: finish failed, see $(BLOCK)/finish.log" >&2; exit 1; }
+	PYTHONPATH=src $(BIN)/python -m safesize.block gds $(BLOCK)/final.def --out $(BLOCK)/final.gds
+	PYTHONPATH=src $(BIN)/python -m safesize.block report $(BLOCK)/final.def block/safesize_block.v $(BLOCK)/final.v \
+	    --out $(BLOCK)/report.txt
+	echo "block: make block took $$(( $$(date +%s) - $$(cat $(BLOCK)/start) )) s"
+
+# Relaxed rules and two cuts on the routed block, judged whole
+.PHONY: block-check
+
+block-check: block
+	$(SAFESIZE) check $(BLOCK)/final.gds --top safesize_block --report $(BLOCK)/check.txt
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -66,8 +97,8 @@ signoff: cells
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# signoff and the fault proof both run after the checker, and the pending list comes last
-test: pytest check
+# signoff and the fault proof run after the checkers and the block, and the pending list comes last
+test: pytest check block-check
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory fault-proof || status=1; \

@@ -33,6 +33,8 @@ DRAWN = {
     "met1":  LAYERS.MET1_DRAWING,
     "via":   LAYERS.VIA_DRAWING,
     "met2":  LAYERS.MET2_DRAWING,
+    "via2":  LAYERS.VIA2_DRAWING,
+    "met3":  LAYERS.MET3_DRAWING,
 }
 
 # Derived layers: gates, the gate edges facing source and drain, contacts on poly
@@ -49,6 +51,7 @@ CUTS = {
     "licon": (("diff", "tap", "poly"), "li1"),
     "mcon":  (("li1",), "met1"),
     "via":   (("met1",), "met2"),
+    "via2":  (("met2",), "met3"),
 }
 LEAST_CUTS = 2
 

@@ -37,6 +37,10 @@ class SafesizeLayers(LayerMap):
     MET2_DRAWING:       Layer = (69, 20)
     MET2_LABEL:         Layer = (69, 5)
     MET2_PIN:           Layer = (69, 16)
+    VIA2_DRAWING:       Layer = (69, 44)
+    MET3_DRAWING:       Layer = (70, 20)
+    MET3_LABEL:         Layer = (70, 5)
+    MET3_PIN:           Layer = (70, 16)
 
     # cell outline
     AREAID_STANDARDC:   Layer = (81, 4)
@@ -49,4 +53,5 @@ PIN_LAYERS = {
     "li1":  (LAYERS.LI1_DRAWING, LAYERS.LI1_PIN, LAYERS.LI1_LABEL),
     "met1": (LAYERS.MET1_DRAWING, LAYERS.MET1_PIN, LAYERS.MET1_LABEL),
     "met2": (LAYERS.MET2_DRAWING, LAYERS.MET2_PIN, LAYERS.MET2_LABEL),
+    "met3": (LAYERS.MET3_DRAWING, LAYERS.MET3_PIN, LAYERS.MET3_LABEL),
 }
