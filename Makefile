@@ -34,15 +34,19 @@ cells: setup
 	$(SAFESIZE) cells --gds build/gds --lef build/lef
 	PYTHONPATH=src $(BIN)/python -m safesize.techlef --out build/lef/safesize_tech.lef
 
-# A PNG of every cell GDS, drawn with the KLayout module
-pictures: cells
+# A PNG of every cell GDS and of the routed block, drawn with the KLayout module
+pictures: cells block
 	PYTHONPATH=src $(BIN)/python -m safesize.pictures --gds build/gds --out build/pictures
+	PYTHONPATH=src $(BIN)/python -m safesize.pictures --block build/block/final.gds --top safesize_block \
+	    --scale 20 --out build/pictures
 
-# The datasheet's picture of lsup_scc_1, copied from the pictures
+# The datasheet's pictures: lsup_scc_1 and the block from the pictures, small cells at 30 px/um
 .PHONY: datasheet-pictures
 
 datasheet-pictures: pictures
 	cp build/pictures/lsup_scc_1.png doc/figures/lsup_scc_1.png
+	cp build/pictures/safesize_block.png doc/figures/safesize_block.png
+	PYTHONPATH=src $(BIN)/python -m safesize.pictures --gds build/gds --scale 30 --out doc/figures/cells
 
 # Relaxed rules and two cuts on every cell and abutted pair
 check: cells

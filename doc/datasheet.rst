@@ -139,7 +139,8 @@ breaks either condition. The table is reproduced below from the file itself.
    :widths: 10, 14, 12, 9, 9, 46
 
 Every connection between two conducting layers has at least two cuts: diffusion and taps to
-li1, poly to li1, li1 to met1 and met1 to met2. A device of the least width (0.42 um) places its
+li1, poly to li1, li1 to met1, met1 to met2 and, in the routed block, met2 to met3. The via2 and
+met3 rows serve the routed block (section 17), since no cell draws either layer. A device of the least width (0.42 um) places its
 two source or drain contacts side by side along the channel, and a device of 0.70 um or more
 stacks them across it.
 
@@ -508,7 +509,10 @@ Each cell has a hand-written CDL schematic in cells/ and a LEF abstract in lef/,
 src/safesize/lef.py from the drawn GDS and copied there by ``make views``. The LEF gives SIZE,
 SITE, the signal pins on li1, VPWR and VGND on their met1 rails with SHAPE ABUTMENT, VDDL on its
 met2 track with USE POWER, and OBS for every other piece of li1, met1 and met2. The site's own
-LEF is lef/safesize_site.lef.
+LEF is lef/safesize_site.lef. The router's technology LEF, lef/safesize_tech.lef, is written
+from the rule table by src/safesize/techlef.py and copied by the same target (section 17.2).
+signoff's rebuilt check compares every committed LEF, the technology LEF with them, with the one
+just built.
 
 Each cell with a logic function (tie_1, inv_1, buf_2, lsup_dcvs_1 and lsup_scc_1) has a
 functional Verilog model in verilog/, written by hand with the ports of the schematic in the
@@ -549,7 +553,7 @@ area           every merged shape of each named layer at least the relaxed area
 =============  ==========================================================================
 
 The layers column uses the kit's layer names (nwell, diff, tap, nsdm, psdm, lvtn, hvtp, npc,
-poly, licon, li1, mcon, met1, via and met2). Two names joined by a plus sign are merged into one
+poly, licon, li1, mcon, met1, via, met2, via2 and met3). Two names joined by a plus sign are merged into one
 layer, so that difftap.3 judges diff and tap together. Three layers are derived: gate (diff and
 poly), gate_sd (the gate edges that face the source and drain, for lvtn.3b) and poly_licon (a
 licon on poly and off diffusion and tap, for licon.9, licon.14 and npc.5). A rule that names
@@ -557,7 +561,7 @@ any other layer stops the checker before it judges anything.
 
 A connection is one merged shape of a lower layer and one merged shape of the upper layer, and
 it needs at least two cuts inside both. The checker counts the cuts of every connection under the
-three rules below, and reports under the same rule a cut that is not inside both a lower and an
+four rules below, and reports under the same rule a cut that is not inside both a lower and an
 upper shape.
 
 ============  ======  ===================  ===========
@@ -566,6 +570,7 @@ Rule          Cut     Lower layers         Upper layer
 licon.cuts    licon   diff, tap and poly   li1
 mcon.cuts     mcon    li1                  met1
 via.cuts      via     met1                 met2
+via2.cuts     via2    met2                 met3
 ============  ======  ===================  ===========
 
 13.2 Cells, pairs and layouts
@@ -586,11 +591,13 @@ findings within the relaxed value are kept, since two cells can break a rule onl
 and cut counts are judged on the whole shapes that touch the shared edge.
 
 GDS files named on the command line are each judged whole, to their outline, without pairs.
-The routed block is to be judged this way.
+``make block-check`` judges the routed block this way (section 17.4), where cells of
+neighbouring rows meet at the offsets that the placement gave them, and where the router's
+met1 to met3 wiring and its via and via2 cuts are judged with the cells.
 
-The checker does not judge the kit's rules, antenna ratios or density, and it does not place
-cells of neighbouring rows at other horizontal offsets than aligned left edges. Those offsets
-wait for the routed block (block:row_offsets in signoff/pending).
+The checker does not judge the kit's rules, antenna ratios or density. Cells of neighbouring
+rows at other horizontal offsets than aligned left edges are judged only where the routed block
+places them.
 
 13.3 Report
 ~~~~~~~~~~~
@@ -1395,3 +1402,154 @@ takes 19.78 um, because MNO's gate joins MP8's pad and MN1 sits under the input 
 needs a stretch of its own in the contact row. The lock's stretch row scc1_area (at most 35 um2)
 is judged on the bounding box, 90.20 um2 with the rails' overhang, and is printed as missed in
 ``make test``.
+
+17 Routed Block
+---------------
+
+17.1 Design
+~~~~~~~~~~~
+
+The reference block (block/safesize_block.v, top cell safesize_block) shows every row cell
+abutted at arbitrary offsets, routed, and signed off as a whole. Six inputs from the 0.4 V
+domain pass through three lsup_scc_1 and three lsup_dcvs_1. Each shifter's output is restored
+by inv_1 and driven to its output port by buf_2, and tie_1 drives two constant outputs. Its
+ports are listed below.
+
+============  =========  ====================================================================
+Port          Direction  Function
+============  =========  ====================================================================
+in_l[5:0]     input      0.4 V inputs on the south edge, through lsup_scc_1 (0 to 2) and
+                         lsup_dcvs_1 (3 to 5)
+out_h[5:0]    output     1.8 V outputs on the north edge, equal to in_l
+const_hi      output     tie_1 HI
+const_lo      output     tie_1 LO
+VDDL          supply     0.4 V, met3 pin on the west edge
+VPWR, VGND    supply     1.8 V and ground, met2 pins at the north edge
+============  =========  ====================================================================
+
+The block has five rows of 122 sites. tap_1 stands at sites 0, 60 and 120 of every row, so that
+every row keeps two spans of 58 free sites. The three rows at the south edge hold one shifter in
+each span, centred in it, and the two rows above hold the output cells. fill_1 closes every gap.
+VPWR and VGND rails run out of the core to a met2 strap on the west and east side, and VDDL
+reaches each shifter row through a met3 stripe over the row's met2 track, with via2 pairs every
+4.6 um along each shifter. Plan change 7 gives the floorplan and supplies in full.
+
+The picture of the routed block (figures/safesize_block.png, 20 pixels per um) and the small
+pictures of the cells in section 17.4 (figures/cells, 30 pixels per um) were drawn by
+``make datasheet-pictures`` with the KLayout module (``python -m safesize.pictures``).
+
+.. figure:: figures/safesize_block.png
+   :width: 100%
+
+   The routed block, input edge at the bottom. The shifter rows are the lower three.
+
+17.2 Flow
+~~~~~~~~~
+
+``make block`` runs the project's own OpenROAD script (block/flow.tcl) on the committed LEF views
+and stops on the first step that fails. No stock script of the flow is used, so no buffer is
+added at a port or removed from the netlist. The steps are listed below.
+
+====  ====================================  =====================================================
+Step  Command                               What it does
+====  ====================================  =====================================================
+1     openroad block/flow.tcl               links the netlist to the LEF views, builds the
+                                            floorplan on safesize_site, places the taps and the
+                                            shifters, draws the supplies, places the pins and
+                                            the output cells, fills the rows, and routes
+2     python -m safesize.block taps         judges the taps of the placed block
+3     python -m safesize.block double       doubles every single-cut pin via (section 17.3)
+4     openroad block/finish.tcl             runs the router's check on the whole block, writes
+                                            final.odb, final.def and final.v
+5     python -m safesize.block gds          merges the cells' GDS into the routed DEF
+                                            (final.gds)
+6     python -m safesize.block report       figures of the block, and the netlist after routing
+                                            against the written one
+====  ====================================  =====================================================
+
+The router works from the technology LEF (lef/safesize_tech.lef), which src/safesize/techlef.py
+writes from tech/rules.csv and ``make views`` copies into lef/. It holds li1, met1, met2 and
+met3 with their relaxed widths, spacings and areas, pitches of one site on the vertical layers
+and of one and two tracks on met1 and met3, and two vias of two cuts on every cut layer as the
+default vias. OpenROAD links the LEF views alone and warns that no cell has Liberty, which no
+step needs: placement is not timing-driven and no buffer is inserted.
+
+17.3 Two cuts on every via
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenROAD's detailed router does not start while a cut layer has no single-cut via, and it
+places only single-cut vias on cell pins. The technology LEF therefore holds one single-cut via
+on each cut layer, not marked DEFAULT, and the flow makes the two-cut vias the router's default
+vias, so every via that it draws between met1 and met3 has two cuts. The pin vias from li1 to
+met1 are left single. ``python -m safesize.block double`` replaces each one by a two-cut via,
+centred on it or moved by half a cut pitch, upright or sideways, and keeps the first form with
+which the router's check of the whole block stays clean. A via with no clean form keeps its
+single cut, is named in the output, and is reported by the checker on the block.
+
+In the run of ``make block`` in ``make test``, the router drew no routing violation, and all 38
+pin vias were doubled in six rounds. The same run merged into a GDS without the doubling step
+gives 38 findings of mcon.cuts in ``safesize check``, one at each pin, so the checker sees every
+single cut that the step leaves.
+
+17.4 Results
+~~~~~~~~~~~~
+
+The figures below come from build/block/report.txt, written by ``make block`` in
+``make test``. Utilisation counts every cell but fill_1 against the core, and the wire length is
+the routed signal wire in the final DEF, taken segment by segment.
+
+=======================  ================================
+Figure                   Value
+=======================  ================================
+Die                      66.24 um x 28.56 um
+Core                     5 rows of 122 sites, 1144.8 um2
+Utilisation              63.1%
+Routed signal wire       362.9 um
+Pin vias doubled         38 of 38
+=======================  ================================
+
+The cells of the routed block are counted below, with their small pictures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Cell
+     - Count
+     - Picture
+   * - tap_1
+     - 15
+     - .. image:: figures/cells/tap_1.png
+   * - fill_1
+     - 225
+     - .. image:: figures/cells/fill_1.png
+   * - tie_1
+     - 1
+     - .. image:: figures/cells/tie_1.png
+   * - inv_1
+     - 6
+     - .. image:: figures/cells/inv_1.png
+   * - buf_2
+     - 6
+     - .. image:: figures/cells/buf_2.png
+   * - lsup_dcvs_1
+     - 3
+     - .. image:: figures/cells/lsup_dcvs_1.png
+   * - lsup_scc_1
+     - 3
+     - .. image:: figures/cells/lsup_scc_1.png
+
+Every instance of the written netlist is in the netlist written after routing, with its own
+cell, and the flow added only tap_1 and fill_1 (``python -m safesize.block report``). The taps
+of the placed block lie in the same columns in every row, and every point of every other cell
+lies within 13.8 um of a tap's centre in its row, under the kit's 15 um
+(``python -m safesize.block taps``).
+
+``safesize check`` judges the block GDS whole (``make block-check``) and finds no violation of
+the relaxed rules or the two-cut rule. signoff's routed check in ``make test`` finds every row
+cell in the block as now drawn, no DRC violation in Magic or in the kit's KLayout deck, and LVS
+matching 98 devices.
+
+``signoff run --early`` takes only a block's configuration and refuses the library's, so the
+placed block is not judged by it. The tap check above stands in, and the pending row block:early
+says so.

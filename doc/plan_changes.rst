@@ -286,3 +286,61 @@ Where none converts at ss through the driver, the fallback of section 3.2.1 take
 keep q1 to q5 and convert at tt through the driver and at ss from the ideal source, by the same
 grade. The best points of the four best readings then get the smallest-driver bisection at ss
 and trials with each size multiplied and divided by 1.1.
+
+7 Routed Block (section 9)
+--------------------------
+
+7.1 Technology LEF
+~~~~~~~~~~~~~~~~~~
+
+The technology LEF is written by src/safesize/techlef.py from tech/rules.csv. It holds li1,
+met1, met2 and met3 with the relaxed widths, spacings and areas, and the cut layers mcon, via
+and via2 with the relaxed cut size and spacing. The rule table gains the via2 and met3 rows for
+it (via2.1a, via2.2, via2.4, via2.5, m3.1, m3.2, m3.4 and m3.6), and ``safesize check`` judges
+them and the two-cut rule on via2. Vertical layers (li1, met2) have a pitch of one site
+(0.46 um), met1 the cell's track (0.34 um) and met3 two tracks (0.68 um).
+
+Each cut layer has two vias of two cuts, side by side (NAME_2H) and one above the other
+(NAME_2V), marked DEFAULT, whose metal is the relaxed enclosure with the wider margin along the
+layer's direction. OpenROAD's detailed router (26Q2) refuses to start while a cut layer in its
+routing range has no single-cut via (DRT-0234), and its pin access places only single-cut vias
+on cell pins. Each cut layer therefore also carries one single-cut via (NAME_1) without DEFAULT.
+The flow makes M1M2_2V and M2M3_2H the router's default vias, so that every via the router
+draws between met1 and met3 has two cuts. After routing, ``python -m safesize.block double``
+replaces every single-cut via that is left (the L1M1_1 pin vias) by a two-cut via, centred on
+it or moved by half a cut pitch either way, upright or sideways, and keeps the first form with
+which the router's own check of the whole block (``drt::check_drc``) stays clean. A via with no
+clean form keeps its single cut and is named in the output of ``make block``. The checker on the
+block then reports it, and it stands in signoff/pending until it is mended.
+
+7.2 Floorplan and placement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block (block/safesize_block.v) has five rows of 122 sites. tap_1 is placed at sites 0, 60
+and 120 of every row, so that each row has two spans of 58 free sites. The three rows at the
+south edge, which faces the 0.4 V domain, hold the shifters, one in each span and centred in it.
+The two rows above hold inv_1, buf_2 and tie_1, which global and detailed placement put there
+while a placement blockage covers the shifter rows. fill_1 closes every row. The core starts
+one row height above the die edge, on the site grid, and leaves margins for the supply straps
+and the pins. ``python -m safesize.block taps`` judges the placed block: taps in every row, in
+the same columns in every row, and every point of every other cell within 15 um of a tap's
+centre in its row.
+
+``signoff run --early`` takes only a block's configuration and refuses the library's, so this
+check stands in for it (pending row block:early).
+
+7.3 Supplies and pins
+~~~~~~~~~~~~~~~~~~~~~
+
+VPWR rails are carried out of the core to a met2 strap 1 um wide west of it, and VGND rails to
+one east of it, each rail joined to its strap by a two-cut via. VDDL runs on a met3 stripe
+0.48 um wide over the met2 track of each shifter row, joined to each shifter's track by via2
+pairs every 4.6 um, and a met3 strap west of the core joins the stripes to the VDDL pin on the
+west edge. The VPWR and VGND pins lie on their straps at the north edge. Inputs are met2 pins
+on the south edge and outputs met2 pins on the north edge, placed by OpenROAD's pin placer.
+
+7.4 Views
+~~~~~~~~~
+
+OpenROAD links the netlist to the LEF views alone and warns that no cell has Liberty. No step
+of the flow needs it: placement is not timing-driven, and no buffer is inserted or removed.

@@ -149,8 +149,9 @@ CUTS = [
     ("licon_poly.txt", "licon.cuts"),
     ("mcon.txt",       "mcon.cuts"),
     ("via.txt",        "via.cuts"),
+    ("via2.txt",       "via2.cuts"),
 ]
-CUT_IDS = ["licon-diff", "licon-tap", "licon-poly", "mcon", "via"]
+CUT_IDS = ["licon-diff", "licon-tap", "licon-poly", "mcon", "via", "via2"]
 
 
 @pytest.mark.parametrize("name, rule", CUTS, ids=CUT_IDS)

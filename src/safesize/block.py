@@ -293,10 +293,18 @@ def write_gds(def_path, lef_files, gds_dir, out, work):
     if top is None:
         raise BlockError(f"{def_path}: no top cell {TOP}")
 
-    # Block pins on their metal too, not only on the pin layer
-    for _, drawing, pin, _ in METALS:
+    # Block pins on their metal too, not only on the pin layer, and the names
+    # of the vertical pins on the edges turned to read along them
+    for name, drawing, pin, label in METALS:
         pins = kdb.Region(top.shapes(layout.layer(*pin)))
         top.shapes(layout.layer(*drawing)).insert(pins)
+        if techlef.DIRECTIONS[name] == "VERTICAL":
+            texts = top.shapes(layout.layer(*label))
+            for shape in list(texts.each(kdb.Shapes.STexts)):
+                text = shape.text
+                turned = kdb.Text(text.string, kdb.Trans(kdb.Trans.R90, text.trans.disp))
+                texts.erase(shape)
+                texts.insert(turned)
 
     missing = [name for name in CELLS if layout.cell(name) is None or layout.cell(name).bbox().empty()]
     if missing:
@@ -357,7 +365,7 @@ def placements(text):
 
 
 def tap_faults(text, widths):
-    """Faults of the taps of a placed block.
+    """Faults of the taps of a placed block, and the farthest distance found in um.
 
     Every row holds taps, at the same places as every other row, and every
     point of every other cell lies within the kit's distance of a tap's centre
@@ -379,6 +387,7 @@ def tap_faults(text, widths):
             others.append((name, y, x / units, x / units + widths[cell]))
 
     faults = [f"row at y = {y / units:.2f} um has no tap" for y in sorted(rows) if not taps[y]]
+    farthest = 0.0
     columns = {y: sorted(centres) for y, centres in taps.items() if centres}
     if len({tuple(centres) for centres in columns.values()}) > 1:
         faults.append("taps are not in the same columns in every row")
@@ -389,9 +398,10 @@ def tap_faults(text, widths):
         # The farthest point of a cell from every tap is one of its ends or a midpoint between taps
         points = [left, right] + [(a + b) / 2 for a, b in zip(centres, centres[1:]) if left <= (a + b) / 2 <= right]
         far = max(min(abs(point - centre) for centre in centres) for point in points)
+        farthest = max(farthest, far)
         if far > TAP_DISTANCE + 1e-9:
             faults.append(f"{name} reaches {far:.2f} um from the nearest tap, over {TAP_DISTANCE:.1f} um")
-    return faults
+    return faults, farthest
 
 
 def utilisation(counts, widths, core_area):
@@ -501,11 +511,11 @@ def main(argv=None):
         elif args.step == "taps":
             widths = {name: cell_width(Path(args.lef) / f"{name}.lef") for name in CELLS}
             text = read_def(args.placed)
-            faults = tap_faults(text, widths)
+            faults, farthest = tap_faults(text, widths)
             for fault in faults:
                 print(f"taps: {fault}")
             count = sum(1 for _, cell, _, _ in placements(text) if cell == "tap_1")
-            print(f"taps: {count} taps, {len(faults)} faults")
+            print(f"taps: {count} taps, every other cell within {farthest:.2f} um of one, {len(faults)} faults")
             if faults:
                 return 1
         elif args.step == "gds":

@@ -5,7 +5,9 @@ and delivers them as standard cells on relaxed rules with two cuts on every conn
 release holds the row template, the rule table, the support cells `tap_1`, `fill_1`, `tie_1`,
 `inv_1` and `buf_2`, the DCVS level shifter `lsup_dcvs_1`, the project's checker of the
 relaxed rules and the two cuts, `safesize check`, the shifter benches, the SCC topology study
-and the SCC level shifter `lsup_scc_1`, drawn from its size vector. The datasheet is
+and the SCC level shifter `lsup_scc_1`, drawn from its size vector, and a reference block that
+OpenROAD places and routes from every row cell on the project's own technology LEF. The
+datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Commands
@@ -15,14 +17,21 @@ On a fresh machine, from the project's root:
 | Command     | What it does                                                                          |
 |-------------|---------------------------------------------------------------------------------------|
 | `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints each cell's sites, width and area beside the area of the kit's hd cell of the same function, then runs `safesize check` on every cell and abutted pair and prints its summary |
-| `make test` | runs pytest, the build, `safesize check`, `signoff run signoff/safesize.toml` and `make fault-proof`, then prints `signoff/pending` |
+| `make test` | runs pytest, the build, `safesize check`, `make block` and the checker on the routed block, `signoff run signoff/safesize.toml` and `make fault-proof`, then prints `signoff/pending` |
 
-Other targets: `make setup` (the virtual environment only), `make cells`, `make pictures` (a
-PNG of every cell in `build/pictures`, drawn with the KLayout module), `make
-datasheet-pictures` (copies the picture of `lsup_scc_1` into `doc/figures`), `make check` (the
+Other targets: `make setup` (the virtual environment only), `make cells` (every cell and the
+router's technology LEF, `build/lef/safesize_tech.lef`, written from `tech/rules.csv`), `make
+block` (the reference block `block/safesize_block.v` placed and routed by the project's
+OpenROAD script `block/flow.tcl` on the committed views in `lef/`, its pin vias doubled, and
+`build/block/final.odb`, `final.def`, `final.v` and `final.gds` written, with its figures in
+`build/block/report.txt` and its time printed), `make block-check` (`safesize check` on the
+block GDS whole), `make pictures` (a PNG of every cell and of the routed block in
+`build/pictures`, drawn with the KLayout module), `make datasheet-pictures` (the pictures of
+`lsup_scc_1` and the block, and small pictures of every cell, into `doc/figures`), `make check` (the
 relaxed-rule and two-cut checker on the library, report in `build/check/report.txt`),
 `make check-time` (the same on one core, for its time), `make fault-proof` (the planted DFM
-faults against the kit's checks), `make views` (copies `build/lef` into the committed `lef/`),
+faults against the kit's checks), `make views` (copies `build/lef`, the technology LEF with it,
+into the committed `lef/`),
 `make pytest`, `make signoff`, `make bench-proof` (the shifter benches' figures against a
 second reading of the same runs, also part of `make pytest`), `make dcvs-sweep` (the schematic
 VDDL sweep of the DCVS, outside CI), `make device-choice` (the device comparison of the support
@@ -71,6 +80,7 @@ The project's PDK registers the cells and the wire cross-sections:
 | Python 3.11 | the package; pins in `pyproject.toml` and `requirements.lock` |
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, rebuilt views, faults) |
 | magic, netgen, klayout, ngspice | called by `signoff` and by the benches |
+| OpenROAD (`openroad`) | places and routes the reference block in `make block` |
 | SKY130A under `$PDK_ROOT` | device models, DRC decks and kit cells |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
@@ -85,10 +95,11 @@ SCC study's plot) and pytest 9.2.0, all from PyPI. Their dependencies are pinned
 
 | Path              | Contents                                                    |
 |-------------------|-------------------------------------------------------------|
-| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, checker, command line, pictures, the SCC study with its statement check and row fit, the test size vectors of the `lsup_scc_1` generator and the measurement of what its layout adds |
+| `src/safesize`    | layer map, rule loader, template, MOS generator, cells, LEF writer, technology LEF writer, the block's steps after routing, checker, command line, pictures, the SCC study with its statement check and row fit, the test size vectors of the `lsup_scc_1` generator and the measurement of what its layout adds |
 | `tech/rules.csv`  | relaxed rule table beside the kit minimum                   |
 | `cells/`          | hand-written CDL schematics                                 |
-| `lef/`            | committed LEF views, written by `make views`                |
+| `lef/`            | committed LEF views and the technology LEF, written by `make views` |
+| `block/`          | the reference block's netlist, written by hand, and its OpenROAD scripts |
 | `verilog/`        | functional Verilog models, without delays, written by hand  |
 | `benches/`        | SPICE benches and the SCC readings of the topology study    |
 | `signoff/`        | sign-off configuration, locked limits and the pending list  |
