@@ -79,8 +79,7 @@ set block [ord::get_db_block]
 set insts [$block getInsts]
 if {[llength $insts] == 0} { fail "netlist $netlist has no cell instances" }
 foreach inst $insts {
-    set master [[$inst getMaster] getName]
-    if {![string match {*} $master] || [[$inst getMaster] getLib] eq "NULL"} {
+    if {[[$inst getMaster] getLib] eq "NULL"} {
         fail "instance [$inst getName] has no LEF master"
     }
 }

@@ -333,13 +333,20 @@ def figures(text):
     if not rows:
         raise BlockError("DEF has no rows")
 
+    # Each path is a list of points, where '*' repeats the last coordinate
     nets, _, _ = _section(text, "NETS")
     length = 0
-    for match in re.finditer(r"\(\s*(-?\d+)\s+(-?\d+)(?:\s+-?\d+)?\s*\)\s*\(\s*(\*|-?\d+)\s+(\*|-?\d+)", nets):
-        xa, ya, xb, yb = match.groups()
-        xb = xa if xb == "*" else xb
-        yb = ya if yb == "*" else yb
-        length += abs(int(xb) - int(xa)) + abs(int(yb) - int(ya))
+    for path in re.findall(r"(?:NEW|\+ ROUTED)\s+\w+((?:\s+\d+)?(?:\s*\([^)]*\))+)", nets):
+        last = None
+        for point in re.findall(r"\(\s*(\*|-?\d+)\s+(\*|-?\d+)(?:\s+-?\d+)?\s*\)", path):
+            x, y = (int(value) if value != "*" else None for value in point)
+            if last is not None:
+                x = last[0] if x is None else x
+                y = last[1] if y is None else y
+                length += abs(x - last[0]) + abs(y - last[1])
+            elif x is None or y is None:
+                raise BlockError("a DEF path starts with '*'")
+            last = (x, y)
     return {"die_width_um": round(x1 - x0, 3), "die_height_um": round(y1 - y0, 3),
             "rows": len(rows), "sites_per_row": int(rows[0][2]), "counts": dict(sorted(counts.items())),
             "wire_um": round(length / units, 2)}
@@ -417,7 +424,7 @@ def instances(path):
         raise BlockError(f"{path}: no such netlist")
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.S)
     found = {}
-    for cell, name in re.findall(r"^\s*(\w+)\s+(\\?\S+)\s*\(", text, re.M):
+    for cell, name in re.findall(r"^\s*(\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", text, re.M):
         if cell in ("module", "input", "output", "inout", "wire", "assign"):
             continue
         found[name.lstrip("\\")] = cell
