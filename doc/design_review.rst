@@ -113,8 +113,14 @@ R11, listed below.
        tests/test_check.py holds the pair gaps of each flip against hand sums and a width cut
        off at a cell side judged beside each neighbour. The planted dfm_edge (a tap 0.135 um
        from the edge) fails the checker on pairs only while drc, lvs and abutment pass
-       (``make fault-proof`` and its [[fault]] entry). The router's technology LEF and two-cut
-       vias come with the routed block.
+       (``make fault-proof`` and its [[fault]] entry). On the routed block, ``make block-check``
+       in ``make test`` runs the checker on the block GDS whole, where cells meet at the offsets
+       of the placement and the router's wiring and cuts are judged with them (no violation).
+       The router works from the technology LEF of relaxed widths and spacings, with two-cut
+       default vias and its single-cut pin vias doubled after routing (plan change 7.1,
+       datasheet section 17.3). tests/test_techlef.py holds every via's cuts and margins
+       against the rule table, and tests/test_block.py the doubling against stub checks. The
+       same block merged without the doubling gives 38 findings of mcon.cuts, one at each pin.
    * - R10
      - medium
      - PDP in nW times ns labelled fJ, and an area from width times 4.08 um that is wrong for
@@ -128,8 +134,12 @@ R11, listed below.
        buffer ports and remove buffers.
      - The island at the input end (now under a VDDH bridge, plan change 2.1). The block uses
        the project's own OpenROAD script.
-     - signoff drc and lvs on lsup_dcvs_1 in ``make test``. The block script comes in
-       release 1.
+     - signoff drc and lvs on lsup_dcvs_1 in ``make test``. The block is placed and routed by
+       the project's own script (block/flow.tcl), which calls no stock script of the flow.
+       ``python -m safesize.block report`` in ``make block`` compares the netlist written after
+       routing (build/block/final.v) with the written one and fails on a lost, renamed or
+       swapped cell, on a cell that the flow added other than tap_1 and fill_1, and on a row
+       cell that the block does not use. tests/test_block.py holds each of these cases.
 
 2 Cases of the Second Review
 ----------------------------
@@ -439,8 +449,12 @@ listed below with the release in which it is covered.
        rows, where no 52-site shifter fits.
      - tap_1 every 60 sites in every row, aligned from row to row (plan change 1.5), and a
        multi-height cell no wider than the span free in every row it covers.
-     - Release 1: ``signoff run --early`` on the placed block, and the routed block with its
-       shifter rows at the input edge.
+     - The routed block with its shifter rows at the input edge, taps at sites 0, 60 and 120 of
+       every row and one 52-site or 43-site shifter in each 58-site span (datasheet section 17).
+       ``signoff run --early`` refuses the library's configuration, so
+       ``python -m safesize.block taps`` stands in for it on the placed block in ``make block``
+       (pending row block:early). It finds every point of every cell within 13.80 um of a tap
+       in its row, and tests/test_block.py holds a cell at 15.00 um and at 15.01 um.
    * - R15
      - medium
      - Section 3.1 of the plan and the designers' plan change 2.3 gave two answers on a DCVS

@@ -14,14 +14,17 @@ from pathlib import Path
 import klayout.db as kdb
 
 from safesize import rules, techlef
+from safesize.cells import CELLS as LIBRARY
 from safesize.layers import LAYERS
 from safesize.rules import RuleError
 from safesize.template import CELL_HEIGHT
 
 TOP        = "safesize_block"
-CELLS      = ("tap_1", "fill_1", "tie_1", "inv_1", "buf_2", "lsup_dcvs_1", "lsup_scc_1")
-ROW_CELLS  = ("tie_1", "inv_1", "buf_2", "lsup_dcvs_1", "lsup_scc_1")     # in the netlist
-FLOW_CELLS = ("tap_1", "fill_1")                                         # added by the flow
+# Every cell of the library is in the block: the flow adds taps and fill, and
+# the written netlist must use every other cell
+CELLS      = tuple(LIBRARY)
+FLOW_CELLS = ("tap_1", "fill_1")
+ROW_CELLS  = tuple(name for name in CELLS if name not in FLOW_CELLS)
 CHECK_LIMIT = 300                                                        # seconds a check may take
 ROUNDS      = 8
 
