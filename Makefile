@@ -72,10 +72,10 @@ BLOCK := build/block
 
 block: cells
 	rm -rf $(BLOCK) && mkdir -p $(BLOCK) && date +%s > $(BLOCK)/start
-	openroad -no_init -exit block/flow.tcl > $(BLOCK)/flow.log 2>&1 || \
-	    { grep -h "ERROR\|^block:" $(BLOCK)/flow.log >&2; echo "block: openroad failed, see $(BLOCK)/flow.log" >&2; exit 1; }
-	grep "^block:" $(BLOCK)/flow.log
-	PYTHONPATH=src $(BIN)/python -m safesize.block taps $(BLOCK)/placed.def
+	BLOCK_TAPS="env PYTHONPATH=src $(BIN)/python -m safesize.block taps" \
+	    openroad -no_init -exit block/flow.tcl > $(BLOCK)/flow.log 2>&1 || \
+	    { grep -h -A3 "ERROR\|^block:\|^taps:" $(BLOCK)/flow.log >&2; echo "block: openroad failed, see $(BLOCK)/flow.log" >&2; exit 1; }
+	grep "^block:\|^taps:" $(BLOCK)/flow.log
 	PYTHONPATH=src $(BIN)/python -m safesize.block double $(BLOCK)/routed.def --out $(BLOCK)/doubled.def
 	openroad -no_init -exit block/finish.tcl > $(BLOCK)/finish.log 2>&1 || \
 	    { grep -h "ERROR\|^block:" $(BLOCK)/finish.log >&2; echo "block: finish failed, see $(BLOCK)/finish.log" >&2; exit 1; }
@@ -84,11 +84,16 @@ block: cells
 	    --out $(BLOCK)/report.txt
 	echo "block: make block took $$(( $$(date +%s) - $$(cat $(BLOCK)/start) )) s"
 
-# Relaxed rules and two cuts on the routed block, judged whole
+# Relaxed rules and two cuts on the routed block, judged whole. Each finding
+# must stand in signoff/pending with the checker's words, and each such row
+# must still have its finding; an unreadable input fails outright.
 .PHONY: block-check
 
 block-check: block
-	$(SAFESIZE) check $(BLOCK)/final.gds --top safesize_block --report $(BLOCK)/check.txt
+	status=0; \
+	$(SAFESIZE) check $(BLOCK)/final.gds --top safesize_block --report $(BLOCK)/check.txt || status=$$?; \
+	if [ $$status -gt 1 ]; then exit $$status; fi; \
+	PYTHONPATH=src $(BIN)/python -m safesize.block findings $(BLOCK)/check.txt signoff/pending
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

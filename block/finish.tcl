@@ -18,7 +18,9 @@ foreach cell {tap_1 fill_1 tie_1 inv_1 buf_2 lsup_dcvs_1 lsup_scc_1} {
 }
 read_def $out_dir/doubled.def
 
-# The router's own check on the finished block
+# The router's own check on the finished block, with the flow's default vias,
+# since the router finds no single-cut via of its own on via and via2
+foreach via {M1M2_2V M2M3_2H} { drt::detailed_route_set_default_via $via }
 drt::check_drc -output_file $out_dir/final_drc.rpt
 set handle [open $out_dir/final_drc.rpt]
 set violations [regexp -all {violation type} [read $handle]]

@@ -2,7 +2,8 @@
 # flow.tcl   place and route of the reference block
 # ----------------------------------------------------------------------------
 # Run from the project's root:  openroad -no_init -exit block/flow.tcl
-# Paths come from the environment (BLOCK_LEF, BLOCK_NETLIST, BLOCK_OUT).
+# Paths come from the environment (BLOCK_LEF, BLOCK_NETLIST, BLOCK_OUT), and
+# BLOCK_TAPS names the command that judges the taps of the placed block.
 
 proc fail {message} {
     puts stderr "block: $message"
@@ -257,9 +258,13 @@ foreach term [$block getBTerms] {
     if {[string match in_l* $name]} { lappend inputs $name }
     if {[string match out_h* $name] || [string match const_* $name]} { lappend outputs $name }
 }
+# The VPWR and VGND straps reach the north edge, so no pin is placed over them
 set_io_pin_constraint -pin_names $inputs  -region bottom:*
 set_io_pin_constraint -pin_names $outputs -region top:*
-place_pins -hor_layers met3 -ver_layers met2 -min_distance 0.92 -corner_avoidance 2.0
+set keep_out [expr {$strap_width / 2 + 1.0}]
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 0.92 -corner_avoidance 2.0 \
+    -exclude top:[expr {$vpwr_x - $keep_out}]-[expr {$vpwr_x + $keep_out}] \
+    -exclude top:[expr {$vgnd_x - $keep_out}]-[expr {$vgnd_x + $keep_out}]
 
 # ----------------------------------------------------------------------------
 # Placement of the logic cells
@@ -271,6 +276,13 @@ odb::dbBlockage_destroy $shifter_blockage
 if {[catch {check_placement -verbose} message]} { fail "check_placement: $message" }
 write_db  $out_dir/placed.odb
 write_def $out_dir/placed.def
+
+# The taps of the placed block are judged before anything is routed
+if {![info exists ::env(BLOCK_TAPS)]} { fail "BLOCK_TAPS names no tap check command" }
+if {[catch {exec {*}$::env(BLOCK_TAPS) $out_dir/placed.def} result]} {
+    fail "tap check of the placed block failed:\n$result"
+}
+puts $result
 
 filler_placement fill_1
 if {[catch {check_placement -verbose} message]} { fail "check_placement after fill: $message" }

@@ -1456,14 +1456,15 @@ Step  Command                               What it does
 1     openroad block/flow.tcl               links the netlist to the LEF views, builds the
                                             floorplan on safesize_site, places the taps and the
                                             shifters, draws the supplies, places the pins and
-                                            the output cells, fills the rows, and routes
-2     python -m safesize.block taps         judges the taps of the placed block
-3     python -m safesize.block double       doubles every single-cut pin via (section 17.3)
-4     openroad block/finish.tcl             runs the router's check on the whole block, writes
+                                            the output cells, judges the taps of the placed
+                                            block (python -m safesize.block taps), fills the
+                                            rows, and routes
+2     python -m safesize.block double       doubles every single-cut pin via (section 17.3)
+3     openroad block/finish.tcl             runs the router's check on the whole block, writes
                                             final.odb, final.def and final.v
-5     python -m safesize.block gds          merges the cells' GDS into the routed DEF
+4     python -m safesize.block gds          merges the cells' GDS into the routed DEF
                                             (final.gds)
-6     python -m safesize.block report       figures of the block, and the netlist after routing
+5     python -m safesize.block report       figures of the block, and the netlist after routing
                                             against the written one
 ====  ====================================  =====================================================
 
@@ -1471,20 +1472,23 @@ The router works from the technology LEF (lef/safesize_tech.lef), which src/safe
 writes from tech/rules.csv and ``make views`` copies into lef/. It holds li1, met1, met2 and
 met3 with their relaxed widths, spacings and areas, pitches of one site on the vertical layers
 and of one and two tracks on met1 and met3, and two vias of two cuts on every cut layer as the
-default vias. OpenROAD links the LEF views alone and warns that no cell has Liberty, which no
-step needs: placement is not timing-driven and no buffer is inserted.
+default vias, with one single-cut pin via (section 17.3). OpenROAD links the LEF views alone
+and warns that no cell has Liberty, which no step needs: placement is not timing-driven and no
+buffer is inserted.
 
 17.3 Two cuts on every via
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-OpenROAD's detailed router does not start while a cut layer has no single-cut via, and it
-places only single-cut vias on cell pins. The technology LEF therefore holds one single-cut via
-on each cut layer, not marked DEFAULT, and the flow makes the two-cut vias the router's default
-vias, so every via that it draws between met1 and met3 has two cuts. The pin vias from li1 to
-met1 are left single. ``python -m safesize.block double`` replaces each one by a two-cut via,
-centred on it or moved by half a cut pitch, upright or sideways, and keeps the first form with
-which the router's check of the whole block stays clean. A via with no clean form keeps its
-single cut, is named in the output, and is reported by the checker on the block.
+The flow makes the two-cut vias the router's default vias, so every via that it draws between
+met1 and met3 has two cuts. OpenROAD's detailed router places only single-cut vias on cell pins,
+and finds no access point on several li1 pins without one, so the technology LEF also holds a
+single-cut via on mcon (L1M1_1), not marked DEFAULT, the only single-cut via in it. The pin vias
+from li1 to met1 are therefore left single. ``python -m safesize.block double`` replaces each one
+by a two-cut via, centred on it or moved by half a cut pitch, upright or sideways, and keeps the
+first form with which the router's check of the whole block stays clean. A via with no clean
+form keeps its single cut, is named in the output, and is reported by the checker on the block,
+which fails ``make block-check`` until the finding stands in signoff/pending with the checker's
+words (plan change 7.5).
 
 In the run of ``make block`` in ``make test``, the router drew no routing violation, and all 38
 pin vias were doubled in six rounds. The same run merged into a GDS without the doubling step
@@ -1546,7 +1550,7 @@ lies within 13.8 um of a tap's centre in its row, under the kit's 15 um
 (``python -m safesize.block taps``).
 
 ``safesize check`` judges the block GDS whole (``make block-check``) and finds no violation of
-the relaxed rules or the two-cut rule. signoff's routed check in ``make test`` finds every row
+the relaxed rules or the two-cut rule, so no block:check row stands in signoff/pending. signoff's routed check in ``make test`` finds every row
 cell in the block as now drawn, no DRC violation in Magic or in the kit's KLayout deck, and LVS
 matching 98 devices.
 

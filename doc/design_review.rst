@@ -613,3 +613,79 @@ answers.
      - The change named the paper deck without its source or VDDL.
      - The ideal source at VDDL = 0.4 V (plan change 6.2).
      - Plan change 6.2.
+
+8 Review of the Routed Block
+----------------------------
+
+Plan change 7, which sets out the routed block, was reviewed by one reviewer who had no part in
+it and was given the plan's sections on the template, the rules and the routed block, the
+findings R9, R11 and R14, the requirements of the block and the change itself. The reviewer
+worked the cases in a copy of the project, with runs of the flow, the doubling step, the checker
+and signoff's routed check, and raised the findings B1 to B8 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - medium
+     - The technology LEF carried single-cut vias on via and via2 as well. With them removed the
+       flow routed clean, and only the router's check asked for them (DRT-0234), so the router
+       was given single cuts that it did not need.
+     - Only mcon keeps a single-cut via, which pin access needs (DRT-0073). The router's check
+       is given the two-cut default vias (plan change 7.1).
+     - tests/test_techlef.py: L1M1_1 is the only single-cut via, and OpenROAD reads 7 layers
+       and 7 vias. ``make block`` routes and checks on that LEF.
+   * - B2
+     - medium
+     - A pin via left single passed ``make block``, and the checker's finding failed
+       ``make block-check`` whatever the pending list held, with no key for its row.
+     - Each finding on the block must stand in signoff/pending as block:check:RULE@X,Y quoting
+       the checker, and each such row must have its finding (plan change 7.5).
+     - tests/test_block.py: a finding without a row, a row without a finding, a row that does
+       not quote the checker, rows in both orders, and a garbled report.
+   * - B3
+     - low
+     - The pin placer put const_hi against the VPWR strap when the outputs were held to a span
+       over it, and routing left two met2 spacing violations.
+     - The pin placer keeps 1 um clear of each strap on the north edge (plan change 7.3).
+     - ``make block`` in ``make test``.
+   * - B4
+     - low
+     - ``make block`` routes on the committed lef/ while ``make cells`` rewrites build/lef, so a
+       rule change reaches the checker before the router.
+     - Not changed. The block reads the committed views as signoff does, and a rule change
+       without ``make views`` fails signoff's rebuilt check (plan change 7.4).
+     - signoff rebuilt and the planted stale_view fault.
+   * - B5
+     - low
+     - A double-height DCVS (allowed by plan change 2.3) would get via2 only on its first track,
+       and the slots are assigned two to a row.
+     - Not changed now. A multi-height shifter comes with its own review, and the flow is
+       changed with it.
+     - Release 2: the DCVS form study.
+   * - B6
+     - low
+     - The tap check ran after routing, and block.py had no tests.
+     - The flow runs the tap check on the placed block before routing and stops on a fault
+       (plan change 7.2).
+     - tests/test_block.py: the flow stops before routing on a failed tap check, cells at
+       15.00 um and 15.01 um, taps out of column in both row orders, and the doubling, figures
+       and netlist comparison.
+   * - B7
+     - low
+     - The netlist reader took restore_0(.A as an instance name where no space precedes the
+       port list.
+     - The instance name is an identifier or an escaped name.
+     - tests/test_block.py, the tight form.
+   * - B8
+     - low
+     - A condition in flow.tcl was always true, and a docstring of the doubling misstated the
+       first form.
+     - Both corrected.
+     - Reading of block/flow.tcl and src/safesize/block.py.

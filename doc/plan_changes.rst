@@ -302,16 +302,19 @@ them and the two-cut rule on via2. Vertical layers (li1, met2) have a pitch of o
 
 Each cut layer has two vias of two cuts, side by side (NAME_2H) and one above the other
 (NAME_2V), marked DEFAULT, whose metal is the relaxed enclosure with the wider margin along the
-layer's direction. OpenROAD's detailed router (26Q2) refuses to start while a cut layer in its
-routing range has no single-cut via (DRT-0234), and its pin access places only single-cut vias
-on cell pins. Each cut layer therefore also carries one single-cut via (NAME_1) without DEFAULT.
-The flow makes M1M2_2V and M2M3_2H the router's default vias, so that every via the router
-draws between met1 and met3 has two cuts. After routing, ``python -m safesize.block double``
-replaces every single-cut via that is left (the L1M1_1 pin vias) by a two-cut via, centred on
-it or moved by half a cut pitch either way, upright or sideways, and keeps the first form with
-which the router's own check of the whole block (``drt::check_drc``) stays clean. A via with no
-clean form keeps its single cut and is named in the output of ``make block``. The checker on the
-block then reports it, and it stands in signoff/pending until it is mended.
+layer's direction. The flow makes M1M2_2V and M2M3_2H the router's default vias, so that every
+via the router draws between met1 and met3 has two cuts. OpenROAD's detailed router (26Q2)
+places only single-cut vias on cell pins, and without one on mcon it finds no access point on
+the li1 pins of tie_1, inv_1, buf_2 and both shifters (DRT-0073). mcon therefore also carries
+one single-cut via (L1M1_1) without DEFAULT, the only single-cut via in the LEF and the one
+place where the router is given a via of one cut. The router's own check (``drt::check_drc``)
+needs a default via on via and via2 and is given the same two-cut ones.
+
+After routing, ``python -m safesize.block double`` replaces every single-cut via that is left
+(the L1M1_1 pin vias) by a two-cut via, centred on it or moved by half a cut pitch either way,
+upright or sideways, and keeps the first form with which the router's check of the whole block
+stays clean. A via with no clean form keeps its single cut and is named in the output of
+``make block``, and the checker on the block then reports it (section 7.5).
 
 7.2 Floorplan and placement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,7 +327,7 @@ while a placement blockage covers the shifter rows. fill_1 closes every row. The
 one row height above the die edge, on the site grid, and leaves margins for the supply straps
 and the pins. ``python -m safesize.block taps`` judges the placed block: taps in every row, in
 the same columns in every row, and every point of every other cell within 15 um of a tap's
-centre in its row.
+centre in its row. The flow runs it on the placed block before routing and stops on a fault.
 
 ``signoff run --early`` takes only a block's configuration and refuses the library's, so this
 check stands in for it (pending row block:early).
@@ -337,10 +340,24 @@ one east of it, each rail joined to its strap by a two-cut via. VDDL runs on a m
 0.48 um wide over the met2 track of each shifter row, joined to each shifter's track by via2
 pairs every 4.6 um, and a met3 strap west of the core joins the stripes to the VDDL pin on the
 west edge. The VPWR and VGND pins lie on their straps at the north edge. Inputs are met2 pins
-on the south edge and outputs met2 pins on the north edge, placed by OpenROAD's pin placer.
+on the south edge and outputs met2 pins on the north edge, placed by OpenROAD's pin placer,
+which keeps 1 um clear of each strap on the north edge.
 
 7.4 Views
 ~~~~~~~~~
 
 OpenROAD links the netlist to the LEF views alone and warns that no cell has Liberty. No step
 of the flow needs it: placement is not timing-driven, and no buffer is inserted or removed.
+
+The block reads the committed views in lef/, as signoff does. After a change to the rule table
+or a cell, ``make views`` comes first, and until then signoff's rebuilt check fails, and so
+does ``make block-check`` where the new rule is not kept.
+
+7.5 Checker findings on the block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make block-check`` runs ``safesize check`` on the block GDS whole. Each finding must stand in
+signoff/pending as a row keyed block:check:RULE@X,Y (the rule and the lower left corner of the
+finding in um, as the report gives them) whose reason quotes the checker's words, and each such
+row must still have its finding, or the target fails (``python -m safesize.block findings``).
+An input that the checker can not read fails it outright.

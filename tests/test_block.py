@@ -427,3 +427,82 @@ def test_flow_of_an_empty_netlist_fails(tmp_path):
     code, output = run_flow(tmp_path, BLOCK_NETLIST=str(netlist))
     assert code != 0
     assert f"block: netlist {netlist} has no cell instances" in output
+
+
+def test_flow_stops_before_routing_on_a_failed_tap_check(tmp_path):
+    code, output = run_flow(tmp_path, BLOCK_TAPS="false")
+    assert code != 0
+    assert "block: tap check of the placed block failed" in output
+    assert (tmp_path / "out" / "placed.def").is_file()
+    assert not (tmp_path / "out" / "routed.def").exists()
+
+
+def test_flow_without_a_tap_check_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "BLOCK_TAPS"}
+    environment["BLOCK_OUT"] = str(tmp_path / "out")
+    run = subprocess.run(["openroad", "-no_init", "-exit", "block/flow.tcl"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert "block: BLOCK_TAPS names no tap check command" in run.stdout + run.stderr
+
+
+# ----------------------------------------------------------------------------
+# Checker findings on the block against the pending list
+# ----------------------------------------------------------------------------
+
+REPORT_HEAD = ("# safesize check report, written by safesize check\n"
+               "rule table  tech/rules.csv\n"
+               "layouts     build/block/final.gds\n\n")
+CUT_LINE = ("mcon.cuts    layout build/block/final.gds                      (8.885, 14.025) (9.055, 14.195)  "
+            "1 mcon between li1 and met1, under 2")
+SPACE_LINE = ("m1.2         layout build/block/final.gds                      (20.100, 3.500) (20.230, 3.900)  "
+              "met1 0.160 um under 0.170 um")
+CUT_ROW = "block:check:mcon.cuts@8.885,14.025   1 mcon between li1 and met1, under 2 (pin via of shift_0/A)\n"
+SPACE_ROW = "block:check:m1.2@20.100,3.500        met1 0.160 um under 0.170 um\n"
+
+
+def checker_report(*lines):
+    return REPORT_HEAD + "".join(line + "\n" for line in lines) + \
+        f"\ncheck: 1 cells, 0 pairs, {len(lines)} violations in 0.6 s\n"
+
+
+def test_clean_block_needs_no_row():
+    assert block.findings_faults(checker_report(), "safesize:liberty   no Liberty yet\n") == ([], 0)
+
+
+@pytest.mark.parametrize("rows", [CUT_ROW + SPACE_ROW, SPACE_ROW + CUT_ROW], ids=["in-order", "reversed"])
+def test_every_finding_with_its_row_passes(rows):
+    assert block.findings_faults(checker_report(CUT_LINE, SPACE_LINE), rows) == ([], 2)
+
+
+def test_finding_without_a_row_fails():
+    faults, count = block.findings_faults(checker_report(CUT_LINE, SPACE_LINE), CUT_ROW)
+    assert count == 2
+    assert faults == ["block:check:m1.2@20.100,3.500 has no pending row"]
+
+
+def test_row_without_a_finding_fails():
+    faults, _ = block.findings_faults(checker_report(CUT_LINE), CUT_ROW + SPACE_ROW)
+    assert faults == ["block:check:m1.2@20.100,3.500 is pending but the checker finds nothing there: "
+                      "remove the row"]
+
+
+def test_row_that_does_not_quote_the_checker_fails():
+    row = "block:check:mcon.cuts@8.885,14.025   one cut at a pin\n"
+    faults, _ = block.findings_faults(checker_report(CUT_LINE), row)
+    assert len(faults) == 1 and "does not quote the checker" in faults[0]
+
+
+@pytest.mark.parametrize("report, words", [
+    (REPORT_HEAD + CUT_LINE + "\n", "no summary line"),
+    (checker_report(CUT_LINE).replace("1 violations", "2 violations"), "lists 2 violations, 1 read"),
+    (checker_report(CUT_LINE).replace("(8.885, 14.025)", "(8.885 14.025)"), "lists 1 violations, 0 read"),
+], ids=["no-summary", "count", "garbled-place"])
+def test_garbled_checker_report_fails(report, words):
+    with pytest.raises(BlockError, match=words):
+        block.findings_faults(report, CUT_ROW)
+
+
+def test_findings_of_missing_files_fail(tmp_path, capsys):
+    assert block.main(["findings", str(tmp_path / "check.txt"), str(tmp_path / "pending")]) == 1
+    assert "no such file" in capsys.readouterr().err

@@ -152,12 +152,20 @@ def test_default_vias_hold_two_cuts(parsed, table):
                 assert gap_y == pytest.approx(relaxed_of(table, spacing_rule), abs=EPSILON), name
 
 
+# Only mcon keeps a single-cut via, for the router's pin access on li1
 def test_every_cut_layer_has_each_via_form(parsed):
     _, vias = parsed
     for layer in CUTS:
         own = {name: default for name, (default, shapes) in vias.items() if cut_layer(shapes) == layer}
         forms = {name.rsplit("_", 1)[1]: default for name, default in own.items()}
-        assert forms == {"2H": True, "2V": True, "1": False}, layer
+        expected = {"2H": True, "2V": True, "1": False} if layer == "mcon" else {"2H": True, "2V": True}
+        assert forms == expected, layer
+
+
+def test_no_single_cut_via_but_the_pin_via(parsed):
+    _, vias = parsed
+    single = [name for name, (_, shapes) in vias.items() if len(shapes[cut_layer(shapes)]) == 1]
+    assert single == ["L1M1_1"]
 
 
 # ----------------------------------------------------------------------------
@@ -309,4 +317,4 @@ def test_openroad_reads_the_lef(tmp_path):
     assert "[ERROR" not in log, log
     found = re.search(r"safesize layers (\d+) vias (\d+)", log)
     assert found, log
-    assert (int(found.group(1)), int(found.group(2))) == (7, 9)
+    assert (int(found.group(1)), int(found.group(2))) == (7, 7)

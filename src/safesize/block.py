@@ -25,8 +25,9 @@ TOP        = "safesize_block"
 CELLS      = tuple(LIBRARY)
 FLOW_CELLS = ("tap_1", "fill_1")
 ROW_CELLS  = tuple(name for name in CELLS if name not in FLOW_CELLS)
-CHECK_LIMIT = 300                                                        # seconds a check may take
-ROUNDS      = 8
+DEFAULT_VIAS = ("M1M2_2V", "M2M3_2H")    # the router's default vias, as in block/flow.tcl
+CHECK_LIMIT  = 300                       # seconds a router check may take
+ROUNDS       = 8
 
 # A routed via in a DEF path: the layer, the point and the via's name
 VIA_IN_PATH = re.compile(r"(?P<head>(?:NEW|\+ ROUTED)\s+(?P<layer>\w+)\s+)"
@@ -105,8 +106,8 @@ def pin_vias(text):
 def candidates(table, units):
     """Two-cut replacements of each single-cut via: (name, dx, dy, shapes) in order of preference.
 
-    The pair is centred on the single cut, then moved by half a cut pitch either
-    way, so that one cut stays where the router put its single one.
+    The pair is centred on the single cut first, then moved by half a cut pitch
+    either way, which leaves one of its cuts where the router put the single one.
     """
     relaxed = rules.Relaxed(table)
     found = {}
@@ -219,7 +220,9 @@ def router_check(lef_files, work):
             report.unlink()
         script = stem.with_suffix(".tcl")
         lines = [f"read_lef {path}" for path in lef_files]
-        lines += [f"read_def {def_path}", f"drt::check_drc -output_file {report}"]
+        lines += [f"read_def {def_path}"]
+        lines += [f"drt::detailed_route_set_default_via {via}" for via in DEFAULT_VIAS]
+        lines += [f"drt::check_drc -output_file {report}"]
         script.write_text("\n".join(lines) + "\n")
         try:
             run = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True,
@@ -461,6 +464,56 @@ def report_lines(numbers, widths, faults):
 
 
 # ----------------------------------------------------------------------------
+# Checker findings against the pending list
+# ----------------------------------------------------------------------------
+
+# A finding line of the checker's report, and its summary line
+FINDING = re.compile(r"^(?P<rule>\S+)\s+layout \S+\s+\((?P<x>-?[\d.]+), (?P<y>-?[\d.]+)\) "
+                     r"\(-?[\d.]+, -?[\d.]+\)\s+(?P<text>.+)$")
+SUMMARY = re.compile(r"^check: (\d+) cells, (\d+) pairs, (\d+) violations")
+PENDING_PREFIX = "block:check:"
+
+
+def finding_keys(report):
+    """{pending key: the checker's words} of each finding in a checker report on the block."""
+    lines = report.splitlines()
+    summary = [SUMMARY.match(line) for line in lines if line.startswith("check: ")]
+    if len(summary) != 1 or summary[0] is None:
+        raise BlockError("checker report has no summary line")
+    expected = int(summary[0].group(3))
+    found = {}
+    for line in lines:
+        match = FINDING.match(line)
+        if match:
+            key = f"{PENDING_PREFIX}{match.group('rule')}@{match.group('x')},{match.group('y')}"
+            found[key] = match.group("text").strip()
+    if len(found) != expected:
+        raise BlockError(f"checker report lists {expected} violations, {len(found)} read")
+    return found
+
+
+def pending_keys(pending):
+    """{key: reason} of the pending rows for the block's checker findings."""
+    rows = {}
+    for line in pending.splitlines():
+        if line.startswith(PENDING_PREFIX):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def findings_faults(report, pending):
+    """Findings with no pending row that quotes them, and rows with no finding."""
+    found, rows = finding_keys(report), pending_keys(pending)
+    faults = [f"{key} has no pending row" for key in found if key not in rows]
+    faults += [f"{key} does not quote the checker ('{text}')" for key, text in found.items()
+               if key in rows and text not in rows[key]]
+    faults += [f"{key} is pending but the checker finds nothing there: remove the row" for key in rows
+               if key not in found]
+    return faults, len(found)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -504,6 +557,9 @@ def main(argv=None):
     report.add_argument("final", help="the netlist written after routing")
     report.add_argument("--lef", default="lef")
     report.add_argument("--out", default="build/block/report.txt")
+    pending = steps.add_parser("findings", help="the checker's findings on the block against signoff/pending")
+    pending.add_argument("report", help="the checker's report on the block GDS")
+    pending.add_argument("pending", help="the pending list")
     args = parser.parse_args(argv)
 
     start = time.perf_counter()
@@ -518,6 +574,17 @@ def main(argv=None):
                       f"no two-cut form passes the router's check")
             print(f"doubling: {len(pin_vias(text)) - len(single)} of {len(pin_vias(text))} pin vias doubled "
                   f"in {time.perf_counter() - start:.1f} s")
+        elif args.step == "findings":
+            paths = [Path(args.report), Path(args.pending)]
+            for path in paths:
+                if not path.is_file():
+                    raise BlockError(f"{path}: no such file")
+            faults, count = findings_faults(paths[0].read_text(), paths[1].read_text())
+            for fault in faults:
+                print(f"findings: {fault}")
+            print(f"findings: {count} checker findings on the block, {len(faults)} without a true pending row")
+            if faults:
+                return 1
         elif args.step == "taps":
             widths = {name: cell_width(Path(args.lef) / f"{name}.lef") for name in CELLS}
             text = read_def(args.placed)

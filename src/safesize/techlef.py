@@ -59,10 +59,11 @@ STACK = [
 DIRECTIONS = {layer.name: layer.direction for layer in STACK if isinstance(layer, Routing)}
 
 # The routed vias: two cuts side by side (H) or one above the other (V).
-# The router also needs one single-cut via on each cut layer before it starts,
-# and places only single-cut vias on cell pins. Those are written without
-# DEFAULT, and the flow doubles every one that it finds after routing.
+# The router's pin access places only single-cut vias on the cells' li1 pins,
+# so mcon also has one, written without DEFAULT; the flow doubles each one
+# that it finds after routing.
 VIA_NAMES = {"mcon": "L1M1", "via": "M1M2", "via2": "M2M3"}
+SINGLE_CUT = {"mcon"}
 
 
 def _um(value):
@@ -116,14 +117,16 @@ def _enclosure(layer_name, side_all, side_one):
 def vias(layer, relaxed):
     """The vias of one cut layer, as {name: {layer: [(x0, y0, x1, y1), ...]}}.
 
-    Two cuts side by side (name _2H) and one above the other (_2V), then the
-    single cut (_1) that the router needs on pins.
+    Two cuts side by side (name _2H) and one above the other (_2V), and on
+    mcon the single cut (_1) that the router needs on pins.
     """
     size = relaxed[layer.size]
     pitch = size + relaxed[layer.spacing]
+    forms = [("2H", (pitch, 0.0), LEAST_CUTS), ("2V", (0.0, pitch), LEAST_CUTS)]
+    if layer.name in SINGLE_CUT:
+        forms.append(("1", (0.0, 0.0), 1))
     found = {}
-    for form, (step_x, step_y), cuts in (("2H", (pitch, 0.0), LEAST_CUTS), ("2V", (0.0, pitch), LEAST_CUTS),
-                                         ("1", (0.0, 0.0), 1)):
+    for form, (step_x, step_y), cuts in forms:
         span_x = size + step_x * (cuts - 1)
         span_y = size + step_y * (cuts - 1)
         shapes = {layer.name: []}
