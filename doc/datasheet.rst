@@ -667,6 +667,10 @@ signoff's faults check also runs mp8_diode (tests/faults/mp8_diode.patch), which
 li1 from MP8's gate pad to its drain in the lsup_scc_1 generator, so that the R-side diode comes
 off R. It must fail lvs.
 
+block_single_cut (tests/faults/block_single_cut.patch) makes the doubling step of the routed
+block keep every pin via single. ``make block-check`` must then fail and name mcon.cuts, since
+no row of signoff/pending holds those findings (section 17.3).
+
 A run of ``make fault-proof`` on eight cores with lsup_scc_1 drawn took 111 s (115 s of wall
 time). The three copies passed drc, lvs and abutment, and the clean copy passed the checker. The
 checker reported li.3 at 0.185 um in buf_2, mcon.cuts in lsup_dcvs_1, and difftap.3 in five
@@ -1491,8 +1495,9 @@ which fails ``make block-check`` until the finding stands in signoff/pending wit
 words (plan change 7.5).
 
 In the run of ``make block`` in ``make test``, the router drew no routing violation, and all 38
-pin vias were doubled in six rounds. The same run merged into a GDS without the doubling step
-gives 38 findings of mcon.cuts in ``safesize check``, one at each pin, so the checker sees every
+pin vias were doubled in six rounds. In signoff's faults check, the planted block_single_cut
+keeps every pin via single, and ``make block-check`` in that copy reports mcon.cuts at all 38
+pins (build/signoff/safesize/faults/block_single_cut/command.log), so the checker sees every
 single cut that the step leaves.
 
 17.4 Results

@@ -120,7 +120,8 @@ R11, listed below.
        default vias and its single-cut pin vias doubled after routing (plan change 7.1,
        datasheet section 17.3). tests/test_techlef.py holds every via's cuts and margins
        against the rule table, and tests/test_block.py the doubling against stub checks. The
-       same block merged without the doubling gives 38 findings of mcon.cuts, one at each pin.
+       planted block_single_cut (every pin via kept single) must fail ``make block-check``
+       naming mcon.cuts in signoff's faults check, and it reports all 38 pins there.
    * - R10
      - medium
      - PDP in nW times ns labelled fJ, and an area from width times 4.08 um that is wrong for

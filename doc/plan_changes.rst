@@ -360,4 +360,5 @@ does ``make block-check`` where the new rule is not kept.
 signoff/pending as a row keyed block:check:RULE@X,Y (the rule and the lower left corner of the
 finding in um, as the report gives them) whose reason quotes the checker's words, and each such
 row must still have its finding, or the target fails (``python -m safesize.block findings``).
-An input that the checker can not read fails it outright.
+An input that the checker can not read fails it outright. The planted fault block_single_cut
+keeps every pin via single, and ``make block-check`` must fail on it and name mcon.cuts.
