@@ -38,6 +38,9 @@ scc1_out_low and scc1_out_high at tt through the stated driver but not at ss, wh
 schematic meets them, so those items stand in signoff/pending. Section 14 describes the benches
 on which the shifters are judged.
 
+A reference block, placed and routed by OpenROAD from every row cell on the project's own
+technology LEF and signed off as a whole, is described in section 17.
+
 2 Row Template
 --------------
 
