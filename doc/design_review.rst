@@ -618,9 +618,9 @@ answers.
 8 Review of the Routed Block
 ----------------------------
 
-Plan change 7, which sets out the routed block, was reviewed by one reviewer who had no part in
-it and was given the plan's sections on the template, the rules and the routed block, the
-findings R9, R11 and R14, the requirements of the block and the change itself. The reviewer
+A design review of plan change 7, which sets out the routed block, was made by a helper that
+had no part in it and was given the plan's sections on the template, the rules and the routed
+block, the findings R9, R11 and R14, the requirements of the block and the change itself. It
 worked the cases in a copy of the project, with runs of the flow, the doubling step, the checker
 and signoff's routed check, and raised the findings B1 to B8 below.
 

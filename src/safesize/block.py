@@ -527,6 +527,10 @@ def cell_width(path):
     return float(match.group(1))
 
 
+def cell_widths(lef_dir):
+    return {name: cell_width(Path(lef_dir) / f"{name}.lef") for name in CELLS}
+
+
 def _lef_files(lef_dir):
     folder = Path(lef_dir)
     return [folder / "safesize_tech.lef", folder / "safesize_site.lef"] + [folder / f"{name}.lef" for name in CELLS]
@@ -572,7 +576,8 @@ def main(argv=None):
             for via in single:
                 print(f"doubling: {via.name} of {via.net} at ({via.x}, {via.y}) kept single, "
                       f"no two-cut form passes the router's check")
-            print(f"doubling: {len(pin_vias(text)) - len(single)} of {len(pin_vias(text))} pin vias doubled "
+            count = len(pin_vias(text))
+            print(f"doubling: {count - len(single)} of {count} pin vias doubled "
                   f"in {time.perf_counter() - start:.1f} s")
         elif args.step == "findings":
             paths = [Path(args.report), Path(args.pending)]
@@ -586,7 +591,7 @@ def main(argv=None):
             if faults:
                 return 1
         elif args.step == "taps":
-            widths = {name: cell_width(Path(args.lef) / f"{name}.lef") for name in CELLS}
+            widths = cell_widths(args.lef)
             text = read_def(args.placed)
             faults, farthest = tap_faults(text, widths)
             for fault in faults:
@@ -599,7 +604,7 @@ def main(argv=None):
             out = write_gds(args.routed, _lef_files(args.lef), args.gds, args.out, args.work)
             print(f"block gds: {out}")
         else:
-            widths = {name: cell_width(Path(args.lef) / f"{name}.lef") for name in CELLS}
+            widths = cell_widths(args.lef)
             faults = compare_netlists(instances(args.written), instances(args.final))
             lines = report_lines(figures(read_def(args.routed)), widths, faults)
             Path(args.out).write_text("# figures of the routed block, written by python -m safesize.block report\n"
