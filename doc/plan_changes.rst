@@ -308,7 +308,9 @@ places only single-cut vias on cell pins, and without one on mcon it finds no ac
 the li1 pins of tie_1, inv_1, buf_2 and both shifters (DRT-0073). mcon therefore also carries
 one single-cut via (L1M1_1) without DEFAULT, the only single-cut via in the LEF and the one
 place where the router is given a via of one cut. The router's own check (``drt::check_drc``)
-needs a default via on via and via2 and is given the same two-cut ones.
+stops without a single-cut via on via and via2 (DRT-0234) and is given the same two-cut default
+vias. tests/test_block.py shows both: the flow on the LEF without L1M1_1 stops at DRT-0073, and
+the check without the default vias at DRT-0234.
 
 After routing, ``python -m safesize.block double`` replaces every single-cut via that is left
 (the L1M1_1 pin vias) by a two-cut via, centred on it or moved by half a cut pitch either way,

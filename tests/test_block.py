@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -506,3 +507,35 @@ def test_garbled_checker_report_fails(report, words):
 def test_findings_of_missing_files_fail(tmp_path, capsys):
     assert block.main(["findings", str(tmp_path / "check.txt"), str(tmp_path / "pending")]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# What the router needs of the technology LEF
+# ----------------------------------------------------------------------------
+
+def test_pin_access_needs_the_single_cut_pin_via(tmp_path):
+    folder = tmp_path / "lef"
+    shutil.copytree(LEF, folder)
+    tech = folder / "safesize_tech.lef"
+    tech.write_text(re.sub(r"VIA L1M1_1\n.*?END L1M1_1\n", "", tech.read_text(), flags=re.S))
+    code, output = run_flow(tmp_path, BLOCK_LEF=str(folder), BLOCK_TAPS="true")
+    assert code != 0
+    assert "DRT-0073" in output
+
+
+# The placed block is enough: the router's check stops while reading the LEF
+def test_router_check_needs_the_default_vias(tmp_path):
+    script = tmp_path / "check.tcl"
+    lines = [f"read_lef {path}" for path in block._lef_files(LEF)]
+    lines += [f"read_def {CASES / 'block' / 'placed.def'}",
+              f"drt::check_drc -output_file {tmp_path / 'drc.rpt'}"]
+    script.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode != 0
+    assert "DRT-0234" in run.stdout + run.stderr
+
+
+def test_router_check_with_the_default_vias_runs(tmp_path):
+    check = block.router_check([str(path) for path in block._lef_files(LEF)], tmp_path)
+    assert check((CASES / "block" / "placed.def").read_text()) == []
