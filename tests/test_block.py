@@ -523,11 +523,10 @@ def test_pin_access_needs_the_single_cut_pin_via(tmp_path):
     assert "DRT-0073" in output
 
 
-# The placed block is enough: the router's check stops while reading the LEF
 def test_router_check_needs_the_default_vias(tmp_path):
     script = tmp_path / "check.tcl"
     lines = [f"read_lef {path}" for path in block._lef_files(LEF)]
-    lines += [f"read_def {CASES / 'block' / 'placed.def'}",
+    lines += [f"read_def {CASES / 'block' / 'final.def'}",
               f"drt::check_drc -output_file {tmp_path / 'drc.rpt'}"]
     script.write_text("\n".join(lines) + "\n")
     run = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
@@ -538,4 +537,4 @@ def test_router_check_needs_the_default_vias(tmp_path):
 
 def test_router_check_with_the_default_vias_runs(tmp_path):
     check = block.router_check([str(path) for path in block._lef_files(LEF)], tmp_path)
-    assert check((CASES / "block" / "placed.def").read_text()) == []
+    assert check((CASES / "block" / "final.def").read_text()) == []
