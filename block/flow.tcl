@@ -31,7 +31,6 @@ set seed     15
 
 set site_width    0.46
 set row_height    4.08
-set track         0.34
 set tap_pitch     60                ;# sites from one tap to the next
 set tap_sites     2
 set slots         2                 ;# shifter slots between taps in a row
@@ -147,7 +146,6 @@ foreach inst $shifters {
     set site      [expr {$slot * $tap_pitch + $tap_sites + ($free - $sites) / 2}]
     set y         [expr {[lindex [$row getOrigin] 1] / 1000.0}]
     place_fixed $inst [expr {$core_x0 + $site * $site_width}] $y [$row getOrient]
-    set placed_row([$inst getName]) $row_index
     incr index
 }
 

@@ -538,3 +538,9 @@ def test_router_check_needs_the_default_vias(tmp_path):
 def test_router_check_with_the_default_vias_runs(tmp_path):
     check = block.router_check([str(path) for path in block._lef_files(LEF)], tmp_path)
     assert check((CASES / "block" / "final.def").read_text()) == []
+
+
+def test_default_vias_agree_with_the_flow_scripts():
+    for script in ("flow.tcl", "finish.tcl"):
+        text = (ROOT / "block" / script).read_text()
+        assert f"foreach via {{{' '.join(block.DEFAULT_VIAS)}}} {{ drt::detailed_route_set_default_via" in text
