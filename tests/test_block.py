@@ -330,11 +330,37 @@ def test_garbled_placement_fails(old, new, words):
         block.tap_faults(text.replace(old, new), WIDTHS)
 
 
-def test_taps_of_the_placed_block():
+# Taps at sites 0 and 60 of both rows, centres 1.38 and 28.98 um, as the flow places them
+def test_taps_of_the_placed_case():
     text = block.read_def(CASE / "placed.def")
-    # Shifters span the midpoints of the 27.6 um tap pitch
+    # Both shifters span the midpoint, 15.18 um, so 13.80 um from each tap
     assert block.tap_faults(text, WIDTHS) == ([], pytest.approx(13.8))
-    assert sum(cell == "tap_1" for _, cell, _, _ in block.placements(text)) == 15
+    assert sum(cell == "tap_1" for _, cell, _, _ in block.placements(text)) == 4
+
+
+def test_taps_step_of_the_command_line(capsys):
+    assert block.main(["taps", str(CASE / "placed.def"), "--lef", str(LEF)]) == 0
+    assert capsys.readouterr().out == "taps: 4 taps, every other cell within 13.80 um of one, 0 faults\n"
+
+
+def test_taps_step_fails_without_the_east_tap_of_a_row(tmp_path, capsys):
+    # Row 0 keeps only its tap at 1.38 um: shift_0 ends at 21.62 um, restore_0 at 31.28 um
+    # and constant at 33.12 um
+    text = (CASE / "placed.def").read_text()
+    placed_def = tmp_path / "placed.def"
+    placed_def.write_text(text.replace("    - tap_0_1 tap_1 + FIXED ( 28520 4080 ) N ;\n", ""))
+    assert block.main(["taps", str(placed_def), "--lef", str(LEF)]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        "taps: taps are not in the same columns in every row",
+        "taps: shift_0 reaches 20.24 um from the nearest tap, over 15.0 um",
+        "taps: restore_0 reaches 29.90 um from the nearest tap, over 15.0 um",
+        "taps: constant reaches 31.74 um from the nearest tap, over 15.0 um",
+        "taps: 3 taps, every other cell within 31.74 um of one, 4 faults"]
+
+
+def test_taps_step_of_a_missing_def_fails(tmp_path, capsys):
+    assert block.main(["taps", str(tmp_path / "placed.def"), "--lef", str(LEF)]) == 1
+    assert "no such DEF file" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
@@ -526,7 +552,7 @@ def test_pin_access_needs_the_single_cut_pin_via(tmp_path):
 def test_router_check_needs_the_default_vias(tmp_path):
     script = tmp_path / "check.tcl"
     lines = [f"read_lef {path}" for path in block._lef_files(LEF)]
-    lines += [f"read_def {CASES / 'block' / 'final.def'}",
+    lines += [f"read_def {CASE / 'final.def'}",
               f"drt::check_drc -output_file {tmp_path / 'drc.rpt'}"]
     script.write_text("\n".join(lines) + "\n")
     run = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
@@ -537,7 +563,27 @@ def test_router_check_needs_the_default_vias(tmp_path):
 
 def test_router_check_with_the_default_vias_runs(tmp_path):
     check = block.router_check([str(path) for path in block._lef_files(LEF)], tmp_path)
-    assert check((CASES / "block" / "final.def").read_text()) == []
+    assert check((CASE / "final.def").read_text()) == []
+
+
+def test_router_check_finds_a_met1_spacing(tmp_path):
+    # A met1 stub of shifted[0] from 2.725 um to its jog leaves 0.04 um to the pin via of in_l[0]
+    text = (CASE / "final.def").read_text().replace(
+        "      NEW met1 ( 2990 6290 ) ( 4830 * )\n",
+        "      NEW met1 ( 2990 6290 ) ( 4830 * )\n      NEW met1 ( 2810 6290 ) ( 2990 * )\n")
+    check = block.router_check([str(path) for path in block._lef_files(LEF)], tmp_path)
+    assert check(text) == [("Metal Spacing", {"in_l[0]", "shifted[0]"}, "met1", (2.685, 6.205, 2.725, 6.375))]
+
+
+def test_doubling_with_the_router_check(table, tmp_path):
+    # The router's single-cut pin vias, centred where the case has its pairs
+    final = (CASE / "final.def").read_text()
+    routed = final.replace("L1M1_2V", "L1M1_1")
+    check = block.router_check([str(path) for path in block._lef_files(LEF)], tmp_path)
+    lines = []
+    text, single = block.double(routed, check, table, log=lines.append)
+    assert text == final and single == []
+    assert lines == ["doubling round 1: 3 of 3 pin vias doubled, 0 violations"]
 
 
 def test_default_vias_agree_with_the_flow_scripts():
