@@ -187,10 +187,10 @@ shows it, where the part exists.
 3 Review of the Changed Plan
 ----------------------------
 
-A design review of the changed plan was made by a helper that had only the requirements, the
-plan and its changes. It computed the template distances, simulated DCVS transients with
-several drivers, the device currents and the stated driver's edges at A, and reasoned about
-Liberty and the block. The findings are listed below with their answers.
+The design review of the changed plan had only the requirements, the plan and its changes.
+It computed the template distances, simulated DCVS transients with several drivers, the device
+currents and the stated driver's edges at A, and worked through the cases of Liberty and the
+block. The findings are listed below with their answers.
 
 .. list-table::
    :header-rows: 1
@@ -293,8 +293,8 @@ Liberty and the block. The findings are listed below with their answers.
 4 Second Review of the Changed Plan
 -----------------------------------
 
-The plan, changed again after section 3, went to a second design review by another helper with
-the same material. It placed flat models of the template, the DCVS, tap_1 and fill_1 in rows
+The plan, changed again after section 3, went to a second design review with the same
+material. That review placed flat models of the template, the DCVS, tap_1 and fill_1 in rows
 at every offset and flip and judged them with region checks, ran key cases through the kit's
 KLayout deck and Magic, and simulated the device claims in ngspice. The findings are listed
 below with their answers.
@@ -373,7 +373,7 @@ below with their answers.
      - Release 2.
    * - E10
      - low
-     - The Pclm stop did not reproduce in the helper's runs.
+     - The Pclm stop did not reproduce in the review's runs.
      - Those runs had ngspice's model check turned off (ng_nomodcheck). With the check
        on, as in this project's runs, ngspice 45 stops on W = 0.42 um and L = 7 um at ss. The
        condition is now stated (plan change 4).
@@ -452,9 +452,9 @@ listed below with the release in which it is covered.
        multi-height cell no wider than the span free in every row it covers.
      - The routed block with its shifter rows at the input edge, taps at sites 0, 60 and 120 of
        every row and one 52-site or 43-site shifter in each 58-site span (datasheet section 17).
-       ``signoff run --early`` refuses the library's configuration, so
-       ``python -m safesize.block taps`` stands in for it on the placed block in ``make block``
-       (pending row block:early). It finds every point of every cell within 13.80 um of a tap
+       ``signoff run --early`` needs a block-kind configuration, which waits for Liberty of
+       every row cell, so ``python -m safesize.block taps`` judges the placed block in ``make
+       block`` until then (pending row block:early). It finds every point of every cell within 13.80 um of a tap
        in its row, and tests/test_block.py holds a cell at 15.00 um and at 15.01 um.
    * - R15
      - medium
@@ -534,11 +534,10 @@ architecture". Plan change 6 applies the answer. R17 is covered with the layout 
 7 Review of Plan Change 6
 -------------------------
 
-A design review of plan change 6 was made by a helper that had only the requirements (the issue
-of this release), the plan's sections on the template, the SCC and the sizing loop, findings R16 to
-R20, the rule table and the change itself. It ran 18 ngspice transients of its own at tt and
-worked the row budget by hand on several size vectors. The findings are listed below with their
-answers.
+The design review of plan change 6 had only the requirements of this release, the plan's
+sections on the template, the SCC and the sizing loop, findings R16 to R20, the rule table and
+the change itself. It ran 18 ngspice transients of its own at tt and worked the row budget by
+hand on several size vectors. The findings are listed below with their answers.
 
 .. list-table::
    :header-rows: 1
@@ -618,11 +617,11 @@ answers.
 8 Review of the Routed Block
 ----------------------------
 
-A design review of plan change 7, which sets out the routed block, was made by a helper that
-had no part in it and was given the plan's sections on the template, the rules and the routed
-block, the findings R9, R11 and R14, the requirements of the block and the change itself. It
-worked the cases in a copy of the project, with runs of the flow, the doubling step, the checker
-and signoff's routed check, and raised the findings B1 to B8 below.
+The design review of plan change 7, which sets out the routed block, had only the plan's
+sections on the template, the rules and the routed block, the findings R9, R11 and R14, the
+requirements of the block and the change itself. It worked the cases in a copy of the project,
+with runs of the flow, the doubling step, the checker and signoff's routed check, and raised the
+findings B1 to B8 below.
 
 .. list-table::
    :header-rows: 1
