@@ -1562,6 +1562,7 @@ the relaxed rules or the two-cut rule, so no block:check row stands in signoff/p
 cell in the block as now drawn, no DRC violation in Magic or in the kit's KLayout deck, and LVS
 matching 98 devices.
 
-``signoff run --early`` takes only a block's configuration and refuses the library's, so the
-placed block is not judged by it. The tap check above stands in, and the pending row block:early
-says so.
+``signoff run --early`` judges a placed block's taps and constraints through a block-kind
+configuration with the block's SDC. The project writes that configuration when every row cell has
+Liberty (release 4). Until then the tap check above judges the placed block, and the pending row
+block:early holds the early run as an open item of the project.

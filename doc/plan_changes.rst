@@ -331,8 +331,9 @@ and the pins. ``python -m safesize.block taps`` judges the placed block: taps in
 the same columns in every row, and every point of every other cell within 15 um of a tap's
 centre in its row. The flow runs it on the placed block before routing and stops on a fault.
 
-``signoff run --early`` takes only a block's configuration and refuses the library's, so this
-check stands in for it (pending row block:early).
+``signoff run --early`` judges a placed block only through a block-kind configuration with the
+block's SDC, which the project writes when every row cell has Liberty (release 4). Until then
+this check judges the placed block's taps (pending row block:early).
 
 7.3 Supplies and pins
 ~~~~~~~~~~~~~~~~~~~~~
