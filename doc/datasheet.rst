@@ -524,8 +524,10 @@ Liberty view. signoff/safesize.toml names the models for the logic check.
 
 Every cell is also a gdsfactory cell function, named as the cell, that takes the cell's sizes
 (where it has devices) and returns a Component with a port on each pin. The project's PDK
-registers these functions and the cross-sections of section 2.4, so that a gdsfactory user can
-place, plot and write a cell without the command line (see the README). A cell drawn with sizes
+holds the layers and the cross-sections of section 2.4, and the cell package registers these
+functions on it by name, so that a gdsfactory user can place, plot and write a cell without the
+command line (see the README). The layers and cross-sections import nothing of the cells, so
+the layout code reads from the ground up. A cell drawn with sizes
 of its own takes a name with a digest of them, and only the cells at their listed sizes are
 signed off.
 

@@ -6,14 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from safesize import pdk
+from safesize import cells
 
 CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="session")
 def relaxed():
-    return pdk.activate()
+    return cells.activate()
 
 
 @pytest.fixture(scope="session")

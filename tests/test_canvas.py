@@ -8,7 +8,7 @@ import pytest
 
 from safesize import pdk, rules
 from safesize.canvas import Box, Canvas, Pin, PinError, check_pins
-from safesize.cells import CELLS, FUNCTIONS
+from safesize.cells import CELLS, FUNCTIONS, activate
 
 RULE_OF = {"poly": "poly.1a", "li1": "li.1", "met1": "m1.1", "met2": "m2.1"}
 
@@ -58,7 +58,7 @@ def test_changed_rule_reaches_the_drawn_cell(tmp_path):
         assert gf.get_cross_section("li1").width == pytest.approx(0.25)
         changed = strap_width(FUNCTIONS["tap_1"]())
     finally:
-        pdk.activate()
+        activate()
     assert changed == pytest.approx(0.25)
     assert strap_width(FUNCTIONS["tap_1"]()) == pytest.approx(0.20)
 
@@ -110,7 +110,22 @@ def test_cell_function_has_a_port_on_each_pin(relaxed, name):
     component = FUNCTIONS[name]()
     assert component.name == name
     assert sorted(port.name for port in component.ports) == sorted(CELLS[name].PORTS)
-    assert gf.get_component(name) is component
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_registry_gives_each_cell_by_its_name(name):
+    activate()
+    assert gf.get_component(name) is FUNCTIONS[name]()
+
+
+def test_layers_and_cross_sections_alone_register_no_cell(tmp_path):
+    try:
+        pdk.activate(changed_table(tmp_path, "li.1", 0.25))
+        assert gf.get_active_pdk().cells == {}
+        activate(changed_table(tmp_path, "li.1", 0.25))
+        assert sorted(gf.get_active_pdk().cells) == sorted(CELLS)
+    finally:
+        activate()
 
 
 def test_sizes_give_a_cell_of_their_own(relaxed):

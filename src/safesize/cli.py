@@ -10,7 +10,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from safesize import check, kit, lef, pdk, proof, rules
+from safesize import cells as library
+from safesize import check, kit, lef, proof, rules
 from safesize.canvas import PinError
 from safesize.mos import DeviceError
 from safesize.rules import RuleError
@@ -19,10 +20,9 @@ from safesize.template import SITE_NAME, SITE_WIDTH, WidthError
 
 def build_cells(names, gds_dir, lef_dir, rules_path=None):
     """Draw each cell, write its GDS and LEF, and return (name, sites, width, area) rows."""
-    pdk.activate(rules_path)
-    from safesize.cells import CELLS, FUNCTIONS
+    library.activate(rules_path)
 
-    unknown = [name for name in names if name not in CELLS]
+    unknown = [name for name in names if name not in library.CELLS]
     if unknown:
         raise SystemExit(f"safesize: unknown cells {', '.join(unknown)}")
     gds_dir, lef_dir = Path(gds_dir), Path(lef_dir)
@@ -31,10 +31,10 @@ def build_cells(names, gds_dir, lef_dir, rules_path=None):
     lef.write_site(lef_dir / f"{SITE_NAME}.lef")
 
     rows = []
-    for name in names or list(CELLS):
-        module = CELLS[name]
+    for name in names or list(library.CELLS):
+        module = library.CELLS[name]
         gds_path = gds_dir / f"{name}.gds"
-        FUNCTIONS[name]().write_gds(gds_path, with_metadata=False)
+        library.FUNCTIONS[name]().write_gds(gds_path, with_metadata=False)
         lef.write_cell(gds_path, name, module.PORTS, getattr(module, "DIRECTIONS", {}),
                        module.LEF_CLASS, lef_dir / f"{name}.lef")
         layout = kdb.Layout()
@@ -46,9 +46,7 @@ def build_cells(names, gds_dir, lef_dir, rules_path=None):
 
 def compare(rows, kit_lef=None):
     """Each row with the kit cell of the same function and drive, its area and the ratio."""
-    from safesize.cells import CELLS
-
-    names = {row[0]: CELLS[row[0]].KIT for row in rows}
+    names = {row[0]: library.CELLS[row[0]].KIT for row in rows}
     kit_areas = kit.areas(kit_lef or kit.hd_lef(), names.values())
     return [row + (names[row[0]], kit_areas[names[row[0]]], round(row[3] / kit_areas[names[row[0]]], 2))
             for row in rows]
@@ -74,9 +72,8 @@ def run_check(args):
             result = check.layouts(checker, cells)
             sources = args.gds
         else:
-            from safesize.cells import CELLS
             folder = Path(args.library)
-            cells = {name: check.read(folder / f"{name}.gds", name) for name in CELLS}
+            cells = {name: check.read(folder / f"{name}.gds", name) for name in library.CELLS}
             result = check.library(checker, cells)
             sources = [folder]
     except (check.CheckError, RuleError) as error:

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pdk.py   gdsfactory PDK with the project's cross-sections
+# pdk.py   gdsfactory PDK of the project's layers and cross-sections
 # ----------------------------------------------------------------------------
 
 import functools
@@ -39,7 +39,8 @@ def cross_sections(relaxed):
 
 
 def activate(rules_path=None):
-    """Activate the project's PDK on a rule table and return its relaxed values.
+    """Activate the project's layers and cross-sections on a rule table and return its relaxed
+    values. safesize.cells.activate registers the cells on top.
 
     The machine sets PDK=sky130A for the kit's tools, and gdsfactory then tries to import a
     module of that name on the first polygon unless a PDK of its own is active. A change of
@@ -49,10 +50,8 @@ def activate(rules_path=None):
     if _active.get("path") == path:
         return _active["relaxed"]
 
-    from safesize.cells import FUNCTIONS
-
     relaxed = rule_table.Relaxed(rule_table.load(path))
-    pdk = gf.Pdk(name="safesize", layers=LAYERS, cross_sections=cross_sections(relaxed), cells=FUNCTIONS)
+    pdk = gf.Pdk(name="safesize", layers=LAYERS, cross_sections=cross_sections(relaxed))
     # gdsfactory keeps a PDK of the same name active unless forced
     pdk.activate(force=True)
     if _active:

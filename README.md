@@ -19,35 +19,33 @@ On a fresh machine, from the project's root:
 | `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints each cell's sites, width and area beside the area of the kit's hd cell of the same function, then runs `safesize check` on every cell and abutted pair and prints its summary |
 | `make test` | runs pytest, the build, `safesize check`, `make block` and the checker on the routed block, `signoff run signoff/safesize.toml` and `make fault-proof`, then prints `signoff/pending` |
 
-Other targets: `make setup` (the virtual environment only), `make cells` (every cell and the
-router's technology LEF, `build/lef/safesize_tech.lef`, written from `tech/rules.csv`), `make
-block` (the reference block `block/safesize_block.v` placed and routed by the project's
-OpenROAD script `block/flow.tcl` on the committed views in `lef/`, its pin vias doubled, and
-`build/block/final.odb`, `final.def`, `final.v` and `final.gds` written, with its figures in
-`build/block/report.txt` and its time printed), `make block-check` (`safesize check` on the
-block GDS whole), `make pictures` (a PNG of every cell and of the routed block in
-`build/pictures`, drawn with the KLayout module), `make datasheet-pictures` (the pictures of
-`lsup_scc_1` and the block, and small pictures of every cell, into `doc/figures`), `make check` (the
-relaxed-rule and two-cut checker on the library, report in `build/check/report.txt`),
-`make check-time` (the same on one core, for its time), `make fault-proof` (the planted DFM
-faults against the kit's checks), `make views` (copies `build/lef`, the technology LEF with it,
-into the committed `lef/`),
-`make pytest`, `make signoff`, `make bench-proof` (the shifter benches' figures against a
-second reading of the same runs, also part of `make pytest`), `make dcvs-sweep` (the schematic
-VDDL sweep of the DCVS, outside CI), `make device-choice` (the device comparison of the support
-cells at tt and ss, outside CI), `make scc-readings` (writes the 192 readings of the SCC in
-`benches/scc_readings.cdl` from `src/safesize/readings.py`), `make scc-study` (the SCC topology
-study of `lsup_scc_1` on all cores but one, outside CI: Latin-hypercube searches of every
-reading and differential evolution of the readings that keep the paper's stated states, at
-points that can be drawn in 52 sites; it prints its run count and wall time), `make scc-plot`
-(its figure, `doc/figures/scc_study.png`) and `make scc-layout` (outside CI: the figures of
-scc1 and scc1_paper on the extracted netlist of `lsup_scc_1` against its schematic in
-`doc/scc_layout.csv`, and the capacitance of its node R simulated against a hand sum in
-`doc/scc_node_r.csv` and, on the schematic, `doc/scc_node_r_schematic.csv`), `make
-scc-vectors` (writes the ten test size vectors of the `lsup_scc_1` generator in
-`tests/cases/lsup_scc_1/vectors.csv` and prints each one's sites) and `make scc-vectors-lvs`
-(outside CI: vectors 1 and 2 drawn with a schematic of their own sizes and run through
-signoff's drc and lvs).
+The other targets are given in the table below. CI runs `make setup` and `make test`, and the
+last column says which targets `make test` runs on the way.
+
+| Target                    | What it does                                                                   | In CI |
+|---------------------------|--------------------------------------------------------------------------------|-------|
+| `make setup`              | the virtual environment `.venv` with the pinned packages                       | yes   |
+| `make cells`              | every cell into `build/gds` and `build/lef`, and the router's technology LEF `build/lef/safesize_tech.lef` written from `tech/rules.csv` | yes |
+| `make check`              | the relaxed-rule and two-cut checker on every cell and abutted pair, report in `build/check/report.txt` | yes |
+| `make check-time`         | the same checker on one core, for its time                                     | no    |
+| `make views`              | copies `build/lef`, the technology LEF with it, into the committed `lef/`      | no    |
+| `make block`              | the reference block `block/safesize_block.v` placed and routed by `block/flow.tcl` on the committed `lef/`, its pin vias doubled, `build/block/final.odb`, `final.def`, `final.v` and `final.gds` written, its figures in `build/block/report.txt` and its time printed | yes |
+| `make block-check`        | `safesize check` on the block GDS whole, each finding held against `signoff/pending` | yes |
+| `make pytest`             | the pytest suite, the bench proofs among it                                    | yes   |
+| `make signoff`            | `signoff run signoff/safesize.toml`, then `signoff/pending`                    | no, `make test` runs `signoff run` itself |
+| `make fault-proof`        | each planted DFM fault in a copy of the project, judged by signoff and `make check` | yes |
+| `make bench-proof`        | the shifter benches' figures against a second reading of the same runs, then the numbers | its tests, in `make pytest` |
+| `make pictures`           | a PNG of every cell and of the routed block in `build/pictures`, drawn with the KLayout module | no |
+| `make datasheet-pictures` | the pictures of `lsup_scc_1` and the block, and small pictures of every cell, into `doc/figures` | no |
+| `make dcvs-sweep`         | the schematic VDDL sweep of the DCVS at tt and ss                              | no    |
+| `make device-choice`      | the device comparison of the support cells at tt and ss                        | no    |
+| `make scc-readings`       | writes the 192 readings of the SCC in `benches/scc_readings.cdl` from `src/safesize/readings.py` | no |
+| `make scc-study`          | the SCC topology study of `lsup_scc_1` on all cores but one: Latin-hypercube searches of every reading and differential evolution of the readings that keep the paper's stated states, at points that can be drawn in 52 sites, with its run count and wall time | no |
+| `make scc-plot`           | the study's figure, `doc/figures/scc_study.png`                                | no    |
+| `make scc-layout`         | scc1 and scc1_paper on the extracted `lsup_scc_1` against its schematic in `doc/scc_layout.csv`, and the capacitance of its node R simulated against a hand sum in `doc/scc_node_r.csv` and, on the schematic, `doc/scc_node_r_schematic.csv` | no |
+| `make scc-vectors`        | writes the ten test size vectors of the `lsup_scc_1` generator in `tests/cases/lsup_scc_1/vectors.csv` and prints each one's sites | no |
+| `make scc-vectors-lvs`    | vectors 1 and 2 drawn with a schematic of their own sizes and run through signoff's drc and lvs | no |
+| `make clean`              | removes `build`                                                                | no    |
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
 `safesize` after `pip install .`:
@@ -61,14 +59,16 @@ abutted pair. With GDS files, it judges each file's top cell whole. It exits 0 w
 any violation and 2 on input that it can not read.
 
 Every cell is also a gdsfactory cell function that returns a Component with a port on each pin.
-The project's PDK registers the cells and the wire cross-sections:
+The project's PDK, `safesize.pdk`, holds the layers and the wire cross-sections, and
+`safesize.cells.activate` activates it with every cell registered by its name:
 
-    from safesize import pdk
-    from safesize.cells.inv_1 import inv_1
+    import gdsfactory as gf
+
+    from safesize import cells
     from safesize.cells.lsup_scc_1 import lsup_scc_1
 
-    pdk.activate()
-    inverter = inv_1()
+    cells.activate()
+    inverter = gf.get_component("inv_1")
     inverter.write_gds("inv_1.gds")
     shifter = lsup_scc_1({"wn2": 7.1})    # the size vector's keys, as in safesize.drawable
     shifter.write_gds("lsup_scc_1_wide.gds")
