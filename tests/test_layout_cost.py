@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import shutil
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +13,7 @@ from conftest import CASES
 from safesize import layout_cost
 
 CASE = CASES / "layout_cost"
+ROOT = Path(__file__).parent.parent
 TT = "tt_027C_1v80"
 
 # Held state of tiny.spice: A low, so X1 is on and holds r at VPWR, and X0 pulls Y low
@@ -115,6 +118,30 @@ def test_a_missing_netlist_fails_and_says_so_in_the_table(tmp_path):
     assert status == 2
     rows = list(csv.DictReader(table.read_text().split("\n")[1:]))
     assert rows[-1]["region"] == "error" and "no extracted netlist" in rows[-1]["detail"]
+
+
+def test_the_node_part_reads_the_extracted_netlist_by_default(tmp_path, monkeypatch):
+    # A project root of its own, where signoff extract would write build/extracted/tiny.spice
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(CASE / "tiny.spice", tmp_path / "build" / "extracted" / "tiny.spice")
+    monkeypatch.chdir(tmp_path)
+    table = tmp_path / "node.csv"
+    status = layout_cost.main(["node", "--cell", "tiny", "--net", "r", "--state", "a_low",
+                               "--node-table", str(table), "--out", str(tmp_path / "out")])
+    assert status == 0
+    rows = list(csv.DictReader(table.read_text().split("\n")[1:]))
+    assert "error" not in [row["region"] for row in rows]
+
+
+def test_the_node_part_without_an_extracted_netlist_names_the_default(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    table = tmp_path / "node.csv"
+    status = layout_cost.main(["node", "--cell", "tiny", "--net", "r", "--node-table", str(table),
+                               "--out", str(tmp_path / "out")])
+    assert status == 2
+    rows = list(csv.DictReader(table.read_text().split("\n")[1:]))
+    assert rows[-1]["detail"] == "build/extracted/tiny.spice: no extracted netlist"
 
 
 def test_a_section_the_kit_lacks_fails():

@@ -189,6 +189,55 @@ def test_a_chosen_point_keeps_the_items_where_one_does():
     assert list(chosen) == list(readings)
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tied_points_rank_by_reading_before_phase(reverse):
+    # Two copies of the scc_r01 point: scc_r08 from the wide phase and scc_r09 from the narrow
+    # one, so the reading puts scc_r08 first where the phase or the point would not
+    base = [row for row in study.read_table(CASE / "rank_runs.csv", RANK_COLUMNS)
+            if row["reading"] == "scc_r01"]
+    rows = ([dict(row, phase="narrow", reading="scc_r09", point="0") for row in base]
+            + [dict(row, phase="wide", reading="scc_r08", point="1") for row in base])
+    if reverse:
+        rows = rows[::-1]
+    assert [(item[1], item[2]) for item in study.rank_points(rows)] == [
+        ("wide", "scc_r08"), ("narrow", "scc_r09")]
+
+
+def closest_rows(margins):
+    """Rows of the given readings of rank_runs.csv, with their probed margins of q1 to q5."""
+    rows = study.read_table(CASE / "rank_runs.csv", RANK_COLUMNS + ("q4", "q_margin"))
+    rows = [row for row in rows if row["reading"] in margins]
+    for row in rows:
+        if row["corner"] == "tt" and row["source"] == "ideal":
+            row["q_margin"] = margins[row["reading"]]
+    return rows
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("margins, expected", [
+    ({"scc_r04": "0.02", "scc_r06": "0.05"}, ["scc_r06", "scc_r04"]),
+    ({"scc_r04": "0.05", "scc_r06": "0.02"}, ["scc_r04", "scc_r06"]),
+])
+def test_the_closest_points_go_by_their_margin(reverse, margins, expected, monkeypatch):
+    monkeypatch.setattr(study, "sizes_of", lambda row: {"point": row["point"]})
+    rows = closest_rows(margins)
+    if reverse:
+        rows = rows[::-1]
+    assert [reading for reading, _ in study.closest_points(rows, 2)] == expected
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("error_margin", ["0.3", "-0.3"])
+def test_the_closest_points_leave_out_a_point_in_error(reverse, error_margin, monkeypatch):
+    # scc_r07's run at ss through the driver is in error; scc_r06 runs clean and does not
+    # convert at ss, with a margin of 0.05 V
+    monkeypatch.setattr(study, "sizes_of", lambda row: {"point": row["point"]})
+    rows = closest_rows({"scc_r06": "0.05", "scc_r07": error_margin})
+    if reverse:
+        rows = rows[::-1]
+    assert study.closest_points(rows, 2) == [("scc_r06", {"point": "5"})]
+
+
 def test_ranking_of_a_point_without_a_run_fails():
     rows = [row for row in study.read_table(CASE / "rank_runs.csv", RANK_COLUMNS)
             if not (row["reading"] == "scc_r01" and row["corner"] == "tt"
