@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_block.py   steps of make block after routing
+# test_block.py   steps and inputs of make block
 # ----------------------------------------------------------------------------
 
 import os
