@@ -110,6 +110,7 @@ signoff: cells
 test: pytest check block-check
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	PYTHONPATH=src $(BIN)/python -m safesize.compare --out build/compare/shifter_compare.csv || status=1; \
 	$(MAKE) --no-print-directory fault-proof || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -124,6 +125,20 @@ bench-proof: setup
 	status=0; \
 	$(BIN)/pytest -q tests/test_bench_proof.py || status=1; \
 	echo "== build/bench-proof/numbers.txt"; cat build/bench-proof/numbers.txt; exit $$status
+
+# Bisected figures against plain sweeps at tt, then the numbers
+.PHONY: bisection-proof
+
+bisection-proof: cells
+	status=0; \
+	$(BIN)/pytest -q tests/test_bisection_proof.py || status=1; \
+	echo "== build/bisection-proof/numbers.txt"; cat build/bisection-proof/numbers.txt; exit $$status
+
+# The shifters beside the kit's, from the run folders of the last signoff run
+.PHONY: compare
+
+compare: setup
+	PYTHONPATH=src $(BIN)/python -m safesize.compare
 
 # ----------------------------------------------------------------------------
 # Studies outside CI

@@ -840,6 +840,106 @@ of 89.23 nW, a static power of 244 pW and 59.1 um2 (its Table 1). Those figures 
 only. Through the stated driver the extracted lsup_scc_1 takes 242 ns at tt for the edge that
 MN2 must pull down, and 92 nW at tt.
 
+14.5 Lowest working VDDL and smallest driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two figures of each shifter are found by bisection on its driven deck: vddl_min_v, the lowest
+VDDL at which the output meets both levels, and driver_min_um, the smallest driver NMOS width
+(its PMOS twice as wide, both 0.35 um long) with which it meets them at VDDL = 0.4 V. Each is a
+[[bench]] of signoff/safesize.toml with a command and a cell, so that signoff runs
+``python -m safesize.bisection`` (src/safesize/bisection.py) once at each corner on the
+netlist that it extracts. The benches are listed below.
+
+==================  ============  ===============  ===================================
+Bench               Cell          Figure           Levels judged against
+==================  ============  ===============  ===================================
+scc1_vmin           lsup_scc_1    vddl_min_v       scc1_out_low and scc1_out_high
+dcvs1_vmin          lsup_dcvs_1   vddl_min_v       dcvs1_out_low and dcvs1_out_high
+kit_lsbuf_vmin      kit shifter   vddl_min_v       scc1_out_low and scc1_out_high
+scc1_driver         lsup_scc_1    driver_min_um    scc1_out_low and scc1_out_high
+dcvs1_driver        lsup_dcvs_1   driver_min_um    dcvs1_out_low and dcvs1_out_high
+kit_lsbuf_driver    kit shifter   driver_min_um    scc1_out_low and scc1_out_high
+==================  ============  ===============  ===================================
+
+Every run of a search is the cell's driven deck (section 14.1) behind signoff's header and the
+extracted netlist, with VDDL or the driver width set for that step. VDDL sets the cell's low
+supply and the driver's together. The search first simulates both ends, 0.1 V and 1.8 V for
+VDDL, or 0.42 um and 64 um for the driver. The low end must fail and the high end must pass,
+else the figure is not found. Nine steps follow, halving the bracket of VDDL (3.3 mV at the
+end) or, on a geometric scale, of the width (1% at the end). A run passes when the output
+crossed VDDH/2 in every measured half-period and both levels of safesize.figures meet the
+locked limits of the rows above. The kit's shifter has no rows of its own and is judged
+against the levels of lsup_scc_1. A run whose output did not cross fails, and a simulator
+error or a waveform that can not be read stops the search as an error. The command prints
+every run with its levels, the run count and its time, and the figure last. It exits with 1
+when the figure is not found and with 2 on an error, and signoff then notes the row as not
+measured with the command's reason.
+
+The lock holds the stretch row scc1_vddl_min (at most 0.30 V). The project adds stretch rows
+with no limit for the other five figures.
+
+14.6 Proofs of the bisection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_bisection.py runs the search on threshold functions at 1.2 V, 0.6 V and 0.05 V
+(where the low end passes, so the figure is not found), above 1.8 V, and with an error at the
+fourth run, which stops it after three. The bench command runs the same cases on a stub
+simulator (tests/cases/bisection/ngspice), which writes a driven run's waveform whose output
+converts above the threshold and swings to 1.5 V only below it. Further stubs hold the output
+at 0 V, which fails every run and so the high end, and write a garbled waveform, which ends
+the search as an error. Hand-written waveforms put each level just inside and just past its
+limit, delay the output past its half-period, and reverse its sense.
+
+tests/test_bisection_proof.py (``make bisection-proof``, also part of ``make test``) compares
+each kind of figure with a plain sweep of the same runs at tt, on the schematic netlists,
+which need no layout built before the tests. The sweeps run two at a time, one ngspice thread
+a run. The figures of one run are listed below (build/bisection-proof/numbers.txt).
+
+=================  ==============  =====================================  ===================
+Bench at tt        Bisection       Sweep                                  Agreement required
+=================  ==============  =====================================  ===================
+kit_lsbuf_vmin     0.8537 V        10 mV from 0.10 V, first pass 0.86 V   one 10 mV step
+                                   (78 runs)
+scc1_driver        1.597 um        ten widths from 0.42 um to 64 um,      between the last
+                                   first pass 2.243 um, every wider one   failing and the
+                                   passing                                first passing width
+=================  ==============  =====================================  ===================
+
+The sweep's widths are 1.75 times apart, so a factor of 2 in the bisected width can not pass.
+
+14.7 The shifters beside the kit's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below sets the two bisected figures beside area and the figures of the driven deck
+at VDDL = 0.4 V. It was written by ``make compare`` (src/safesize/compare.py, doc/shifter_compare.csv)
+from the run folders of ``signoff run signoff/safesize.toml`` on the extracted netlists, and
+``make test`` prints the same table after its own signoff run. Area is LEF width times LEF
+height. Delay (the larger of the two edges) and power are given only where the cell meets
+both levels at 0.4 V.
+
+===========  ======  ========  =========  =============  ========  ========  ========  =========
+Cell         Corner  Area um2  VDDL min   Driver min um  Converts  Delay ns  Power nW  Static pW
+                               V                         at 0.4 V
+===========  ======  ========  =========  =============  ========  ========  ========  =========
+lsup_scc_1   tt      80.70     0.3724     2.364          yes       242.0     91.96     960.7
+lsup_scc_1   ss      80.70     0.4055     not found      no        -         -         -
+lsup_dcvs_1  tt      97.59     0.4587     not found      no        -         -         -
+lsup_dcvs_1  ss      97.59     0.4886     not found      no        -         -         -
+kit shifter  tt      35.03     0.8603     not found      no        -         -         -
+kit shifter  ss      35.03     0.9168     not found      no        -         -         -
+===========  ======  ========  =========  =============  ========  ========  ========  =========
+
+Only lsup_scc_1 converts 0.4 V, and only at tt, where it does so from 0.3724 V and with a
+driver of 2.364 um or more. At ss its extracted layout needs 0.4055 V, for the reason of
+section 16.5, so no driver width makes it convert at 0.4 V there (the 64 um end fails).
+lsup_dcvs_1 converts from 0.4587 V at tt and 0.4886 V at ss, and the kit's shifter from
+0.8603 V and 0.9168 V, so neither has a smallest driver at 0.4 V. Every figure that is not
+found, and the miss of scc1_vddl_min at both corners, is a row of signoff/pending.
+
+The smallest driver at ss is the connection condition on A (plan change 5). No shifter of the
+library has one yet, because none converts 0.4 V at ss after extraction. It goes into the
+Liberty files when they are written (views:driver_condition in signoff/pending).
+
 15 SCC Topology Study
 ---------------------
 
@@ -1272,6 +1372,7 @@ Its ports, in the order of the schematic's subcircuit line, are listed below.
 Port    Direction  Layer   Use
 ======  =========  ======  ============================================
 A       input      li1     signal on VDDL, from a driver of at least driver_min_um
+                           (section 14.7)
 VDDL    inout      met2    low supply, on the track at mid-height
 VGND    inout      met1    ground rail
 VPWR    inout      met1    power rail

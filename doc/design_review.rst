@@ -54,16 +54,22 @@ R11, listed below.
        driver, while delay_fall_ns moves from 156.0 ns to 149.9 ns; on lsup_dcvs_1 at 0.6 V
        the fall grows from 22.30 ns to 22.93 ns and the rise from 6.45 ns to 6.69 ns
        (datasheet section 14.3). The SCC study runs every point through the driver and bisects
-       the smallest driver at ss for its best points (section 15.7). driver_min_um as a
-       figure of every shifter at tt and ss waits for its bench (bench:driver_min in
-       signoff/pending).
+       the smallest driver at ss for its best points (section 15.7). The bench scc1_driver,
+       dcvs1_driver and kit_lsbuf_driver bisect driver_min_um of every shifter at tt and ss
+       on the extracted netlists (datasheet section 14.5).
    * - R3
      - high
      - A nine-step bisection that never simulates its ends reports a cell that fails
        everywhere as 1.0 V, and counts a simulator error as a result.
      - Both ends simulated first, steps decided by output levels, an error stops the search.
-     - Release 2: unit tests with stub thresholds at 1.2 V, 0.05 V and 0.6 V and a stub that
-       errors at step four, and a 10 mV sweep as the second simulation.
+     - src/safesize/bisection.py, run by signoff as the benches scc1_vmin, dcvs1_vmin and
+       kit_lsbuf_vmin and the three driver benches (datasheet section 14.5).
+       tests/test_bisection.py runs the search on thresholds at 1.2 V, 0.6 V and 0.05 V and
+       with an error at the fourth run, and the bench command on a stub simulator with the
+       same thresholds, an error in its fourth run folder, an output held at 0 V and a garbled
+       waveform. tests/test_bisection_proof.py compares vddl_min_v of the kit's shifter at tt
+       with a 10 mV sweep, and driver_min_um of lsup_scc_1 at tt with ten widths
+       (datasheet section 14.6).
    * - R4
      - high
      - Sizing workers share output paths and one fixed CDL, so one point's netlist overwrites

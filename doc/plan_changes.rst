@@ -158,7 +158,8 @@ and the energy into A is not added again.
 
 The bisection for driver_min_um first simulates both ends, a driver NMOS of 0.42 um (which
 must fail) and of 64 um (which must pass), with the PMOS twice as wide and both 0.35 um long
-like the stated driver, and then runs eight steps on a logarithmic scale.
+like the stated driver, and then runs nine steps on a logarithmic scale, as the VDDL
+bisection does on a linear one. Both searches run on the cell's driven deck.
 
 3.4 Re-simulation of the picked point (section 7)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

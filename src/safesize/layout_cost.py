@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from safesize import runs
 from safesize import study
 
 CONFIG      = Path("signoff/safesize.toml")
@@ -756,7 +757,7 @@ def simulate_node(netlist, net, corner, state, folder, library=MODELS):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "node.sp").write_text(node_deck(netlist, net, corner, state, library))
-    study.batch(folder, "node.sp", CostError)
+    runs.batch(folder, "node.sp", CostError)
 
     point = read_raw(folder / "op.raw")
     volts = {name[2:-1]: value for name, value in point.items() if name.startswith("v(")}

@@ -8,7 +8,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -20,8 +19,10 @@ import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 from scipy.stats import qmc
 
+from safesize import bisection
 from safesize import drawable
 from safesize import figures as fig
+from safesize import runs
 from safesize import statements
 
 READINGS    = Path("benches/scc_readings.cdl")
@@ -168,10 +169,6 @@ MC_PARAMS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_
 
 # Inner nodes written beside the deck's own wave.txt, for the study's grades
 INNER = ("r", "l", "rt", "lt", "hr", "hl")
-
-# ngspice output that stops a run as an error
-SIM_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
-                       r"no such vector|singular matrix", re.I | re.M)
 
 FIGURES = ("delay_rise_ns", "delay_fall_ns", "out_low_v", "out_high_v", "power_total_nw",
            "power_static_pw", "pdp_fj", "driver_power_nw", "y_margin_v", "r_low_v", "r_high_v",
@@ -350,28 +347,11 @@ def simulate(folder, reading, sizes, corner, source, driver_um=None, probe=False
     (folder / "cells.spice").write_text(netlist)
     vectors = statements.probe_vectors(netlist) if probe else None
     (folder / "run.sp").write_text(run_deck(DECKS[source], corner, driver_um, vectors))
-    batch(folder, "run.sp", StudyError)
+    runs.batch(folder, "run.sp", StudyError)
     figures = read_run(folder, limits)
     if probe:
         figures["items"] = check_run(netlist, folder)
     return figures
-
-
-def batch(folder, deck, error=None):
-    """ngspice on one deck in its folder, its log kept beside it; error is raised on a run
-    that fails or whose log reports an error."""
-    error = error or StudyError
-    if shutil.which("ngspice") is None:
-        raise error("ngspice is not on PATH")
-    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (Path(folder) / f"{Path(deck).stem}.log").write_text(log)
-    if run.returncode != 0:
-        raise error(f"{folder}: ngspice exited with {run.returncode}")
-    found = SIM_ERROR.search(log)
-    if found:
-        raise error(f"{folder}: ngspice said '{found.group(0).strip()}'")
-    return log
 
 
 def tidy(folder):
@@ -663,28 +643,21 @@ def number_text(value):
 def bisect_driver(passes, ends=DRIVER_ENDS, steps=DRIVER_STEPS):
     """Smallest driver width that passes, by geometric bisection between ends.
 
-    passes(um) returns True or False, or raises StudyError. Both ends are
-    simulated first: the low end must fail and the high end pass, else the
-    answer is 'not found'. A StudyError stops the search as 'error'.
+    passes(um) returns True or False, or raises StudyError, which stops the
+    search as 'error' (bisection.bisect, which simulates both ends first).
     """
-    low, high = ends
-    trace = []
-    try:
-        for um in (low, high):
-            trace.append((um, passes(um)))
-        if trace[0][1] or not trace[1][1]:
-            return {"status": "not found", "um": None, "trace": trace}
-        for _ in range(steps):
-            middle = round(math.sqrt(low * high), 3)
-            result = passes(middle)
-            trace.append((middle, result))
-            if result:
-                high = middle
-            else:
-                low = middle
-    except StudyError as error:
-        return {"status": "error", "um": None, "trace": trace, "error": str(error)}
-    return {"status": "found", "um": high, "trace": trace}
+    def judged(um):
+        try:
+            return passes(um), ""
+        except StudyError as error:
+            raise bisection.SearchError(str(error)) from None
+
+    found = bisection.bisect(judged, ends, steps, geometric=True, digits=3)
+    out = {"status": found["status"], "um": found["value"],
+           "trace": [(um, passed) for um, passed, _ in found["trace"]]}
+    if found["status"] == "error":
+        out["error"] = found["reason"]
+    return out
 
 
 def driver_search(reading, sizes, folder, limits):

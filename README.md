@@ -17,7 +17,7 @@ On a fresh machine, from the project's root:
 | Command     | What it does                                                                          |
 |-------------|---------------------------------------------------------------------------------------|
 | `make`      | sets up `.venv`, draws every cell into `build/gds` and `build/lef`, prints each cell's sites, width and area beside the area of the kit's hd cell of the same function, then runs `safesize check` on every cell and abutted pair and prints its summary |
-| `make test` | runs pytest, the build, `safesize check`, `make block` and the checker on the routed block, `signoff run signoff/safesize.toml` and `make fault-proof`, then prints `signoff/pending` |
+| `make test` | runs pytest, the build, `safesize check`, `make block` and the checker on the routed block, `signoff run signoff/safesize.toml`, the shifter comparison and `make fault-proof`, then prints `signoff/pending` |
 
 The other targets are given in the table below. CI runs `make setup` and `make test`, and the
 last column says which targets `make test` runs on the way.
@@ -35,6 +35,8 @@ last column says which targets `make test` runs on the way.
 | `make signoff`            | `signoff run signoff/safesize.toml`, then `signoff/pending`                    | no, `make test` runs `signoff run` itself |
 | `make fault-proof`        | each planted DFM fault in a copy of the project, judged by signoff and `make check` | yes |
 | `make bench-proof`        | the shifter benches' figures against a second reading of the same runs, then the numbers | its tests, in `make pytest` |
+| `make bisection-proof`    | vddl_min_v of the kit's shifter against a 10 mV sweep and driver_min_um of `lsup_scc_1` against ten widths, at tt, then the numbers | its tests, in `make pytest` |
+| `make compare`            | the shifters beside the kit's shifter (area, lowest VDDL, smallest driver, delay and power at 0.4 V) from the last signoff run, into `doc/shifter_compare.csv` | `make test` prints it into `build/compare` |
 | `make pictures`           | a PNG of every cell and of the routed block in `build/pictures`, drawn with the KLayout module | no |
 | `make datasheet-pictures` | the pictures of `lsup_scc_1` and the block, and small pictures of every cell, into `doc/figures` | no |
 | `make dcvs-sweep`         | the schematic VDDL sweep of the DCVS at tt and ss                              | no    |
