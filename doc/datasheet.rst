@@ -863,7 +863,10 @@ kit_lsbuf_driver    kit shifter   driver_min_um    scc1_out_low and scc1_out_hig
 
 Every run of a search is the cell's driven deck (section 14.1) behind signoff's header and the
 extracted netlist, with VDDL or the driver width set for that step. VDDL sets the cell's low
-supply and the driver's together. The search first simulates both ends, 0.1 V and 1.8 V for
+supply and the driver's together. The runs step at 0.5 ns at most instead of the deck's
+0.25 ns, which takes about 40% less time and is checked against 0.25 ns in section 14.6. A
+1 ns step is not used, because at 1.8 V the interpolated output of the kit shifter's schematic
+then crosses VDDH/2 before A does, and its high end fails. The search first simulates both ends, 0.1 V and 1.8 V for
 VDDL, or 0.42 um and 64 um for the driver. The low end must fail and the high end must pass,
 else the figure is not found. Nine steps follow, halving the bracket of VDDL (3.3 mV at the
 end) or, on a geometric scale, of the width (1% at the end). A run passes when the output
@@ -906,6 +909,9 @@ scc1_driver        1.597 um        ten widths from 0.42 um to 64 um,      betwee
 =================  ==============  =====================================  ===================
 
 The sweep's widths are 1.75 times apart, so a factor of 2 in the bisected width can not pass.
+Both ends of each final bracket, the last failing value and the figure, were also run at the
+benches' 0.25 ns step, and gave the same verdicts: 0.8504 V fails and 0.8537 V passes for the
+kit's shifter, and 1.581 um fails and 1.597 um passes for lsup_scc_1.
 
 14.7 The shifters beside the kit's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -124,6 +124,22 @@ def test_the_driver_step_replaces_the_deck_value(tmp_path):
     assert ".param driver_um = 4\n" not in text
 
 
+def test_the_search_steps_at_half_a_ns_and_the_bench_step_can_be_asked_for(tmp_path):
+    text = bisection.run_deck(DECK, header(tmp_path), "cells.spice", "vddl", 0.3)
+    assert "\ntran 0.1n 3u 0 0.5n\n" in text and "0.25n" not in text
+    text = bisection.run_deck(DECK, header(tmp_path), "cells.spice", "vddl", 0.3,
+                              max_step=bisection.BENCH_STEP)
+    assert "\ntran 0.1n 3u 0 0.25n\n" in text
+
+
+@pytest.mark.parametrize("lines", [["tran 0.1n 3u"], ["tran 0.1n 3u 0 0.25n", "tran 0.1n 3u 0 0.25n"], []])
+def test_a_deck_without_one_tran_line_and_its_step_fails(tmp_path, lines):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param driver_um = 4\n" + "\n".join(lines) + "\n.end\n")
+    with pytest.raises(bisection.SearchError, match="not one tran line"):
+        bisection.run_deck(deck, header(tmp_path), "cells.spice", "driver", 4)
+
+
 def test_a_header_without_vddl_fails(tmp_path):
     with pytest.raises(bisection.SearchError, match="0 .param vddl lines"):
         bisection.run_deck(DECK, header(tmp_path, [".param vdd=1.8"]), "cells.spice", "vddl", 0.3)

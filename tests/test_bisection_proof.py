@@ -37,6 +37,7 @@ BENCHES = {
 }
 
 FIGURE_LINE = re.compile(r"^(vddl_min_v|driver_min_um) = ([-+0-9.eE]+)$", re.M)
+RUN_LINE    = re.compile(r"^bisection: (?:end|step \d+)\s+([0-9.]+) (?:V|um)\s+(pass|fail)", re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -59,13 +60,20 @@ def bisected(bench):
     log = folder / "command.log"
     if run.returncode != 0 or not log.is_file():
         pytest.fail(f"signoff sim {bench} exited with {run.returncode}:\n{run.stdout}{run.stderr}")
-    found = FIGURE_LINE.findall(log.read_text())
+    text = log.read_text()
+    found = FIGURE_LINE.findall(text)
     if len(found) != 1:
         pytest.fail(f"{log} holds {len(found)} bisected figures, not one")
-    return float(found[0][1]), folder, base / "spice"
+    value = float(found[0][1])
+    failing = [float(number) for number, verdict in RUN_LINE.findall(text)
+               if verdict == "fail" and float(number) < value]
+    if not failing:
+        pytest.fail(f"{log} has no failing run below {value}")
+    return value, max(failing), folder, base / "spice"
 
 
-def sweep(bench, kind, values, folder, source, spice, monkeypatch, stop_at_pass):
+def sweep(bench, kind, values, folder, source, spice, monkeypatch, stop_at_pass,
+          max_step=bisection.MAX_STEP):
     """(value, passed) of each run in order, WORKERS at a time, on signoff's header and
     netlist; with stop_at_pass, the sweep ends with the group holding the first pass."""
     deck, rows, inverting = BENCHES[bench]
@@ -73,10 +81,11 @@ def sweep(bench, kind, values, folder, source, spice, monkeypatch, stop_at_pass)
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(spice))
 
     def one(value):
-        run = folder / f"{kind}_{value:g}"
+        run = folder / f"{kind}_{value:g}_{max_step}"
         run.mkdir(parents=True)
         (run / "run.sp").write_text(bisection.run_deck(ROOT / deck, source / "header.spice",
-                                                       source / "cells.spice", kind, value))
+                                                       source / "cells.spice", kind, value,
+                                                       max_step))
         runs.batch(run, "run.sp", bisection.SearchError)
         return value, bisection.judge(run, limits, inverting)[0]
 
@@ -104,8 +113,18 @@ def record(lines):
 # Proofs
 # ----------------------------------------------------------------------------
 
+def bench_step(bench, kind, bracket, folder, source, spice, monkeypatch):
+    """Verdicts of the bracket's ends, the last failing and the found value, at the benches'
+    0.25 ns step."""
+    done = sweep(bench, kind, list(bracket), folder, source, spice, monkeypatch,
+                 stop_at_pass=False, max_step=bisection.BENCH_STEP)
+    record([f"{bench} tt  at {bisection.BENCH_STEP}: " +
+            " ".join(f"{value:g}:{'pass' if passed else 'fail'}" for value, passed in done)])
+    return [passed for _, passed in done]
+
+
 def test_kit_vddl_min_agrees_with_a_10_mv_sweep_at_tt(tmp_path, monkeypatch):
-    value, source, spice = bisected("kit_lsbuf_vmin")
+    value, below, source, spice = bisected("kit_lsbuf_vmin")
     done = sweep("kit_lsbuf_vmin", "vddl", VDDL_SWEEP, tmp_path, source, spice, monkeypatch,
                  stop_at_pass=True)
     passing = [volts for volts, passed in done if passed]
@@ -114,10 +133,12 @@ def test_kit_vddl_min_agrees_with_a_10_mv_sweep_at_tt(tmp_path, monkeypatch):
     record([f"kit_lsbuf_vmin tt  bisection {value:.4f} V  first passing of the 10 mV sweep "
             f"{first:.2f} V  runs {len(done)}"])
     assert first - VDDL_STEP < value <= first + VDDL_BRACKET
+    assert bench_step("kit_lsbuf_vmin", "vddl", (below, value), tmp_path, source, spice,
+                      monkeypatch) == [False, True]
 
 
 def test_scc1_driver_min_agrees_with_a_sweep_of_ten_widths_at_tt(tmp_path, monkeypatch):
-    value, source, spice = bisected("scc1_driver")
+    value, below, source, spice = bisected("scc1_driver")
     done = sweep("scc1_driver", "driver", DRIVER_SWEEP, tmp_path, source, spice, monkeypatch,
                  stop_at_pass=False)
     flags = [passed for _, passed in done]
@@ -129,6 +150,8 @@ def test_scc1_driver_min_agrees_with_a_sweep_of_ten_widths_at_tt(tmp_path, monke
     assert all(flags[first:]), "a width above the first passing one fails"
     assert first > 0, "the smallest width passes"
     assert DRIVER_SWEEP[first - 1] < value <= DRIVER_SWEEP[first] * DRIVER_BRACKET
+    assert bench_step("scc1_driver", "driver", (below, value), tmp_path, source, spice,
+                      monkeypatch) == [False, True]
 
 
 def test_the_sweeps_span_the_bisection_ends():

@@ -23,6 +23,12 @@ DRIVER_ENDS = (0.42, 64.0)
 STEPS       = 9
 DIGITS      = {"vddl": 4, "driver": 3}
 
+# The benches step at 0.25 ns at most, and a run of the search at 0.5 ns, which takes about
+# 40% less time. At 1 ns the kit shifter's schematic puts its output's crossing before A's at
+# 1.8 V, and so fails the high end. The proofs run the bracket's ends again at 0.25 ns.
+MAX_STEP   = "0.5n"
+BENCH_STEP = "0.25n"
+
 FIGURES = {"vddl": "vddl_min_v", "driver": "driver_min_um"}
 UNITS   = {"vddl": "V", "driver": "um"}
 
@@ -95,9 +101,9 @@ def level_limits(rows, path=LIMITS):
     return float(by_name[low_row]["max"]), float(by_name[high_row]["min"])
 
 
-def run_deck(deck_path, header, netlist, kind, value):
+def run_deck(deck_path, header, netlist, kind, value, max_step=MAX_STEP):
     """The driven deck behind signoff's header and the cell's netlist, with VDDL or the
-    driver width set to value."""
+    driver width set to value and the transient's maximum step set to max_step."""
     for path in (header, deck_path):
         if not Path(path).is_file():
             raise SearchError(f"{path}: no such file")
@@ -119,6 +125,10 @@ def run_deck(deck_path, header, netlist, kind, value):
     if count != 1:
         name = "vddl" if kind == "vddl" else "driver_um"
         raise SearchError(f"{where}: {count} .param {name} lines, not one")
+    steps = [index for index, line in enumerate(deck_lines) if line.startswith("tran ")]
+    if len(steps) != 1 or len(deck_lines[steps[0]].split()) != 5:
+        raise SearchError(f"{deck_path}: not one tran line with a maximum step")
+    deck_lines[steps[0]] = " ".join(deck_lines[steps[0]].split()[:4] + [max_step])
     title = [f"* {kind} step at {value:g} {UNITS[kind]}"]
     return "\n".join(title + header_lines + [f".include {netlist}"] + deck_lines) + "\n"
 
