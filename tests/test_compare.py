@@ -4,6 +4,7 @@
 
 import pytest
 
+from safesize import bisection
 from safesize import compare
 
 TT, SS = "tt_027C_1v80", "ss_027C_1v80"
@@ -108,11 +109,11 @@ def test_a_missing_edge_gives_no_worst_delay():
 ])
 def test_levels_just_inside_and_past_each_limit(low, high, expected):
     figures = {"out_low_v": low, "out_high_v": high}
-    assert compare.converts(figures, (0.18, 1.62)) is expected
+    assert bisection.meets_levels(figures, (0.18, 1.62)) is expected
 
 
 def test_one_missing_level_does_not_convert():
-    assert not compare.converts({"out_low_v": 0.0}, (0.18, 1.62))
+    assert not bisection.meets_levels({"out_low_v": 0.0}, (0.18, 1.62))
 
 
 # ----------------------------------------------------------------------------

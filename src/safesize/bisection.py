@@ -137,19 +137,24 @@ def run_deck(deck_path, header, netlist, kind, value, max_step=MAX_STEP):
 # One step
 # ----------------------------------------------------------------------------
 
+def meets_levels(figures, limits):
+    """Both levels printed and within the limits (highest low, lowest high)."""
+    most_low, least_high = limits
+    return bool("out_low_v" in figures and "out_high_v" in figures
+                and figures["out_low_v"] <= most_low and figures["out_high_v"] >= least_high)
+
+
 def judge(folder, limits, inverting=True):
-    """(passed, note) of a finished run: both levels printed and within the limits."""
+    """(passed, note) of a finished run, by meets_levels."""
     try:
         wave = fig.read_wave(Path(folder) / "wave.txt")
         figures = fig.shifter_figures(wave, inverting=inverting)
     except fig.FigureError as error:
         raise SearchError(str(error)) from None
-    most_low, least_high = limits
     if "out_low_v" not in figures or "out_high_v" not in figures:
         return False, "no crossing in some half-period"
     low, high = float(figures["out_low_v"]), float(figures["out_high_v"])
-    passed = bool(low <= most_low and high >= least_high)
-    return passed, f"out_low {low:.4f} V, out_high {high:.4f} V"
+    return meets_levels(figures, limits), f"out_low {low:.4f} V, out_high {high:.4f} V"
 
 
 def stepper(kind, deck, header, netlist, folder, limits, inverting=True):

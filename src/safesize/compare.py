@@ -78,13 +78,6 @@ def worst_delay(figures):
     return max(delays) if len(delays) == 2 else None
 
 
-def converts(figures, limits):
-    """Both levels printed and within the limits (highest low, lowest high)."""
-    most_low, least_high = limits
-    return ("out_low_v" in figures and "out_high_v" in figures
-            and figures["out_low_v"] <= most_low and figures["out_high_v"] >= least_high)
-
-
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
@@ -104,7 +97,7 @@ def rows(runs=RUNS, limits_path=bisection.LIMITS, hd_lef=None, shifters=SHIFTERS
             raise CompareError(str(error)) from None
         for corner in corners:
             figures = read_figures(runs / bench / corner / "post.log")
-            good = converts(figures, limits)
+            good = bisection.meets_levels(figures, limits)
             out.append({
                 "cell": cell, "corner": corner, "area_um2": round(width * height, 4),
                 "vddl_min_v": bisected(runs / f"{bench}_vmin" / corner / "command.log", "vddl_min_v"),
