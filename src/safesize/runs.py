@@ -2,10 +2,26 @@
 # runs.py   ngspice runs in their own folders
 # ----------------------------------------------------------------------------
 
+import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+# The corner's model files, in the order that signoff writes them
+MODEL_FILES = (
+    "continuous/parameters_fet_{corner}.spice", "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+    "continuous/models_fet.spice", "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice", "corners/{corner}.spice",
+    "corners/{corner}/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+)
+MC_PARAMS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
+             "mismatch_factor=1")
 
 # ngspice output that stops a run as an error
 SIM_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
@@ -14,6 +30,17 @@ SIM_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) ab
 
 class RunError(Exception):
     """An ngspice run that failed or whose log reports an error."""
+
+
+def corner_header(corner, vdd=1.8, vddl=0.4, temp=27, title="run"):
+    """Lines ahead of a deck as signoff assembles them: the corner's model includes, seed,
+    temperature, vdd and vddl."""
+    root = PDK_ROOT / "sky130A/libs.tech/combined"
+    head = [f"* {title} at {corner}, {vdd} V, {temp} C"]
+    head += [f".param {param}" for param in MC_PARAMS]
+    head += [f".include {root / name.format(corner=corner)}" for name in MODEL_FILES]
+    head += [".option seed=1", f".temp {temp}", f".param vdd={vdd}", f".param vddl={vddl}"]
+    return head
 
 
 def batch(folder, deck, error=RunError):

@@ -33,7 +33,6 @@ SUMMARY     = Path("doc/scc_study.csv")
 SEARCHED    = Path("doc/scc_search.csv")
 ITEMS_TABLE = Path("doc/scc_items.csv")
 PLOT        = Path("doc/figures/scc_study.png")
-PDK_ROOT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL        = "lsup_scc_1"
 
 CORNERS  = ("tt", "ss")
@@ -154,19 +153,6 @@ VARIANT = ("scc_r41", {"wn1": 1.56, "ln1": 0.375, "wn2": 4.72, "ln2": 0.73, "wp1
                        "wp78": 0.47, "lp78": 0.19, "wno": 0.565, "lno": 0.15, "wpo": 0.93,
                        "lpo": 0.15})
 
-# The corner's model files, in the order that signoff writes them
-MODEL_FILES = (
-    "continuous/parameters_fet_{corner}.spice", "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-    "continuous/models_fet.spice", "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice", "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice", "corners/{corner}.spice",
-    "corners/{corner}/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
-MC_PARAMS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
-             "mismatch_factor=1")
-
 # Inner nodes written beside the deck's own wave.txt, for the study's grades
 INNER = ("r", "l", "rt", "lt", "hr", "hl")
 
@@ -239,12 +225,7 @@ def run_deck(deck_path, corner, driver_um=None, probe=None):
     study adds its maximum step, the inner nodes and, for a probed run, the vectors of the
     statement check (probe, a list) in probe.txt."""
     lines = Path(deck_path).read_text().split("\n")[1:]
-    head = [f"* study run at {corner}, {VDD} V, {TEMP} C"]
-    head += [f".param {param}" for param in MC_PARAMS]
-    root = PDK_ROOT / "sky130A/libs.tech/combined"
-    head += [f".include {root / name.format(corner=corner)}" for name in MODEL_FILES]
-    head += [".option seed=1", f".temp {TEMP}", f".param vdd={VDD}", f".param vddl={VDDL}",
-             ".include cells.spice"]
+    head = runs.corner_header(corner, VDD, VDDL, TEMP, "study run") + [".include cells.spice"]
     body = []
     steps = 0
     for line in lines:
