@@ -55,3 +55,20 @@ def test_threshold_implant_keeps_off_the_row_edges(relaxed):
     with pytest.raises(mos.DeviceError, match="row edge"):
         mos.draw(Canvas("device", 10, relaxed), "pfet_01v8_hvt", 1.0, levels.hvt_top - 0.895, 0.9, 0.18)
     mos.draw(Canvas("device", 10, relaxed), "nfet_01v8", 1.0, levels.ndiff_bottom, 1.0, 0.18)
+
+
+def test_series_gates_share_uncontacted_diffusion(relaxed):
+    canvas = Canvas("device", 20, relaxed)
+    device = mos.draw(canvas, "pfet_01v8_hvt", 1.0, 2.76, 0.47, 2.0, nf=6, series=3)
+    assert len(device.gates) == 6 and len(device.columns) == 3
+    for left, right in zip(device.gates, device.gates[1:]):
+        gap = right.x0 - left.x1
+        inside = any(column.x0 >= left.x1 and column.x1 <= right.x0 for column in device.columns)
+        assert gap == pytest.approx(mos.column_width(relaxed, False) if inside else relaxed["poly.2"])
+    assert device.diff.width == pytest.approx(mos.length(relaxed, 0.47, 2.0, 6, series=3))
+    assert len(canvas.shapes["LICON1_DRAWING"]) == 3 * 2
+
+
+def test_series_groups_must_divide_the_fingers(relaxed):
+    with pytest.raises(mos.DeviceError, match="in series"):
+        mos.draw(Canvas("device", 20, relaxed), "pfet_01v8_hvt", 1.0, 2.76, 0.47, 2.0, nf=5, series=2)

@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from safesize import pdk, rules, template
+from safesize import mos, pdk, rules, template
 from safesize.canvas import Canvas
 from safesize.cells import lsup_dcvs_1
 
@@ -26,7 +26,7 @@ def test_width_limit_refuses(sites, relaxed):
 
 def test_generator_refuses_a_dcvs_over_the_limit(relaxed):
     pull_down = ("nfet_01v8_lvt", 1.63, 0.35, 14)
-    with pytest.raises(template.WidthError, match="52-site"):
+    with pytest.raises(mos.DeviceError, match="52-site"):
         lsup_dcvs_1.build(relaxed, {"MN1": pull_down, "MN2": pull_down})
 
 

@@ -32,8 +32,9 @@ class Device:
     nf:      int
     diff:    Box
     gates:   list = field(default_factory=list)    # gate poly, end caps included
-    columns: list = field(default_factory=list)    # li1 strip of each source or drain
+    columns: list = field(default_factory=list)    # li1 strip of each contacted source or drain
     stacked: bool = True
+    series:  int  = 1                              # gates between two contacted columns
 
 
 def column_width(rules, stacked):
@@ -46,16 +47,19 @@ def stacks(rules, w):
     return w + 1e-9 >= 2 * rules["licon.5c"] + 2 * rules["licon.1"] + rules["licon.2"]
 
 
-def length(rules, w, l, nf):
+def length(rules, w, l, nf, series=1):
     """Drawn length of the diffusion along x."""
-    return snap(nf * l + (nf + 1) * column_width(rules, stacks(rules, w)))
+    groups = nf // series
+    return snap(nf * l + (groups + 1) * column_width(rules, stacks(rules, w)) + (nf - groups) * rules["poly.2"])
 
 
-def draw(canvas, model, x, y, w, l, nf=1, li_low=None, li_high=None):
+def draw(canvas, model, x, y, w, l, nf=1, li_low=None, li_high=None, series=1):
     """Draw a device with its diffusion's lower left corner at (x, y).
 
     li_low and li_high bound the li1 strips of the columns, so that they keep
     their spacing from rails and contact pads that the cell places nearby.
+    With series above one, the gates stand in groups of that many between the
+    contacted columns, a poly spacing apart on uncontacted diffusion.
     """
     r = canvas.rules
     if model not in MODELS:
@@ -66,16 +70,20 @@ def draw(canvas, model, x, y, w, l, nf=1, li_low=None, li_high=None):
         raise DeviceError(f"{model}: length {l} is under the least gate length")
     if nf < 1 or int(nf) != nf:
         raise DeviceError(f"{model}: {nf} fingers")
+    if series < 1 or int(series) != series or nf % series:
+        raise DeviceError(f"{model}: {nf} fingers do not form groups of {series} in series")
 
     stacked = stacks(r, w)
     column = column_width(r, stacked)
+    gap = r["poly.2"]
     cut, space = r["licon.1"], r["licon.2"]
-    diff = canvas.rect("DIFF_DRAWING", x, y, x + length(r, w, l, nf), y + w)
-    device = Device(model, w, l, nf, diff, stacked=stacked)
+    diff = canvas.rect("DIFF_DRAWING", x, y, x + length(r, w, l, nf, series), y + w)
+    device = Device(model, w, l, nf, diff, stacked=stacked, series=series)
 
     # gates
     for finger in range(nf):
-        gx = x + column + finger * (l + column)
+        inner = finger - finger // series
+        gx = x + column + finger * l + (finger // series) * column + inner * gap
         device.gates.append(canvas.rect("POLY_DRAWING", gx, y - r["poly.8"], gx + l, y + w + r["poly.8"]))
 
     # source and drain columns, with contacts kept inside the li1 bounds
@@ -87,8 +95,9 @@ def draw(canvas, model, x, y, w, l, nf=1, li_low=None, li_high=None):
         high = min(high, li_high - r["li.5"])
     pair = 2 * r["ct.1"] + r["ct.2"] + 2 * r["ct.4"]
     side = max(r["ct.4"], (pair - 2 * cut - space) / 2)
-    for index in range(nf + 1):
-        cx = snap(x + column / 2 + index * (l + column))
+    pitch = series * l + (series - 1) * gap + column
+    for index in range(nf // series + 1):
+        cx = snap(x + column / 2 + index * pitch)
         if stacked:
             count = int((high - low + space) / (cut + space) + 1e-6)
             if count < 2:

@@ -125,12 +125,12 @@ def schematic_sizes(source=SCHEMATIC):
 # ----------------------------------------------------------------------------
 
 CONFIG = """\
-# Written by safesize.vectors (make scc-vectors-lvs) for vector {number}
+# Written by {writer} for {what}
 include = "{limits}"
-name = "vector{number:02d}"
+name = "{name}"
 
 [library]
-cells     = ["lsup_scc_1"]
+cells     = ["{cell}"]
 layout    = "{folder}/{{cell}}.gds"
 schematic = "{folder}/{{cell}}.cdl"
 lef       = ["{folder}/{{cell}}.lef", "lef/safesize_site.lef"]
@@ -146,37 +146,48 @@ lef       = ["lef/{{cell}}.lef", "lef/safesize_site.lef"]
 """
 
 
-def draw(number, sizes, out=OUT):
-    """GDS, LEF, schematic and signoff configuration of one vector, under out/vNN."""
-    folder = out / f"v{number:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk.activate()
-    gds = folder / "lsup_scc_1.gds"
+def write_cell(folder, module, component, schematic_text, name, writer, what):
+    """GDS, LEF, schematic and signoff configuration of a cell drawn at sizes of its own.
 
-    # The cell function names a cell of its own sizes by their digest, and
-    # signoff takes the cell by its library name.
-    lsup_scc_1.lsup_scc_1(sizes).write_gds(gds, with_metadata=False)
+    The cell function names a cell of its own sizes by their digest, and
+    signoff takes the cell by its library name, so the top cell is renamed.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"{module.NAME}.gds"
+    component.write_gds(gds, with_metadata=False)
     layout = kdb.Layout()
     layout.read(str(gds))
-    layout.top_cell().name = lsup_scc_1.NAME
+    layout.top_cell().name = module.NAME
     layout.write(str(gds))
-    lef.write_cell(gds, lsup_scc_1.NAME, lsup_scc_1.PORTS, lsup_scc_1.DIRECTIONS, lsup_scc_1.LEF_CLASS,
-                   folder / "lsup_scc_1.lef")
-    (folder / "lsup_scc_1.cdl").write_text(schematic(sizes))
+    lef.write_cell(gds, module.NAME, module.PORTS, module.DIRECTIONS, module.LEF_CLASS,
+                   folder / f"{module.NAME}.lef")
+    (folder / f"{module.NAME}.cdl").write_text(schematic_text)
     config = folder / "signoff.toml"
-    config.write_text(CONFIG.format(number=number, limits=LIMITS, folder=folder))
+    config.write_text(CONFIG.format(writer=writer, what=what, limits=LIMITS, name=name, cell=module.NAME,
+                                    folder=folder))
     return config
+
+
+def run_signoff(configs, signoff="signoff"):
+    """signoff drc and lvs on each (label, configuration); the first failing exit status, else 0."""
+    status = 0
+    for label, config in configs:
+        print(f"== {label}: {config}", flush=True)
+        code = subprocess.call([signoff, "run", str(config), "--only", "drc,lvs", "-v"])
+        status = status or code
+    return status
+
+
+def draw(number, sizes, out=OUT):
+    """GDS, LEF, schematic and signoff configuration of one vector, under out/vNN."""
+    pdk.activate()
+    return write_cell(out / f"v{number:02d}", lsup_scc_1, lsup_scc_1.lsup_scc_1(sizes), schematic(sizes),
+                      f"vector{number:02d}", "safesize.vectors (make scc-vectors-lvs)", f"vector {number}")
 
 
 def sign_off(numbers=LVS_VECTORS, signoff="signoff", table=TABLE, out=OUT):
     vectors = read(table)
-    status = 0
-    for number in numbers:
-        config = draw(number, vectors[number], out)
-        print(f"== vector {number}: {config}", flush=True)
-        code = subprocess.call([signoff, "run", str(config), "--only", "drc,lvs", "-v"])
-        status = status or code
-    return status
+    return run_signoff(((f"vector {number}", draw(number, vectors[number], out)) for number in numbers), signoff)
 
 
 def sites(table=TABLE):
