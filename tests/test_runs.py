@@ -54,3 +54,12 @@ def test_no_ngspice_on_path_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(runs.RunError, match="not on PATH"):
         runs.batch(tmp_path, "run.sp")
+
+
+def test_a_run_starts_from_signoffs_settings(simulator):
+    folder = simulator("done")
+    runs.batch(folder, "run.sp")
+    lines = (folder / ".spiceinit").read_text().splitlines()
+    assert "set ngbehavior=hsa" in lines
+    assert "set num_threads=1" in lines
+    assert "set ng_nomodcheck" in lines

@@ -23,6 +23,12 @@ MODEL_FILES = (
 MC_PARAMS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
              "mismatch_factor=1")
 
+# The settings that signoff's runs start from, written as .spiceinit into every run folder,
+# so that a figure of a study means what it means in signoff: compatibility mode hsa, no
+# model parameter check, one thread.
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+              "set ngbehavior=hsa")
+
 # ngspice output that stops a run as an error
 SIM_ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
                        r"no such vector|singular matrix", re.I | re.M)
@@ -44,10 +50,11 @@ def corner_header(corner, vdd=1.8, vddl=0.4, temp=27, title="run"):
 
 
 def batch(folder, deck, error=RunError):
-    """ngspice on one deck in its folder, its log kept beside it; error is raised on a run
-    that fails or whose log reports an error."""
+    """ngspice on one deck in its folder with signoff's settings, its log kept beside it;
+    error is raised on a run that fails or whose log reports an error."""
     if shutil.which("ngspice") is None:
         raise error("ngspice is not on PATH")
+    (Path(folder) / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (Path(folder) / f"{Path(deck).stem}.log").write_text(log)

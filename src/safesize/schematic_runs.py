@@ -2,6 +2,7 @@
 # schematic_runs.py   a shifter schematic on its driven deck
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 from pathlib import Path
 
@@ -21,8 +22,9 @@ class PointError(Exception):
 # ----------------------------------------------------------------------------
 
 def prepare(folder, netlist, corner):
-    """An empty run folder holding the corner's header and the cell netlist."""
-    folder = Path(folder)
+    """An empty run folder holding the corner's header and the cell netlist, their paths
+    absolute, since ngspice runs inside the folder."""
+    folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -44,14 +46,21 @@ def lowest_vddl(folder, netlist, deck, corner, limits, inverting=True):
     return bisection.bisect(passes, bisection.VDDL_ENDS, digits=bisection.DIGITS["vddl"])
 
 
-def figures_at(folder, netlist, deck, corner, vddl=VDDL, inverting=True, keep=False):
+def figures_at(folder, netlist, deck, corner, vddl=VDDL, inverting=True, keep=False, inner=()):
     """The deck's figures with VDDL at vddl, the static power included, at the benches'
-    maximum step; the waveform is removed afterwards unless keep is set."""
+    maximum step; the waveform is removed afterwards unless keep is set. The cell's nodes
+    named in inner are written to inner.txt."""
     header, cells = prepare(folder, netlist, corner)
     folder = Path(folder)
     try:
-        (folder / "run.sp").write_text(bisection.run_deck(deck, header, cells, "vddl", vddl,
-                                                          bisection.BENCH_STEP))
+        text = bisection.run_deck(deck, header, cells, "vddl", vddl, bisection.BENCH_STEP)
+        if inner:
+            nodes = " ".join(f"v(xdut.{node})" for node in inner)
+            text, count = re.subn(r"^(wrdata wave\.txt .*)$", rf"\1\nwrdata inner.txt {nodes}", text,
+                                  flags=re.M)
+            if count != 1:
+                raise PointError(f"{deck}: not one wrdata wave.txt line")
+        (folder / "run.sp").write_text(text)
         runs.batch(folder, "run.sp", PointError)
         return fig.shifter_figures(fig.read_wave(folder / "wave.txt"),
                                    fig.read_static(folder / "static.txt"), inverting=inverting)
@@ -59,4 +68,5 @@ def figures_at(folder, netlist, deck, corner, vddl=VDDL, inverting=True, keep=Fa
         raise PointError(f"{folder}: {error}") from None
     finally:
         if not keep:
-            (folder / "wave.txt").unlink(missing_ok=True)
+            for name in ("wave.txt", "inner.txt"):
+                (folder / name).unlink(missing_ok=True)
