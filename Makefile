@@ -11,7 +11,7 @@ CONFIG   := signoff/safesize.toml
 # The package runs from src, so that a copy of the project runs its own code.
 SAFESIZE := PYTHONPATH=src $(BIN)/python -m safesize
 
-.PHONY: all setup cells pictures check check-time views test pytest signoff fault-proof dcvs-sweep clean
+.PHONY: all setup cells pictures check check-time views test pytest signoff fault-proof clean
 
 all: cells check
 
@@ -147,13 +147,17 @@ compare: setup
 PDK_ROOT ?= /opt/pdk
 MODELS   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-dcvs-sweep:
-	for corner in tt ss; do \
-	    mkdir -p build/study/$$corner && cd build/study/$$corner && \
-	    echo ".lib $(MODELS) $$corner" > corner.spice && \
-	    ngspice -b ../../../benches/dcvs_vddl_sweep.sp > sweep.out 2>&1; \
-	    grep LEVELS sweep.out > levels.txt; cd ../../..; \
-	done
+# DCVS form study: the lowest working VDDL of each form at tt and ss through the stated
+# driver against its drawn area, the buffered form's waveforms, and the plot, on all cores
+# but one unless DCVS_JOBS gives the count
+DCVS_JOBS ?=
+
+.PHONY: dcvs-forms
+
+dcvs-forms: setup
+	PYTHONPATH=src $(BIN)/python -m safesize.dcvs_forms map $(if $(DCVS_JOBS),--jobs $(DCVS_JOBS))
+	PYTHONPATH=src $(BIN)/python -m safesize.dcvs_forms cause
+	PYTHONPATH=src $(BIN)/python -m safesize.dcvs_forms plot
 
 # Device choice of the support cells, both corners at once, one thread each
 DEVICE_CORNERS := tt ss
@@ -168,6 +172,15 @@ device-choice:
 	      ngspice -b ../../../../benches/support_devices.sp > bench.out 2>&1 ) & \
 	done; wait
 	$(PYTHON) benches/device_figures.py build/study/devices $(DEVICE_CORNERS)
+
+# Device flavour study of both shifters: each role on every flavour of its polarity at tt and
+# ss, one ngspice thread a run, on all cores but one unless FLAVOUR_JOBS gives the count
+FLAVOUR_JOBS ?=
+
+.PHONY: device-flavours
+
+device-flavours: setup
+	PYTHONPATH=src $(BIN)/python -m safesize.device_study $(if $(FLAVOUR_JOBS),--jobs $(FLAVOUR_JOBS))
 
 # Readings of the SCC topology study, written from their generator
 .PHONY: scc-readings
@@ -208,6 +221,13 @@ scc-vectors: setup
 
 scc-vectors-lvs: cells
 	PYTHONPATH=src $(BIN)/python -m safesize.vectors lvs --signoff "$(SIGNOFF)"
+
+# Two forms of the lsup_dcvs_1 generator, each with its schematic written from the topology,
+# through signoff drc and lvs
+.PHONY: dcvs-forms-lvs
+
+dcvs-forms-lvs: cells
+	PYTHONPATH=src $(BIN)/python -m safesize.dcvs_layouts --signoff "$(SIGNOFF)"
 
 clean:
 	rm -rf build

@@ -179,9 +179,12 @@ shows it, where the part exists.
      - The DCVS can not meet its binding rows inside the width limit, and the plan accepted
        the shortfall.
      - Held. On the schematic, the first-cut lsup_dcvs_1 at 52 sites converts from 0.46 V at
-       tt and 0.49 V at ss (``make dcvs-sweep``), and not at 0.4 V at either corner.
-     - The exit is withdrawn (plan change 2.3). The rows stay in signoff/pending, and the form
-       is chosen on the driven deck before the layout is redrawn (study:dcvs_form).
+       tt and 0.49 V at ss (a sweep with an ideal source, since replaced by ``make
+       dcvs-forms``), and not at 0.4 V at either corner.
+     - The exit is withdrawn (plan change 2.3). The DCVS form study judged 541 forms on the
+       driven deck and found none that meets the rows at ss, within a row or wider.
+       lsup_dcvs_1 is the drawn form with the lowest working VDDL at ss, and the rows stay in
+       signoff/pending with the study's table as reason (datasheet sections 11.5 to 11.7).
    * - S4
      - The VDDL island cut the row's n-well, leaving a VDDH well served from one end or not
        at all.
@@ -214,15 +217,16 @@ block. The findings are listed below with their answers.
      - Answered by the owner of the locked specification in section 3.1 of the plan (plan
        change 2.3). The rows bind and are never eased, and no release is cut while a row
        stands.
-     - signoff/pending, study:dcvs_form.
+     - signoff/pending, the dcvs1 rows.
    * - D2
      - high
      - A DCVS large enough to convert 0.4 V at ss loads A so heavily that the stated
        4 um / 8 um driver does not swing it (A falls only to 0.24 V at ss).
      - Candidate DCVS forms are judged on the driven deck with the stated driver, so the load
-       on A is part of the choice (plan change 2.3). Open until the DCVS form study of
-       release 2.
-     - study:dcvs_form in signoff/pending.
+       on A is part of the choice (plan change 2.3). In the form study the classic forms wider
+       than a row reach 0.4122 V at ss with 20 or 30 pull-down fingers a side and get no
+       better with 40, as the pull-down gates load A and AB.
+     - ``make dcvs-forms`` (doc/dcvs_forms.csv), and the dcvs1 rows in signoff/pending.
    * - D3
      - high
      - The island left the top edge without VDDH well over the input end. Two DCVS cells in
@@ -269,8 +273,10 @@ block. The findings are listed below with their answers.
      - The island height limits the input PMOS, and a small input inverter leaves AB short
        of its levels.
      - The island now holds a 0.80 um input PMOS. A larger input inverter belongs to the
-       choice of the DCVS form.
-     - study:dcvs_form in signoff/pending.
+       choice of the DCVS form. In the form study an inverter of two or three fingers lowers
+       the VDDL by one bisection step in 9 of 99 pairs and in none with 11 pull-down fingers,
+       so lsup_dcvs_1 keeps one finger.
+     - ``make dcvs-forms`` (doc/dcvs_forms.csv, datasheet section 11.5).
    * - D10
      - low
      - A fill_1 one site wide has one mcon a rail.
@@ -393,8 +399,10 @@ below with their answers.
      - low
      - The island limits an input PMOS finger to 0.83 um, and a wider one takes fingers from
        the width budget.
-     - Stated in plan change 2.1; the input inverter is sized with the DCVS form.
-     - study:dcvs_form in signoff/pending.
+     - Stated in plan change 2.1; the input inverter is sized with the DCVS form. The
+       generator grows the island along x for an inverter of several fingers (datasheet
+       section 11.4).
+     - ``make dcvs-forms``, and tests/test_dcvs_layouts.py in ``make test``.
    * - E13
      - low
      - 28 um is not a whole number of sites.
@@ -405,8 +413,10 @@ below with their answers.
      - Two of the DCVS forms that the plan offered break the 52-site limit or the
        single-height template.
      - The owner allows a multi-height form that meets both rows, under its own design review
-       and no wider than the span free in every row it covers (plan change 2.3).
-     - study:dcvs_form in signoff/pending.
+       and no wider than the span free in every row it covers (plan change 2.3). The form
+       study simulated 36 forms wider than a row, and none meets both rows at ss, so no
+       multi-height form is drawn.
+     - ``make dcvs-forms`` (doc/dcvs_forms.csv, datasheet section 11.7).
 
 5 Review of the DCVS Decision
 -----------------------------

@@ -39,14 +39,16 @@ last column says which targets `make test` runs on the way.
 | `make compare`            | the shifters beside the kit's shifter (area, lowest VDDL, smallest driver, delay and power at 0.4 V) from the last signoff run, into `doc/shifter_compare.csv` | `make test` prints it into `build/compare` |
 | `make pictures`           | a PNG of every cell and of the routed block in `build/pictures`, drawn with the KLayout module | no |
 | `make datasheet-pictures` | the pictures of `lsup_scc_1` and the block, and small pictures of every cell, into `doc/figures` | no |
-| `make dcvs-sweep`         | the schematic VDDL sweep of the DCVS at tt and ss                              | no    |
 | `make device-choice`      | the device comparison of the support cells at tt and ss                        | no    |
+| `make dcvs-forms`        | the DCVS form study on all cores but one: the lowest working VDDL at tt and ss of 541 forms of `lsup_dcvs_1` through the stated driver against their drawn area, into `doc/dcvs_forms.csv`; the buffered form's waveforms and events (`doc/dcvs_buffered.csv`), and the plot `doc/figures/dcvs_forms.png` | no |
+| `make device-flavours`    | each role of both shifters on every device flavour of its polarity at tt and ss: lowest VDDL, delay, power and static power, into `doc/device_flavours.csv`, with its run count and wall time | no |
 | `make scc-readings`       | writes the 192 readings of the SCC in `benches/scc_readings.cdl` from `src/safesize/readings.py` | no |
 | `make scc-study`          | the SCC topology study of `lsup_scc_1` on all cores but one: Latin-hypercube searches of every reading and differential evolution of the readings that keep the paper's stated states, at points that can be drawn in 52 sites, with its run count and wall time | no |
 | `make scc-plot`           | the study's figure, `doc/figures/scc_study.png`                                | no    |
 | `make scc-layout`         | scc1 and scc1_paper on the extracted `lsup_scc_1` against its schematic in `doc/scc_layout.csv`, and the capacitance of its node R simulated against a hand sum in `doc/scc_node_r.csv` and, on the schematic, `doc/scc_node_r_schematic.csv` | no |
 | `make scc-vectors`        | writes the ten test size vectors of the `lsup_scc_1` generator in `tests/cases/lsup_scc_1/vectors.csv` and prints each one's sites | no |
 | `make scc-vectors-lvs`    | vectors 1 and 2 drawn with a schematic of their own sizes and run through signoff's drc and lvs | no |
+| `make dcvs-forms-lvs`     | two forms of the `lsup_dcvs_1` generator (classic with series pull-ups and two-finger inverters, buffered) drawn with their schematics from `dcvs_forms.netlist` and run through signoff's drc and lvs | no |
 | `make clean`              | removes `build`                                                                | no    |
 
 The command line runs as `python -m safesize` from `src` (the Makefile sets this up), or as
