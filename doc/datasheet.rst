@@ -28,8 +28,9 @@ lsup_scc_1     Y = !A, A on VDDL           VDDL, VPWR, VGND     43       19.78  
 =============  ==========================  ===================  =======  =========  ==========
 
 The widths and areas are those that ``make`` prints, taken from the drawn outline. Area is the
-LEF width times the LEF height. The first-cut lsup_dcvs_1 does not convert VDDL = 0.4 V at tt
-or at ss, so it does not meet the specification (section 11.4). The project's checker judges
+LEF width times the LEF height. lsup_dcvs_1 is the DCVS form with the lowest working VDDL at
+ss that fits 52 sites, and no DCVS that was tried converts VDDL = 0.4 V at ss through the stated
+driver, so it does not meet the specification (section 11.7). The project's checker judges
 the relaxed rules and the two cuts on every cell and every abutted pair (section 13). The SCC
 level shifter lsup_scc_1 is the point chosen by the topology study of section 15 among those
 that keep the paper's stated device states and can be drawn in 52 sites, drawn from its size
@@ -153,21 +154,69 @@ stacks them across it.
 4.1 Shifter roles
 ~~~~~~~~~~~~~~~~~
 
-The shifters draw the kit's devices listed below. The comparison of lvt, standard and hvt devices
-for each role of the shifters at tt and ss, which the plan requires as the justification of this
-choice, has not been run yet and stands in signoff/pending.
+The shifters draw the kit's devices listed in the two tables below. Each choice rests on the
+device flavour study of section 4.3, run by ``make device-flavours``, which puts the devices of
+one role on every 1.8 V flavour that the kit has for their polarity and keeps every other device
+as the schematic gives it. The kit has nfet_01v8_lvt and nfet_01v8 but no 1.8 V hvt NMOS, so an
+NMOS role is compared on two flavours and a PMOS role on three. A lowest VDDL is given at tt and
+then at ss, and a difference of one bisection bracket (3.3 mV) is counted as a tie.
 
-===============  ===================  ================================================================
-Role             Device               Reason
-===============  ===================  ================================================================
-Pull-down        nfet_01v8_lvt        conducts at a gate voltage of 0.4 V to 0.5 V
-Pull-up          pfet_01v8_hvt        weak against the pull-downs, low leakage on VDDH
-Input inverter   nfet_01v8_lvt and    switches on VDDL; with an hvt PMOS the DCVS failed at 0.6 V
-on VDDL          pfet_01v8_lvt        during planning
-Output           nfet_01v8 and        VDDH logic levels, low leakage
-inverter         pfet_01v8_hvt
-===============  ===================  ================================================================
+The roles of lsup_scc_1 and the measurement behind each, from ``make device-flavours``, are
+listed below.
 
+===================  =========  ===============  ===============================================
+Role                 Devices    Device           Measurement (make device-flavours)
+===================  =========  ===============  ===============================================
+Pull-down            MN1        nfet_01v8_lvt    nfet_01v8 raises the lowest VDDL by 110 mV and
+                                                 106 mV and stops conversion at 0.4 V
+Pass transistor      MN2        nfet_01v8_lvt    nfet_01v8 raises the lowest VDDL by 80 mV and
+                                                 73 mV and stops conversion at 0.4 V
+Current sources      MP1, MP2   pfet_01v8_hvt    the least VDDL. pfet_01v8 (+56 mV, +63 mV)
+                                                 and pfet_01v8_lvt (+116 mV, +100 mV) stop
+                                                 conversion at 0.4 V
+Headers              MP3, MP4   pfet_01v8_hvt    the least VDDL. pfet_01v8 needs 23 mV more and
+                                                 is 10% and 34% slower, and pfet_01v8_lvt
+                                                 does not convert 0.4 V at ss
+Pull-ups             MP5, MP6   pfet_01v8_hvt    tied with pfet_01v8 on VDDL, which is 2% and
+                                                 4% slower. pfet_01v8_lvt needs 20 mV more
+Diodes               MP7, MP8   pfet_01v8_hvt    the least VDDL. pfet_01v8 needs 6.6 mV more
+                                                 and is 12% and 17% faster (section 4.3.3)
+Output NMOS          MNO        nfet_01v8        tied with nfet_01v8_lvt in every figure, and
+                                                 leaks less (section 4.3.3)
+Output PMOS          MPO        pfet_01v8_hvt    tied with pfet_01v8 on VDDL, which is 5%
+                                                 faster (section 4.3.3). pfet_01v8_lvt leaks
+                                                 130 nW at tt
+===================  =========  ===============  ===============================================
+
+The roles of lsup_dcvs_1 are listed below in the same way. Its delays and power are compared at
+VDDL = 0.5 V, because it converts 0.4 V with none of the flavours at either corner.
+
+===================  =========  ===============  ===============================================
+Role                 Devices    Device           Measurement (make device-flavours)
+===================  =========  ===============  ===============================================
+Input inverter NMOS  MNI        nfet_01v8_lvt    tied with nfet_01v8, which needs 3.3 mV more
+                                                 at tt and 3.3 mV less at ss, with 6.0 and 4.4
+                                                 times the delay (section 4.3.3)
+Input inverter PMOS  MPI        pfet_01v8_lvt    pfet_01v8 (+302 mV, +299 mV) and
+                                                 pfet_01v8_hvt (+395 mV, +408 mV) stop
+                                                 conversion at 0.5 V
+Pull-downs           MN1, MN2   nfet_01v8_lvt    nfet_01v8 raises the lowest VDDL by 103 mV and
+                                                 93 mV and stops conversion at 0.5 V
+Pull-ups             MP1, MP2   pfet_01v8_hvt    the least VDDL. pfet_01v8 needs 6.6 mV and
+                                                 6.7 mV more, pfet_01v8_lvt 9.9 mV and 6.7 mV
+                                                 more, and both are slower at ss
+                                                 (section 4.3.3)
+Output NMOS          MNO        nfet_01v8        tied with nfet_01v8_lvt on VDDL, which draws
+                                                 12% and 10% more power (section 4.3.3)
+Output PMOS          MPO        pfet_01v8_hvt    tied on VDDL with pfet_01v8, which is 7%
+                                                 faster at ss (section 4.3.3), and with
+                                                 pfet_01v8_lvt, which leaks 4.5 times as much
+                                                 at tt
+===================  =========  ===============  ===============================================
+
+In both cells the device of every role is the flavour with the least lowest VDDL at both
+corners, alone or tied. In three of the ties another flavour is one bracket lower, the lsup_scc_1
+output NMOS at tt and the lsup_dcvs_1 input NMOS and output PMOS at ss (section 4.3.3).
 pfet_01v8_lvt is drawn only inside a VDDL island, so that no lvt gate faces an hvt gate across a
 shared VPWR edge. Every gate is at least 0.18 um long (0.35 um for pfet_01v8_lvt).
 
@@ -218,6 +267,163 @@ The comparison was not run at ff or other corners, temperatures or supplies, wit
 extracted netlists, and ss leaks less than tt, so the worst leakage is not among these figures.
 Only the drawn widths were compared. The diffusion areas are estimated from the generator's
 contact columns.
+
+4.3 Device flavour study
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+4.3.1 What was run
+^^^^^^^^^^^^^^^^^^
+
+``make device-flavours`` (src/safesize/device_study.py) reads the roles from the hand-written
+schematics, cells/lsup_scc_1.cdl and cells/lsup_dcvs_1.cdl, when it runs. lsup_dcvs_1 is
+studied as the form classic_n11_s1_l7_w0.47_i1 (section 11.2). A role takes every device whose
+name starts with the role's names (MP1A and MP1B of a stacked pull-up, for example), and the
+second input inverter of a buffered form (MNB and MPB) joins the input inverter roles. Each
+variant changes the model of one role's devices. A gate under 0.35 um is raised to 0.35 um for
+pfet_01v8_lvt and a width under 0.47 um to 0.47 um for pfet_01v8_hvt, and each variant lists
+the sizes that it raised. The other widths and lengths are the schematic's. The schematic's own
+devices form one variant, run once and shared by all its roles, so the study holds 14 variants
+of lsup_scc_1 and 10 of lsup_dcvs_1.
+
+Each variant runs on its cell's driven deck (section 14.1) at tt and ss, assembled as signoff
+assembles it, on the schematic. The lowest working VDDL is bisected on the ends and steps of
+the vmin benches (section 14.5) and judged against the cell's level rows. The figures of
+section 14.2 are then taken at VDDL = 0.4 V, and for lsup_dcvs_1 also at 0.5 V. The study
+reports the larger of the two delays, which is blank where the output does not cross VDDH/2,
+the total power and the static power. A cell converts at a VDDL when both output levels meet
+their rows. Every run has its own folder under build/study/flavours, and ngspice starts there
+from signoff's own settings (SPICE_INIT in src/safesize/runs.py), in its HSPICE compatibility
+mode (ngbehavior=hsa), without the model parameter check and on one thread. ``make
+device-flavours FLAVOUR_JOBS=6`` took 587 ngspice runs in 113 s on 6 workers, and no run ended
+in an error. It writes doc/device_flavours.csv and build/study/flavours/table.txt.
+
+tests/test_device_study.py runs the chosen point of lsup_scc_1 at tt and 0.4 V through the
+study's own deck assembly and through ``signoff sim signoff/safesize.toml scc1 --corner
+tt_027C_1v80 --schematic``, and the delays and the total power must agree within 2%. The
+study's figures of that point are those of ``signoff sim`` in section 15.9 at both corners, to
+the digits given there. Its worst delay is 160.9 ns at tt and 268.1 ns at ss, its power
+72.46 nW and 49.38 nW, and its static power 960.8 pW and 67.51 pW. lsup_dcvs_1 as drawn gives
+the lowest VDDL of its schematic in section 11.7, 0.4554 V at tt and 0.4852 V at ss.
+
+4.3.2 Results
+^^^^^^^^^^^^^
+
+The figures of lsup_scc_1 at VDDL = 0.4 V are listed below, from ``make device-flavours``. The
+first row is the schematic as drawn, and each later row changes one role. Each entry gives
+tt before ss. Converts names the corners at which both levels are met at 0.4 V, and a
+dash marks a delay where the output does not cross.
+
+===============  ==============  ===============  =============  ===============  ===============  =========
+Role             Flavour         Lowest VDDL V    Delay ns       Power nW         Static pW        Converts
+===============  ==============  ===============  =============  ===============  ===============  =========
+as drawn         see 4.1         0.3458 / 0.3757  160.9 / 268.1  72.46 / 49.38    960.8 / 67.51    both
+Pull-down        nfet_01v8       0.4554 / 0.4819  - / -          8.843 / 4.321    959.4 / 67.01    neither
+Pass transistor  nfet_01v8       0.4254 / 0.4487  - / -          37.96 / 24.39    960.8 / 67.51    neither
+Current sources  pfet_01v8_lvt   0.4620 / 0.4753  - / -          37.90 / 20.15    959.3 / 66.55    neither
+Current sources  pfet_01v8       0.4022 / 0.4387  416.7 / -      58.45 / 22.97    959.4 / 66.58    neither
+Headers          pfet_01v8_lvt   0.3856 / 0.4089  256.8 / 444.7  108.4 / 57.74    1055 / 95.08     tt
+Headers          pfet_01v8       0.3690 / 0.3989  177.5 / 359.1  92.46 / 57.16    1003 / 88.25     both
+Pull-ups         pfet_01v8_lvt   0.3657 / 0.3955  200.6 / 334.4  81.69 / 53.90    962.5 / 68.99    both
+Pull-ups         pfet_01v8       0.3458 / 0.3757  164.2 / 278.4  73.59 / 50.92    961.6 / 68.36    both
+Diodes           pfet_01v8_lvt   0.3590 / 0.3889  125.3 / 227.1  133.2 / 59.73    960.9 / 67.93    both
+Diodes           pfet_01v8       0.3524 / 0.3823  141.3 / 223.3  66.60 / 46.42    960.2 / 67.38    both
+Output NMOS      nfet_01v8_lvt   0.3425 / 0.3757  160.8 / 267.4  72.44 / 49.27    962.0 / 67.61    both
+Output PMOS      pfet_01v8_lvt   none / 0.3922    199.3 / 314.4  1025 / 152.9     129800 / 5227    both
+Output PMOS      pfet_01v8       0.3491 / 0.3790  152.1 / 254.3  75.41 / 50.19    960.8 / 67.51    both
+===============  ==============  ===============  =============  ===============  ===============  =========
+
+pfet_01v8_lvt was run at 0.35 um in place of the headers' 0.345 um, the pull-ups' 0.2 um and the
+diodes' and MPO's 0.18 um. With pfet_01v8 current sources the output crosses at tt but misses a
+level, and so does the output with pfet_01v8_lvt headers at ss. With an lvt MPO the search's
+high end (VDDL = 1.8 V) fails at tt, so no lowest VDDL is found there. The static power holds
+the stated driver's own supply, whose leakage gives most of the 961 pW at tt (section 15.9), so
+a cell's own leakage shows only where it is large.
+
+The figures of lsup_dcvs_1 are listed below in the same way, from ``make device-flavours``, with
+the delays, power, static power and conversion at VDDL = 0.5 V.
+
+===================  ==============  ===============  =============  ===============  ===============  =========
+Role                 Flavour         Lowest VDDL V    Delay ns       Power nW         Static pW        Converts
+===================  ==============  ===============  =============  ===============  ===============  =========
+as drawn             see 4.1         0.4554 / 0.4852  35.10 / 71.78  490.0 / 785.8    1459 / 130.8     both
+Input inverter NMOS  nfet_01v8       0.4587 / 0.4819  212.3 / 316.7  1774 / 2050      1459 / 130.8     both
+Input inverter PMOS  pfet_01v8       0.7574 / 0.7840  - / -          9.235 / 8.190    1459 / 130.8     neither
+Input inverter PMOS  pfet_01v8_hvt   0.8504 / 0.8936  - / -          9.153 / 8.144    1459 / 130.8     neither
+Pull-downs           nfet_01v8       0.5581 / 0.5781  - / -          692.6 / 411.4    1437 / 122.2     neither
+Pull-ups             pfet_01v8_lvt   0.4653 / 0.4919  32.30 / 180.0  808.1 / 1452     1459 / 129.8     both
+Pull-ups             pfet_01v8       0.4620 / 0.4919  32.09 / 102.4  542.9 / 1112     1459 / 130.8     both
+Output NMOS          nfet_01v8_lvt   0.4554 / 0.4852  33.81 / 75.69  549.0 / 865.4    1461 / 131.4     both
+Output PMOS          pfet_01v8_lvt   0.4554 / 0.4819  38.04 / 61.39  998.4 / 1721     6513 / 323.2     both
+Output PMOS          pfet_01v8       0.4554 / 0.4819  35.79 / 66.87  576.3 / 949.1    1459 / 130.8     both
+===================  ==============  ===============  =============  ===============  ===============  =========
+
+The lvt MPO was run at 0.35 um in place of 0.18 um. At 0.4 V no variant of lsup_dcvs_1
+converts at either corner, and its output crosses in none of them. There the larger held-input
+operating point of the cell as drawn draws 1013 pW at tt and 106.3 pW at ss, and with the
+pfet_01v8_hvt input PMOS it draws 21290 pW at tt (make device-flavours).
+
+4.3.3 Where another device is favoured
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the roles below the measurement favours a device other than the schematic's in some figure.
+The schematic's device is kept in each, for the costs given, all from ``make device-flavours``.
+
+1. lsup_scc_1 diodes MP7 and MP8. pfet_01v8 is 12% faster at tt (141.3 ns against 160.9 ns)
+   and 17% faster at ss (223.3 ns against 268.1 ns), and draws 8% and 6% less power (66.60 nW
+   against 72.46 nW, 46.42 nW against 49.38 nW), with the same static power to within 0.2%. It
+   costs 6.6 mV of lowest VDDL at both corners (0.3524 V against 0.3458 V, 0.3823 V against
+   0.3757 V). It also puts a standard PMOS among the hvt devices of the PMOS band. A standard
+   PMOS draws no hvtp, so the hvtp of its neighbours must keep the relaxed hvtp.4 (0.20 um) from
+   its gates. Whether the row budget of section 15.3 still holds with that was not checked.
+   pfet_01v8_lvt is faster still at tt (125.3 ns), but draws 84% more power there (133.2 nW),
+   needs 13.2 mV more VDDL, and would be an lvt PMOS on VPWR outside a VDDL island.
+2. lsup_scc_1 output PMOS MPO. pfet_01v8 is 5% faster at both corners (152.1 ns against
+   160.9 ns, 254.3 ns against 268.1 ns) for 4% more power at tt (75.41 nW against 72.46 nW) and
+   2% at ss, with the same static power and a lowest VDDL within one bracket (0.3491 V and
+   0.3790 V). It costs the same break in the hvtp of the PMOS band as the diodes.
+3. lsup_dcvs_1 input inverter NMOS MNI. nfet_01v8 needs 3.3 mV more at tt (0.4587 V against
+   0.4554 V) and 3.3 mV less at ss (0.4819 V against 0.4852 V), a tie at both corners. At 0.5 V
+   it is 6.0 times slower at tt (212.3 ns against 35.10 ns) and 4.4 times at ss (316.7 ns
+   against 71.78 ns), and draws 3.6 and 2.6 times the power. Neither flavour makes the cell
+   convert 0.4 V at either corner.
+4. lsup_dcvs_1 pull-ups MP1 and MP2. At tt and 0.5 V pfet_01v8 is 9% faster (32.09 ns against
+   35.10 ns) and pfet_01v8_lvt 8% faster (32.30 ns). pfet_01v8 costs 6.6 mV of lowest VDDL at tt
+   and 6.7 mV at ss, 43% more delay at ss (102.4 ns against 71.78 ns), and 11% more power at tt
+   and 42% more at ss. pfet_01v8_lvt costs 9.9 mV at tt and 6.7 mV at ss, 2.5 times the delay at
+   ss (180.0 ns), and 65% and 85% more power, and it would be an lvt PMOS on VPWR outside a VDDL
+   island.
+5. lsup_dcvs_1 output NMOS MNO. nfet_01v8_lvt is 4% faster at tt and 0.5 V (33.81 ns against
+   35.10 ns), with the same lowest VDDL. It is 5% slower at ss (75.69 ns against 71.78 ns) and
+   draws 12% more power at tt and 10% more at ss.
+6. lsup_dcvs_1 output PMOS MPO. pfet_01v8 is 7% faster at ss and 0.5 V (66.87 ns against
+   71.78 ns), and its lowest VDDL at ss is one bracket lower (0.4819 V against 0.4852 V), a tie.
+   It is 2% slower at tt and draws 18% more power at tt and 21% more at ss. pfet_01v8_lvt is 14%
+   faster at ss (61.39 ns) and lowers the ss VDDL by the same bracket, but it doubles the power
+   at tt and draws 2.2 times as much at ss, leaks 6513 pW against 1459 pW at tt, and would be an
+   lvt PMOS on VPWR outside a VDDL island.
+
+The run does not separate the two flavours of the lsup_scc_1 output NMOS. nfet_01v8_lvt gives
+0.3425 V against 0.3458 V at tt, one bracket, and the same VDDL at ss, and its delay, power and
+static power differ by under 0.3%. The stated driver's leakage hides the NMOS's own in these
+figures. On the support cells' inverters nfet_01v8_lvt leaks 21 times more than nfet_01v8 at
+tt (section 4.2), and nfet_01v8 needs no lvtn, so it is kept.
+
+4.3.4 Limits
+^^^^^^^^^^^^
+
+The study changes one role at a time at the schematic's sizes, so a flavour that needs other
+sizes to show its best, or two changes that help each other, is not credited. It judges neither
+the stated device states q1 to q5 of section 15.2 nor the layout. The chosen lsup_scc_1 keeps
+q5 by 2 mV, so any swap must pass the statement check again before it is adopted. The study
+ran at 27 C with VDDH = 1.8 V, at tt and ss only, on the schematics, without mismatch.
+
+The static power is the larger of two operating points, with A held low and held high, as in the
+benches. A latch that does not flip at that VDDL has two solutions for the point with A high,
+and the solver may settle in either. At 0.4 V the schematic of lsup_dcvs_1 settles with the
+latch flipped and draws about 1 nW at tt, while the extracted cell in the signoff run settles
+with L high against MN1 and draws 1.3 uW (section 14.4). The lsup_dcvs_1 static powers at 0.4 V
+are therefore not compared here, and those at 0.5 V, where every variant converts but the
+standard and hvt input PMOS and the standard pull-downs, are.
 
 5 Area against the Kit
 ----------------------
@@ -428,8 +634,9 @@ Y       output     li1     signal on VPWR
 11.2 Devices
 ~~~~~~~~~~~~
 
-The first-cut sizes below fill the 52-site limit. They were chosen by schematic simulation at
-tt, and they are the ones in cells/lsup_dcvs_1.cdl and in the generator.
+The sizes below are those of the form classic_n11_s1_l7_w0.47_i1 of the DCVS form study
+(section 11.5), the drawn form with the lowest working VDDL at ss. They are the ones in
+cells/lsup_dcvs_1.cdl and in the generator, and they fill the 52-site limit.
 
 ======  ===============  =========  =========  ========  ===========================
 Device  Model            W um       L um       Fingers   Nets (drain, gate, source)
@@ -438,18 +645,21 @@ MNI     nfet_01v8_lvt    0.95       0.35       1         AB, A, VGND
 MPI     pfet_01v8_lvt    0.80       0.35       1         AB, A, VDDL
 MN1     nfet_01v8_lvt    1.51       0.35       11        L, A, VGND
 MN2     nfet_01v8_lvt    1.51       0.35       11        R, AB, VGND
-MP1     pfet_01v8_hvt    0.55       7.40       1         L, R, VPWR
-MP2     pfet_01v8_hvt    0.55       7.40       1         R, L, VPWR
+MP1     pfet_01v8_hvt    0.47       7.00       1         L, R, VPWR
+MP2     pfet_01v8_hvt    0.47       7.00       1         R, L, VPWR
 MNO     nfet_01v8        1.00       0.18       1         Y, R, VGND
 MPO     pfet_01v8_hvt    0.92       0.18       1         Y, R, VPWR
 ======  ===============  =========  =========  ========  ===========================
 
 The pull-downs are 0.35 um long. At a gate voltage of 0.4 V an lvt NMOS of that length conducts
 more than one of 0.18 um (reverse short-channel effect), and it gives the most current per
-micron of row. The pull-ups are 0.55 um wide, because ngspice 45 with its model parameter check
-stops on the ss model of pfet_01v8_hvt with "Pclm is not positive" at 0.42 um and lengths of
-7 um or more. The pull-downs and the output PMOS fill the NMOS and PMOS bands that lvt and hvt
-devices may use.
+micron of row. The pull-ups are 0.47 um wide, the least width at which ngspice 45 with its model
+parameter check runs the kit's ss model of pfet_01v8_hvt at every length of the study (below
+about 0.46 um it stops on a negative Dsub). signoff and the project's runs turn that check off,
+and the library keeps to widths that pass it. The
+first cut had pull-ups of 0.55 um by 7.40 um, and it converts from a VDDL one or two bisection
+steps (3.3 mV each) higher at tt and ss, on the schematic and after extraction (section 11.7).
+The pull-downs and the output PMOS fill the NMOS and PMOS bands that lvt and hvt devices may use.
 
 11.3 Floorplan and the VDDL island
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -467,43 +677,168 @@ MP2 pad in met1 and node R crosses to the MP1 pad in li1. A reaches the MN1 gate
 AB reaches the MN2 gates over a met1 track along the top of the cell. The output inverter sits at
 the far edge with Y on a site centre.
 
-11.4 Conversion on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+11.4 Forms of the generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The schematic (cells/lsup_dcvs_1.cdl) was swept in VDDL by benches/dcvs_vddl_sweep.sp, run by
-``make dcvs-sweep``. The bench drives A from an ideal 1 MHz square wave on VDDL, loads Y with
-one inverter on VPWR, and reads the output levels over the last 10% of each half-period of the
-third period, with A starting low and with A starting high. A step converts when the highest
-low level is at most 0.18 V and the lowest high level at least 1.62 V. The results are listed
-below.
+The generator draws every form of the study from the arguments that dcvs_forms.generator_sizes
+gives it, and it refuses a form that is wider than 52 sites or can not be drawn. The forms differ
+from the cell above as follows.
 
-======  ==========  ===================================  ================================
-Corner  VDDL        Lowest VDDL that converts            Highest VDDL that does not
-======  ==========  ===================================  ================================
-tt      0.30-0.70   0.46 V (every step above converts)   0.45 V (Y stays low, 0.0001 V)
-ss      0.30-0.70   0.49 V (every step above converts)   0.48 V (Y stays low, 0.0002 V)
-======  ==========  ===================================  ================================
+=====================  ========================================================================
+Form                   Drawing
+=====================  ========================================================================
+Series pull-ups        The pull-ups of one side stand in series on the shared pull-up
+                       diffusion, their gates at the relaxed poly spacing (0.25 um) on
+                       diffusion without contacts. Only the L, VPWR and R columns are contacted,
+                       and the gates of a stack are joined by a poly strip above the diffusion.
+Input inverter         MNI and MPI take several fingers, and the island grows along x to hold
+fingers                MPI. Each AB drain rises to the top met1 track and each VDDL source drops
+                       to the VDDL track.
+Buffered input         A second VDDL inverter (MNB, MPB) drives the MN1 gates from AB. MNB
+                       shares the input NMOS diffusion and its VGND column, MPB shares the
+                       island PMOS diffusion and its VDDL column, and AA runs in li1 along the
+                       contact row to the MN1 gate bar.
+=====================  ========================================================================
 
-Both start levels gave the same edges. At 0.40 V Y holds the level that the operating point
-gave it at both corners (1.8 V with A starting low, 0 V with A starting high). The first-cut
-lsup_dcvs_1 therefore does not meet dcvs1_out_low and dcvs1_out_high at tt or at ss, and it does
-not meet the specification. signoff's logic check on the extracted cell agrees: with A swinging
-from 0 V to 0.4 V in steps of 500 ns, Y stays low at both corners (``make test``). The two rows
-and the logic items stand in signoff/pending. The DCVS form study of the next release maps the
-lowest working VDDL against area for the classic and the buffered forms, with the stated
-driver, and the form is chosen from it (plan change 2.3). While sizing, a second deck with its own copy of the netlist found the same edges
-(0.46 V at tt and 0.49 V at ss) for an earlier version of these sizes, with 1.63 um pull-down
-fingers and a 1.70 um output NMOS. A study with that deck also found that the classic DCVS
-converts 0.4 V at ss only with about 75 um of pull-down per side or more (with 20 um pull-ups
-and a doubled input inverter), several times what a row cell holds. Neither deck is kept in the
-repository.
+tests/test_dcvs_layouts.py draws a grid of 72 forms in ``make test``. Each is drawn within 52 sites
+and clean under the relaxed checker alone and beside itself in every flip, with its five ports on
+five separate nets, or it is refused as too wide. ``make dcvs-forms-lvs`` draws two forms with
+their schematics from dcvs_forms.netlist, classic_n8_s2_l2_w0.47_i2 and
+buffered_n8_s1_l4_w0.47_i1, and both pass signoff's drc and lvs. The schematic of every form is
+written from the topology, never from the layout.
 
-11.5 Area
+11.5 DCVS form study
+~~~~~~~~~~~~~~~~~~~~
+
+``make dcvs-forms`` (src/safesize/dcvs_forms.py) maps the lowest working VDDL at tt and ss
+against the drawn area of the classic and the buffered forms. Each form is written as a
+schematic and simulated on the driven deck dcvs1 (section 14.1) with the stated driver, the
+header assembled as signoff assembles it, and ngspice started with signoff's settings. The
+lowest working VDDL is bisected with the ends and steps of the dcvs1_vmin bench (section 14.5),
+and a step passes when both levels meet dcvs1_out_low and dcvs1_out_high. The area is the drawn
+width of the generator (section 11.4) times the cell height.
+
+The grid is listed below. Each form is named by its kind, pull-down fingers (n), pull-ups in
+series (s), length of each pull-up (l), pull-up width (w) and input inverter fingers (i).
+
+========================  ====================================================================
+Dimension                 Values
+========================  ====================================================================
+Form                      classic, buffered (the second inverter of the size of the first)
+Pull-down fingers a side  4, 6, 8, 9, 10, 11, 12, each 1.51 um by 0.35 um
+Pull-ups in series        1, 2, 3, each 0.47 um wide
+Pull-up length a side     2, 4, 6, 7 um in all, shared equally by the pull-ups in series
+Input inverter fingers    1, 2, 3 (0.95 um NMOS and 0.80 um PMOS, 0.35 um long, each)
+========================  ====================================================================
+
+Of these 504 forms and the first cut, the generator drew 211 within 52 sites and refused 294 as
+too wide. The map also simulates 36 forms wider than a row, which are not drawn: 20, 30 or 40
+pull-down fingers a side, three or four pull-ups of 6.5 um in series, and input inverters of 2,
+4 or 6 fingers, in both kinds. The run with DCVS_JOBS=6 took 5434 ngspice runs in 926 s on 6
+workers, and every form gave a lowest VDDL at both corners. The table is doc/dcvs_forms.csv.
+
+The best form of each kind and stack count is listed below (the plot step of
+``make dcvs-forms``). Best means the lowest working VDDL at ss, then at tt, then the least area.
+
+==================  =============================  ========  ========  =====
+Kind                Best form                      tt V      ss V      Sites
+==================  =============================  ========  ========  =====
+classic, 1 series   classic_n11_s1_l7_w0.47_i1     0.4554    0.4852    52
+classic, 2 series   classic_n11_s2_l3.5_w0.47_i1   0.4554    0.4852    52
+classic, 3 series   classic_n11_s3_l2_w0.47_i1     0.4620    0.4886    51
+buffered, 1 series  buffered_n10_s1_l6_w0.47_i1    0.4653    0.4952    51
+buffered, 2 series  buffered_n10_s2_l3_w0.47_i1    0.4653    0.4952    51
+buffered, 3 series  buffered_n10_s3_l2_w0.47_i1    0.4653    0.4952    52
+classic, wider      classic_n30_s3_l6.5_w0.47_i2   0.3757    0.4122    -
+buffered, wider     buffered_n20_s3_l6.5_w0.47_i6  0.4089    0.4454    -
+==================  =============================  ========  ========  =====
+
+Within a row the lowest VDDL falls as the pull-down fingers and the pull-up length grow, and the
+best forms are those that fill 52 sites with 11 fingers a side and 7 um of pull-up a side.
+Pull-ups in series give the VDDL of one pull-up of their total length, within one bisection
+step, and three in series do not fit 7 um in all within 52 sites. A larger input inverter
+lowers the VDDL by one step in 9 of the 99 pairs that differ only in it, and in none with 11
+fingers, while the width that it takes comes out of the pull-downs. A buffered form needs at
+most one step more than the classic form of the same latch, but its second inverter takes width,
+so the best buffered form has 10 fingers a side and needs 10 mV more at ss than the best classic
+form. Beyond a row, the classic forms improve to 0.4122 V at ss with 20 or 30 fingers a side and
+get no better with 40, as the pull-down gates add load on A and AB. None of the 36 wider forms
+meets the rows at ss. The plot below shows the drawn forms.
+
+.. image:: figures/dcvs_forms.png
+   :width: 100%
+
+11.6 The buffered form
+~~~~~~~~~~~~~~~~~~~~~~
+
+The buffered form converts, but at every point from a higher VDDL than the classic form of the
+same latch, so a study at VDDL = 0.4 V alone finds it failing wherever it is tried. The cause
+step of ``make dcvs-forms`` runs two latches in both forms at tt and VDDL = 0.4 V with their
+inner nodes saved (doc/dcvs_buffered.csv, doc/figures/dcvs_buffered.png). The times below are
+from the rise of A at 1.5 us to each node's crossing of half its supply.
+
+=============================  ========  ========  ========  ========  ========  ========
+Form                           AB falls  AA rises  L falls   R rises   Y falls   Converts
+=============================  ========  ========  ========  ========  ========  ========
+classic_n27_s3_l6.5_w0.47_i4   355.8 ns  -         14.1 ns   221.1 ns  206.0 ns  yes
+buffered_n27_s3_l6.5_w0.47_i4  178.3 ns  181.1 ns  283.9 ns  none      none      no
+classic_n11_s1_l7.4_w0.55_i1   250.4 ns  -         none      none      none      no
+buffered_n11_s1_l7.4_w0.55_i1  269.2 ns  281.3 ns  none      none      none      no
+=============================  ========  ========  ========  ========  ========  ========
+
+The wide latch (27 fingers a side, three pull-ups of 6.5 um in series, four-finger inverters)
+is wider than a row, and its classic form converts 0.4 V at tt. In the classic form the stated
+driver takes the MN1 gates up with A, and L falls 14 ns after A. In the buffered form the MN1
+gates hang on AA, which rises only after the first inverter has taken AB down, 181 ns after A,
+and L falls at 284 ns. The weak pull-up MP2 then has 216 ns left of the half-period to take R
+up, where the classic form needed 207 ns after L fell, and R does not reach 0.9 V before A falls
+again, so Y never falls. The second inverter on VDDL is therefore a stage of weak-inversion
+delay in front of the side that starts the flip. It moves the load of MN1 off A, but at 0.4 V
+the inverter's own lvt devices are no stronger than the stated driver. With the first cut's
+latch neither form converts at 0.4 V: AB takes 250 ns to fall, and MN1 pulls L only to 1.6 V
+against the fully-on MP1, so at drawn sizes the latch ratio is the limit for both forms.
+
+11.7 Decision and conversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No DCVS that was tried meets dcvs1_out_low and dcvs1_out_high at ss with VDDL = 0.4 V through
+the stated driver, within one row or wider. The classic DCVS therefore does not meet the
+specification at ss, nor at tt within a row. As section 3.1 of the plan sets out for this case,
+lsup_dcvs_1 is the drawn form with the lowest working VDDL at ss within one row and 52 sites,
+classic_n11_s1_l7_w0.47_i1. The two-stack form classic_n11_s2_l3.5_w0.47_i1 gave the same
+figures at both corners and the same area, and the single pull-up was kept since the rule breaks
+that tie by the form's name. The layout and the schematic were updated, and every dcvs1 item
+stays in signoff/pending with the study's table as its reason.
+
+The figures of lsup_dcvs_1 are listed below. The schematic's come from ``make dcvs-forms``, and
+the extracted netlist's from the dcvs1_vmin bench of ``signoff run signoff/safesize.toml`` in
+``make test``, the first cut's from the same bench before its pull-ups were changed.
+
+===========  ==========================  ==============  ==============
+Netlist      Cell                        Lowest VDDL tt  Lowest VDDL ss
+===========  ==========================  ==============  ==============
+schematic    first cut (0.55 x 7.40 um)  0.4587 V        0.4886 V
+schematic    lsup_dcvs_1                 0.4554 V        0.4852 V
+extracted    first cut (0.55 x 7.40 um)  0.4587 V        0.4886 V
+extracted    lsup_dcvs_1                 0.4554 V        0.4819 V
+===========  ==========================  ==============  ==============
+
+At 0.4 V Y holds 0 V at both corners, and signoff's logic check on the extracted cell agrees:
+with A swinging from 0 V to 0.4 V in steps of 500 ns, Y stays low at tt and ss. The level rows,
+the logic items, the arcs and Liberty at both corners and driver_min_um stand in
+signoff/pending.
+
+tests/test_dcvs_forms.py runs the first cut's bisected VDDL at tt from the committed table again
+at the benches' 0.25 ns step: that VDDL meets both rows, and 4 mV below it does not. The event
+times are compared with crossings worked by hand on a ramp, and the decision rule with unequal
+forms in both orders.
+
+11.8 Area
 ~~~~~~~~~
 
 lsup_dcvs_1 takes 97.59 um2. The kit's shifter, sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1,
-takes 35.03 um2 (6.44 um x 5.44 um from the SIZE of its LEF in the kit). Delay and energy are
-compared with the kit's once the benches are built.
+takes 35.03 um2 (6.44 um x 5.44 um from the SIZE of its LEF in the kit). Section 14.7 sets the
+two beside each other and beside lsup_scc_1 on the same benches.
 
 12 Views
 --------
@@ -820,10 +1155,10 @@ scc1         tt      242.0     224.4     91.96     960.7       22.26   met
 scc1         ss      -         436.5     53.79     67.47       -       none
 scc1_paper   tt      95.20     242.1     91.25     37.96       22.09   met
 scc1_paper   ss      -         482.5     48.62     35.49       -       none
-dcvs1        tt      -         -         640.2     1313000     -       none
-dcvs1        ss      -         -         273.8     599800      -       none
-dcvs1_paper  tt      -         -         757.8     1312000     -       none
-dcvs1_paper  ss      -         -         378.9     599800      -       none
+dcvs1        tt      -         -         639.3     1307000     -       none
+dcvs1        ss      -         -         274.4     598500      -       none
+dcvs1_paper  tt      -         -         756.0     1306000     -       none
+dcvs1_paper  ss      -         -         378.7     598400      -       none
 kit_lsbuf    tt      -         -         16.74     973.5       -       none
 kit_lsbuf    ss      -         -         7.863     31530       -       none
 ===========  ======  ========  ========  ========  ==========  ======  =========
@@ -929,8 +1264,8 @@ Cell         Corner  Area um2  VDDL min   Driver min um  Converts  Delay ns  Pow
 ===========  ======  ========  =========  =============  ========  ========  ========  =========
 lsup_scc_1   tt      80.70     0.3724     2.364          yes       242.0     91.96     960.7
 lsup_scc_1   ss      80.70     0.4055     not found      no        -         -         -
-lsup_dcvs_1  tt      97.59     0.4587     not found      no        -         -         -
-lsup_dcvs_1  ss      97.59     0.4886     not found      no        -         -         -
+lsup_dcvs_1  tt      97.59     0.4554     not found      no        -         -         -
+lsup_dcvs_1  ss      97.59     0.4819     not found      no        -         -         -
 kit shifter  tt      35.03     0.8603     not found      no        -         -         -
 kit shifter  ss      35.03     0.9168     not found      no        -         -         -
 ===========  ======  ========  =========  =============  ========  ========  ========  =========
@@ -938,7 +1273,7 @@ kit shifter  ss      35.03     0.9168     not found      no        -         -  
 Only lsup_scc_1 converts 0.4 V, and only at tt, where it does so from 0.3724 V and with a
 driver of 2.364 um or more. At ss its extracted layout needs 0.4055 V, for the reason of
 section 16.5, so no driver width makes it convert at 0.4 V there (the 64 um end fails).
-lsup_dcvs_1 converts from 0.4587 V at tt and 0.4886 V at ss, and the kit's shifter from
+lsup_dcvs_1 converts from 0.4554 V at tt and 0.4819 V at ss, and the kit's shifter from
 0.8603 V and 0.9168 V, so neither has a smallest driver at 0.4 V. Every figure that is not
 found, and the miss of scc1_vddl_min at both corners, is a row of signoff/pending.
 
