@@ -20,7 +20,7 @@ from safesize.template import CELL_HEIGHT, SITE_WIDTH
 
 CELL = "lsup_dcvs_1"
 
-# Finger widths of the pull-downs and of the input inverters, in um
+# Model, finger width and length of each device kind, in um
 PULL_DOWN_W = 1.51
 INVERTER_N  = ("nfet_01v8_lvt", 0.95, 0.35)
 INVERTER_P  = ("pfet_01v8_lvt", 0.80, 0.35)
@@ -124,7 +124,8 @@ def generator_sizes(form):
 
 # Pull-down fingers a side, pull-ups in series a side, their total length a side in um, and
 # fingers of each input inverter device. The pull-ups are 0.47 um wide, the least at which
-# ngspice runs the kit's ss model of pfet_01v8_hvt at every length of the grid.
+# ngspice with its model parameter check runs the kit's ss model of pfet_01v8_hvt at every
+# length of the grid.
 FINGERS       = (4, 6, 8, 9, 10, 11, 12)
 STACKS        = (1, 2, 3)
 TOTAL_LENGTHS = (2.0, 4.0, 6.0, 7.0)
@@ -152,7 +153,7 @@ JOBS    = max(1, (os.cpu_count() or 2) - 1)
 # cell, a latch of the size that converts 0.4 V at tt through the stated driver.
 CAUSE_VDDL  = 0.4
 CAUSE_PAIRS = {
-    "drawn": Form(fingers=11),
+    "drawn": FIRST_CUT,
     "wide":  Form(fingers=27, stack=3, length_um=6.5, width_um=0.47, inverter=4),
 }
 CAUSE_TABLE = Path("doc/dcvs_buffered.csv")
