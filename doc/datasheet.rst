@@ -294,7 +294,7 @@ the total power and the static power. A cell converts at a VDDL when both output
 their rows. Every run has its own folder under build/study/flavours, and ngspice starts there
 from signoff's own settings (SPICE_INIT in src/safesize/runs.py), in its HSPICE compatibility
 mode (ngbehavior=hsa), without the model parameter check and on one thread. ``make
-device-flavours FLAVOUR_JOBS=6`` took 587 ngspice runs in 113 s on 6 workers, and no run ended
+device-flavours FLAVOUR_JOBS=6`` took 587 ngspice runs in 131 s on 6 workers, and no run ended
 in an error. It writes doc/device_flavours.csv and build/study/flavours/table.txt.
 
 tests/test_device_study.py runs the chosen point of lsup_scc_1 at tt and 0.4 V through the

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import csv
 import os
 import re
 import sys
@@ -12,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from safesize import bisection, drawable, mos, schematic_runs
+from safesize import bisection, drawable, mos, schematic_runs, study
 
 OUT     = Path("build/study/flavours")
 TABLE   = Path("doc/device_flavours.csv")
@@ -394,14 +393,7 @@ def format_cell(value):
 
 
 def write_table(rows, path=TABLE, banner=BANNER):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# {banner}\n")
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS, extrasaction="ignore")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({column: format_cell(row.get(column)) for column in COLUMNS})
+    study.write_table(path, rows, COLUMNS, banner)
 
 
 def text_table(rows):
