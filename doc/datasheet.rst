@@ -36,8 +36,10 @@ level shifter lsup_scc_1 is the point chosen by the topology study of section 15
 that keep the paper's stated device states and can be drawn in 52 sites, drawn from its size
 vector (section 16). It passes every drawn check of signoff. After extraction it meets
 scc1_out_low and scc1_out_high at tt through the stated driver but not at ss, where its
-schematic meets them, so those items stand in signoff/pending. Section 14 describes the benches
-on which the shifters are judged.
+schematic meets them in periods 2 and 3; at ss it misses the first edge after A has been held
+high. Those items stand in signoff/pending. It fails to convert at 1 MHz at 0 C at tt, at the
+paper's worst corner and in some mismatch samples at tt (signoff/pending). Section 14 describes
+the benches on which the shifters are judged.
 
 A reference block, placed and routed by OpenROAD from every row cell on the project's own
 technology LEF and signed off as a whole, is described in section 17.
@@ -1059,7 +1061,9 @@ with edges of 1 ns, which sinks any current that flows out of A.
 Each deck saves A, the output and every counted source's voltage and current with wrdata, and
 takes the supply power at two operating points, A held low and held high. signoff then runs
 ``python -m safesize.figures`` (src/safesize/figures.py) in the run's folder as the bench's post
-script, which prints the figures below. The second and third periods are measured.
+script, which prints the figures below. The second and third periods are measured. The first
+edge after A has been held, which these periods leave out, is slower than the delays printed
+here.
 
 ===============  ================================================================================
 Figure           Definition in the decks
@@ -1165,15 +1169,16 @@ kit_lsbuf    ss      -         -         7.863     31530       -       none
 
 After extraction lsup_scc_1 meets both level rows at tt through the stated driver, and at ss its
 run prints no level, for the reason of section 16.5. Its schematic meets both rows at tt and ss
-(section 15.9). lsup_dcvs_1 and the kit's shifter do not
-switch at 0.4 V, so their runs print no delay and no level. lsup_dcvs_1 holds Y at 0 V, and one
-of its two held-input operating points draws more than 0.5 uW. The kit's
-shifter switches at 1.0 V, where its delays are 0.30 ns and 0.96 ns at tt (section 14.3).
+in periods 2 and 3; at ss it misses the first edge after A has been held high (section 15.9).
+lsup_dcvs_1 and the kit's shifter do not switch at 0.4 V, so their runs print no delay and no
+level. lsup_dcvs_1 holds Y at 0 V, and one of its two held-input operating points draws more
+than 0.5 uW. The kit's shifter switches at 1.0 V, where its delays are 0.30 ns and 0.96 ns at tt
+(section 14.3).
 
 The reference paper reports, for its 180 nm SCC at 0.4 V, a delay of 23.68 ns, a total power
 of 89.23 nW, a static power of 244 pW and 59.1 um2 (its Table 1). Those figures are context
-only. Through the stated driver the extracted lsup_scc_1 takes 242 ns at tt for the edge that
-MN2 must pull down, and 92 nW at tt.
+only. Through the stated driver, with an input that toggles every 500 ns, the extracted
+lsup_scc_1 takes 242 ns at tt for the edge that MN2 must pull down, and 92 nW at tt.
 
 14.5 Lowest working VDDL and smallest driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1256,7 +1261,7 @@ at VDDL = 0.4 V. It was written by ``make compare`` (src/safesize/compare.py, do
 from the run folders of ``signoff run signoff/safesize.toml`` on the extracted netlists, and
 ``make test`` prints the same table after its own signoff run. Area is LEF width times LEF
 height. Delay (the larger of the two edges) and power are given only where the cell meets
-both levels at 0.4 V.
+both levels at 0.4 V. The delays are those of an input that toggles every 500 ns.
 
 ===========  ======  ========  =========  =============  ========  ========  ========  =========
 Cell         Corner  Area um2  VDDL min   Driver min um  Converts  Delay ns  Power nW  Static pW
@@ -1270,12 +1275,13 @@ kit shifter  tt      35.03     0.8603     not found      no        -         -  
 kit shifter  ss      35.03     0.9168     not found      no        -         -         -
 ===========  ======  ========  =========  =============  ========  ========  ========  =========
 
-Only lsup_scc_1 converts 0.4 V, and only at tt, where it does so from 0.3724 V and with a
-driver of 2.364 um or more. At ss its extracted layout needs 0.4055 V, for the reason of
-section 16.5, so no driver width makes it convert at 0.4 V there (the 64 um end fails).
-lsup_dcvs_1 converts from 0.4554 V at tt and 0.4819 V at ss, and the kit's shifter from
-0.8603 V and 0.9168 V, so neither has a smallest driver at 0.4 V. Every figure that is not
-found, and the miss of scc1_vddl_min at both corners, is a row of signoff/pending.
+Only lsup_scc_1 converts 0.4 V, and only at tt, where it does so from 0.3724 V, and, in periods
+2 and 3 from A held low, with a driver of 2.364 um or more; a driver of that width fails the
+first edge after A has been held high. At ss its extracted layout needs 0.4055 V, for the reason
+of section 16.5, so no driver width makes it convert at 0.4 V there (the 64 um end fails).
+lsup_dcvs_1 converts from 0.4554 V at tt and 0.4819 V at ss, and the kit's shifter from 0.8603 V
+and 0.9168 V, so neither has a smallest driver at 0.4 V. Every figure that is not found, and the
+miss of scc1_vddl_min at both corners, is a row of signoff/pending.
 
 The smallest driver at ss is the connection condition on A (plan change 5). No shifter of the
 library has one yet, because none converts 0.4 V at ss after extraction. It goes into the
@@ -1623,12 +1629,13 @@ drop nothing). It can not be drawn either: MPO and MNO are 0.15 um long, and wit
 ~~~~~~~~~~~
 
 lsup_scc_1 is reading r99 at de/e01730, the best point of the search by worst delay at ss and
-then area. The headers MP3/MP4 are gated by the other branch's node (MP3 on R, MP4 on L), MP1/MP2
-sit in series above them as variable current sources gated by their own branch's node (MP1 on L,
-MP2 on R), and MP5/MP6 are cross-coupled from R and L below the diodes. It keeps q1 to q5 at its
-point and converts 0.4 V at tt and ss through the stated driver, with a smallest driver of
-2.828 um at ss (2.65 um fails) against the stated 4 um. cells/lsup_scc_1.cdl is written by hand
-with these sizes and the paper's device names.
+then area. The headers MP3/MP4 are gated by the other branch's node (MP3 on R, MP4 on L),
+MP1/MP2 sit in series above them as variable current sources gated by their own branch's node
+(MP1 on L, MP2 on R), and MP5/MP6 are cross-coupled from R and L below the diodes. It keeps q1
+to q5 at its point and converts 0.4 V at tt and ss through the stated driver in periods 2 and 3,
+with a smallest driver of 2.828 um at ss (2.65 um fails) against the stated 4 um; at ss it
+misses the first edge after A has been held high. cells/lsup_scc_1.cdl is written by hand with
+these sizes and the paper's device names.
 
 ======  ===============  ========  ========  ===========================
 Device  Model            W um      L um      Nets (drain, gate, source)
@@ -1712,8 +1719,9 @@ Its ports, in the order of the schematic's subcircuit line, are listed below.
 ======  =========  ======  ============================================
 Port    Direction  Layer   Use
 ======  =========  ======  ============================================
-A       input      li1     signal on VDDL, from a driver of at least driver_min_um
-                           (section 14.7)
+A       input      li1     signal on VDDL, from the stated driver of section 14.1
+                           (an lvt inverter, L = 0.35 um); the kit's hd inverters
+                           fail to drive it
 VDDL    inout      met2    low supply, on the track at mid-height
 VGND    inout      met1    ground rail
 VPWR    inout      met1    power rail
@@ -1831,7 +1839,8 @@ ss       driver  268.1 / none     251.1 / 436.5    49.38 / 53.79    67.51 / 67.4
 ss       ideal   84.18 / none     307.4 / 482.5    49.66 / 48.62    15.44 / 35.49
 =======  ======  ===============  ===============  ===============  ==============
 
-At tt the layout adds about half to each delay through the driver and about 27% to the power.
+The delays are those of an input that toggles every 500 ns. At tt the layout adds about half
+to each delay through the driver and about 27% to the power.
 At ss the rise is not measured on the extracted netlist for the reason of section 16.5.
 
 The same target measures node R's capacitance on the extracted netlist with A held high at tt

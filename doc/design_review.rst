@@ -705,3 +705,22 @@ findings B1 to B8 below.
        first form.
      - Both corrected.
      - Reading of block/flow.tcl and src/safesize/block.py.
+
+9 Findings on the Documents
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - medium
+     - lsup_scc_1's toggling delays and driver_min_um omitted the slower first edge after a
+       held input, and corners it fails were listed as not run.
+     - Datasheet sections 1, 14, 15.9 and 16 and three pending rows say so.
+     - Reading of those sections.
