@@ -37,9 +37,9 @@ that keep the paper's stated device states and can be drawn in 52 sites, drawn f
 vector (section 16). It passes every drawn check of signoff. After extraction it meets
 scc1_out_low and scc1_out_high at tt through the stated driver but not at ss, where its
 schematic meets them in periods 2 and 3; at ss it misses the first edge after A has been held
-high. Those items stand in signoff/pending. It fails to convert at 1 MHz at 0 C at tt, at the
-paper's worst corner and in some mismatch samples at tt (signoff/pending). Section 14 describes
-the benches on which the shifters are judged.
+high. Those items stand in signoff/pending. lsup_scc_1 fails to convert at 1 MHz at 0 C at tt,
+at the paper's worst corner and in some mismatch samples at tt (signoff/pending). Section 14
+describes the benches on which the shifters are judged.
 
 A reference block, placed and routed by OpenROAD from every row cell on the project's own
 technology LEF and signed off as a whole, is described in section 17.
