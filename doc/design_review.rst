@@ -720,7 +720,7 @@ findings B1 to B8 below.
      - Covered by
    * - G1
      - medium
-     - lsup_scc_1's toggling delays and driver_min_um omitted the slower first edge after a
-       held input, and corners it fails were listed as not run.
-     - Datasheet sections 1, 14, 15.9 and 16 and three pending rows say so.
+     - lsup_scc_1's toggling delays and driver_min_um omitted the slower held-input first edge,
+       and corners it fails were listed as not run.
+     - Datasheet sections 1, 14, 15.9, 16 and five pending rows say so.
      - Reading of those sections.
